@@ -1,0 +1,42 @@
+* convert.sp  Stillo full, delta and fallback step sequence
+* ==========================================================================
+* convert.sp    Full, delta and fallback step sequence
+* ==========================================================================
+
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_ctrl.vvp"]
++ delay=150p
+
+* control
+Vrst   rst_n     0 PWL(0 0 100n 0 101n {vdd})
+Ven    en        0 {vdd}
+Vstart start     0 PWL(0 0 150n 0 151n {vdd})
+Vfull  full_only 0 0
+
+* input steps
+* Each step lands near cycle 8 of the conversion before it, well after its
+* sample. Codes in LSB: 967 (0.85 V, full after reset), 975.5 and 970.5
+* (delta), 56.9 (0.05 V, fallback), 50.5 (delta), 967 (fallback), 980.5
+* (delta), 512.5 (fallback near mid-scale), 520.5 (delta).
+Vin vin_src 0 PWL(0 0.85
++ 0.750u 0.85                 0.751u {975.5*vref/1024}
++ 1.750u {975.5*vref/1024}    1.751u {970.5*vref/1024}
++ 2.750u {970.5*vref/1024}    2.751u 0.05
++ 3.750u 0.05                 3.751u {50.5*vref/1024}
++ 4.750u {50.5*vref/1024}     4.751u 0.85
++ 5.750u 0.85                 5.751u {980.5*vref/1024}
++ 6.750u {980.5*vref/1024}    6.751u {512.5*vref/1024}
++ 7.750u {512.5*vref/1024}    7.751u {520.5*vref/1024})
+
+.include frame.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+tran 0.5n 9.45u
+wrdata convert.txt v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta)
++ v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end

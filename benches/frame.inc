@@ -1,0 +1,42 @@
+* ==========================================================================
+* frame.inc    Converter, supplies, clock and output loads
+* ==========================================================================
+* Included by every converter bench after its own vin, rst_n, en, start and
+* full_only sources. The deck itself defines the model sar_logic.
+
+.include ../spice/sample_switch.sp
+.include ../spice/cdac.sp
+.include ../spice/preamp.sp
+.include ../spice/latch.sp
+.include ../spice/bias.sp
+.include ../spice/comparator.sp
+.include ../spice/stillo.sp
+
+* supplies
+Vdda  vdda 0 {vdd}
+Vref  vref 0 {vref}
+
+* clock, 16 MHz through 50 Ohm
+Vclk  clk_src 0 PULSE(0 {vdd} 0 1n 1n 30.25n 62.5n)
+Rclk  clk_src clk 50
+
+* input through 1 kOhm
+Rin   vin_src vin 1k
+
+* converter
+Xadc  vdda 0 vref vin clk rst_n en start full_only
++     d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid delta stillo
+
+* output loads
+Cd9 d9 0 5f
+Cd8 d8 0 5f
+Cd7 d7 0 5f
+Cd6 d6 0 5f
+Cd5 d5 0 5f
+Cd4 d4 0 5f
+Cd3 d3 0 5f
+Cd2 d2 0 5f
+Cd1 d1 0 5f
+Cd0 d0 0 5f
+Cvalid valid 0 5f
+Cdelta delta 0 5f

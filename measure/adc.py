@@ -1,0 +1,160 @@
+# ==========================================================================
+# adc.py    Converter record reading and code fits
+# ==========================================================================
+"""Reads the wrdata records of the converter benches and turns them into
+conversions: the input at the sampling edge, the code, and the path taken."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+PERIOD_NS = 62.5
+CODE_BITS = ["v(d9)", "v(d8)", "v(d7)", "v(d6)", "v(d5)",
+             "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
+
+# cycles from the sampling edge (cycle 3) to the code (cycles 13, 10, 15)
+PATH_CYCLES = {"full": 10, "delta": 7, "fallback": 12}
+
+
+class RecordError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Record
+# --------------------------------------------------------------------------
+
+def read_record(path, names):
+    """wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise RecordError(f"{path}: no such record")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = [line.split() for line in handle if line.strip()]
+    if not header or header[0] != "time":
+        raise RecordError(f"{path}: no wrdata header")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise RecordError(f"{path}: missing {' '.join(missing)}")
+    if len(rows) < 10:
+        raise RecordError(f"{path}: only {len(rows)} rows")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise RecordError(f"{path}: ragged rows")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise RecordError(f"{path}: bad values or time running back")
+    return {name: data[:, header.index(name)] for name in ["time"] + names}
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level, linearly interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# --------------------------------------------------------------------------
+# Conversions
+# --------------------------------------------------------------------------
+
+def conversions(record, period_ns=PERIOD_NS):
+    """One entry for each valid pulse, tied to the sampling edge before it.
+
+    A sampling edge with no valid pulse after it is an abandoned conversion
+    and is returned in the second list."""
+    time = record["time"]
+    high = max(np.max(record["v(xadc.sample)"]), np.max(record["v(valid)"]))
+    if high < 0.5:
+        raise RecordError("logic never went high")
+    level = high / 2
+    samples = crossings(time, record["v(xadc.sample)"], level, rising=False)
+    valids = crossings(time, record["v(valid)"], level, rising=True)
+    period = period_ns * 1e-9
+    found, used = [], set()
+    for edge in valids:
+        before = samples[samples < edge]
+        if len(before) == 0:
+            raise RecordError(f"valid at {edge * 1e9:.1f} ns before any sample")
+        sample_time = before[-1]
+        at = edge + period / 3
+        if at > time[-1]:
+            raise RecordError(f"record ends inside the valid pulse at {edge * 1e9:.1f} ns")
+        code = 0
+        for name in CODE_BITS:
+            code = 2 * code + int(np.interp(at, time, record[name]) > level)
+        cycles = (edge - sample_time) / period
+        path = min(PATH_CYCLES, key=lambda name: abs(PATH_CYCLES[name] - cycles))
+        if abs(PATH_CYCLES[path] - cycles) > 0.5:
+            raise RecordError(f"valid {cycles:.2f} cycles after its sample")
+        if path == "delta" and np.interp(at, time, record["v(delta)"]) < level:
+            raise RecordError(f"code at {edge * 1e9:.1f} ns is early but not flagged delta")
+        found.append({"sample_s": float(sample_time),
+                      "vin": float(np.interp(sample_time, time, record["v(vin)"])),
+                      "code": code, "path": path, "valid_s": float(edge)})
+        used.add(float(sample_time))
+    abandoned = [float(t) for t in samples if float(t) not in used]
+    return found, abandoned
+
+
+# --------------------------------------------------------------------------
+# Fits
+# --------------------------------------------------------------------------
+
+def ideal_code(vin, vref):
+    return int(min(1023, max(0, math.floor(vin / vref * 1024))))
+
+
+def fit_errors(vins, codes, vref):
+    """Code error in LSB to an ideal quantiser after best-fit gain and offset.
+
+    The ideal transfer puts the centre of code k at (k + 0.5) LSB."""
+    x = np.asarray(vins, dtype=float) / vref * 1024 - 0.5
+    y = np.asarray(codes, dtype=float)
+    if len(x) < 2 or np.ptp(x) == 0:
+        raise RecordError("a fit needs two distinct inputs")
+    gain, offset = np.polyfit(x, y, 1)
+    return y - (gain * x + offset)
+
+
+def expected_path(previous_code, vin, vref, full_only=False):
+    """Path that the step calls for, from the kept MSBs of the last code."""
+    if full_only or previous_code is None:
+        return "full"
+    kept = previous_code >> 5
+    if ideal_code(vin, vref) >> 5 == kept:
+        return "delta"
+    return "fallback"
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def record_path(default):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return os.path.join(folder, default)
+
+
+def vref_value():
+    text = os.environ.get("SIGNOFF_VREF")
+    if text is None:
+        fail("SIGNOFF_VREF is not set")
+    try:
+        return float(text)
+    except ValueError:
+        fail(f"SIGNOFF_VREF is not a number: {text!r}")

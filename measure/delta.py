@@ -1,0 +1,50 @@
+# ==========================================================================
+# delta.py    Delta codes against full codes on one ramp
+# ==========================================================================
+"""The bench runs a ramp twice: one full conversion and five delta
+conversions, then the same ramp in full_only mode. Codes are compared in
+order, and a conversion after the first that did not take the delta path is
+counted as a fallback."""
+
+import argparse
+
+import adc
+
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)"] + adc.CODE_BITS
+
+
+def compare(found, per_pass):
+    if len(found) != 2 * per_pass:
+        raise adc.RecordError(f"{len(found)} conversions, {2 * per_pass} expected")
+    first, second = found[:per_pass], found[per_pass:]
+    if first[0]["path"] != "full":
+        raise adc.RecordError("the ramp does not start with a full conversion")
+    if any(c["path"] != "full" for c in second):
+        raise adc.RecordError("a full_only conversion took another path")
+    fallbacks = sum(c["path"] != "delta" for c in first[1:])
+    worst = max(abs(a["code"] - b["code"]) for a, b in zip(first, second))
+    return worst, fallbacks
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--record", default=None)
+    parser.add_argument("--per-pass", type=int, default=6)
+    args = parser.parse_args()
+    try:
+        record = adc.read_record(args.record or adc.record_path("delta.txt"), NAMES)
+        found, abandoned = adc.conversions(record)
+        if abandoned:
+            raise adc.RecordError(f"{len(abandoned)} abandoned conversions")
+        worst, fallbacks = compare(found, args.per_pass)
+    except adc.RecordError as error:
+        adc.fail(str(error))
+    for index, conversion in enumerate(found):
+        print(f"conversion {index}: input {conversion['vin']:.5f} V, code {conversion['code']}, "
+              f"path {conversion['path']}")
+    adc.report("max_diff_lsb", worst)
+    adc.report("fallbacks", fallbacks)
+
+
+if __name__ == "__main__":
+    main()
