@@ -1,4 +1,4 @@
-* convert.sp  Stillo full, delta and fallback step sequence
+* Stillo convert bench
 * ==========================================================================
 * convert.sp    Full, delta and fallback step sequence
 * ==========================================================================

@@ -1,0 +1,127 @@
+* cdac bench: charge lost, sample error, vcm network and reference current
+
+.include ../spice/sample_switch.sp
+.include ../spice/cdac.sp
+.param T    = 62.5n
+.param lsb  = {0.9/1024}
+
+Vdd  vdda 0 {vdd}
+Vref vref 0 {vref}
+
+* input, 0.05 V, then 0 V, then a full-scale step into the third conversion
+Vin vin_src 0 pwl(0 0.05 {16*T} 0.05 {16*T+1n} 0 {32*T} 0 {32*T+1n} 0.9)
+Rin vin_src vin 1k
+
+* enable, power-down from 4 us to 10 us
+Ven en_src 0 pwl(0 {vdd} {64*T} {vdd} {64*T+1n} 0 10u 0 {10u+1n} {vdd})
+Ren en_src en 50
+
+* conversions A (0.05 V, code 992 and window), B (0 V, full search),
+* C (step to 0.9 V, code 0 and window), D (0.9 V, long track, code 0 and window)
+Vsample sample_src 0 pwl(0 {vdd} {3*T} {vdd} {3*T+1n} 0 {16*T} 0 {16*T+1n} {vdd} {19*T} {vdd} 
++ {19*T+1n} 0 {32*T} 0 {32*T+1n} {vdd} {35*T} {vdd} {35*T+1n} 0 {48*T} 0 {48*T+1n} {vdd} 
++ {58*T} {vdd} {58*T+1n} 0)
+Rsample sample_src sample 50
+Vrst_top rst_top_src 0 pwl(0 {vdd} {2.5*T} {vdd} {2.5*T+1n} 0 {16*T} 0 {16*T+1n} {vdd} 
++ {18.5*T} {vdd} {18.5*T+1n} 0 {32*T} 0 {32*T+1n} {vdd} {34.5*T} {vdd} {34.5*T+1n} 0 {48*T} 0 
++ {48*T+1n} {vdd} {57.5*T} {vdd} {57.5*T+1n} 0)
+Rrst_top rst_top_src rst_top 50
+Vwin win_src 0 pwl(0 0 {4*T} 0 {4*T+1n} {vdd} {16*T} {vdd} {16*T+1n} 0 {36*T} 0 {36*T+1n} {vdd} 
++ {48*T} {vdd} {48*T+1n} 0 {59*T} 0 {59*T+1n} {vdd} {64*T} {vdd} {64*T+1n} 0)
+Rwin win_src win 50
+Vb9 b9_src 0 pwl(0 0 {3*T} 0 {3*T+1n} {vdd} {16*T} {vdd} {16*T+1n} 0 {19*T} 0 {19*T+1n} {vdd} 
++ {20*T} {vdd} {20*T+1n} 0)
+Rb9 b9_src b9 50
+Vb8 b8_src 0 pwl(0 0 {3*T} 0 {3*T+1n} {vdd} {16*T} {vdd} {16*T+1n} 0 {20*T} 0 {20*T+1n} {vdd} 
++ {21*T} {vdd} {21*T+1n} 0)
+Rb8 b8_src b8 50
+Vb7 b7_src 0 pwl(0 0 {3*T} 0 {3*T+1n} {vdd} {16*T} {vdd} {16*T+1n} 0 {21*T} 0 {21*T+1n} {vdd} 
++ {22*T} {vdd} {22*T+1n} 0)
+Rb7 b7_src b7 50
+Vb6 b6_src 0 pwl(0 0 {3*T} 0 {3*T+1n} {vdd} {16*T} {vdd} {16*T+1n} 0 {22*T} 0 {22*T+1n} {vdd} 
++ {23*T} {vdd} {23*T+1n} 0)
+Rb6 b6_src b6 50
+Vb5 b5_src 0 pwl(0 0 {3*T} 0 {3*T+1n} {vdd} {16*T} {vdd} {16*T+1n} 0 {23*T} 0 {23*T+1n} {vdd} 
++ {24*T} {vdd} {24*T+1n} 0)
+Rb5 b5_src b5 50
+Vb4 b4_src 0 pwl(0 0 {24*T} 0 {24*T+1n} {vdd} {25*T} {vdd} {25*T+1n} 0)
+Rb4 b4_src b4 50
+Vb3 b3_src 0 pwl(0 0 {25*T} 0 {25*T+1n} {vdd} {26*T} {vdd} {26*T+1n} 0)
+Rb3 b3_src b3 50
+Vb2 b2_src 0 pwl(0 0 {26*T} 0 {26*T+1n} {vdd} {27*T} {vdd} {27*T+1n} 0)
+Rb2 b2_src b2 50
+Vb1 b1_src 0 pwl(0 0 {27*T} 0 {27*T+1n} {vdd} {28*T} {vdd} {28*T+1n} 0)
+Rb1 b1_src b1 50
+Vb0 b0_src 0 pwl(0 0 {28*T} 0 {28*T+1n} {vdd} {29*T} {vdd} {29*T+1n} 0)
+Rb0 b0_src b0 50
+
+Xsw  vdda 0 sample vin vs sample_switch
+Xdut vdda 0 vref vs top ref en sample rst_top win b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
+
+* comparator inputs
+Ctop top 0 20f
+Cref ref 0 20f
+
+.control
+set num_threads=1
+save v(top) v(ref) v(xdut.vcm) i(Vref)
+tran 0.5n 16u
+
+let diff = v(top) - v(ref)
+let t = 62.5n
+
+* gain from the window step, input volts to top-plate volts
+meas tran d_win_low  find diff at=3.68125e-6
+meas tran d_win_high find diff at=3.74375e-6
+let gain = (d_win_high - d_win_low) * 1024 / (32 * 0.9)
+
+* charge lost with the far code held, scaled to 13 cycles
+meas tran a1 find diff at=0.21875e-6
+meas tran a2 find diff at=0.24375e-6
+meas tran a3 find diff at=0.28125e-6
+meas tran a4 find diff at=0.99375e-6
+meas tran c1 find diff at=2.21875e-6
+meas tran c2 find diff at=2.24375e-6
+meas tran c3 find diff at=2.28125e-6
+meas tran c4 find diff at=2.99375e-6
+let lost_low  = abs((a2 - a1) + (a4 - a3)) * 13 / 11.8 / (gain * 0.9 / 1024)
+let lost_high = abs((c2 - c1) + (c4 - c3)) * 13 / 11.8 / (gain * 0.9 / 1024)
+
+* sample error, step against a long track at the same input and code
+meas tran s_step    find diff at=2.24375e-6
+meas tran s_settled find diff at=3.68125e-6
+let sample_err = abs(s_step - s_settled) / (gain * 0.9 / 1024)
+
+* vcm droop after the step
+meas tran vcm_before find v(xdut.vcm) at=1.99e-6
+meas tran vcm_max    max  v(xdut.vcm) from=2.0e-6 to=2.2e-6
+meas tran vcm_min    min  v(xdut.vcm) from=2.0e-6 to=2.2e-6
+let droop = 1000 * max(abs(vcm_max - vcm_before), abs(vcm_min - vcm_before))
+
+* vcm at wake against its settled value
+meas tran vcm_wake  find v(xdut.vcm) at=10.5e-6
+meas tran vcm_final find v(xdut.vcm) at=15.99e-6
+let wake = 1000 * abs(vcm_wake - vcm_final)
+
+* reference current, converting and in power-down
+meas tran iconv avg i(Vref) from=0 to=3e-6
+meas tran ipd   avg i(Vref) from=7e-6 to=10e-6
+let iref_conv = -1e6 * iconv
+let iref_pd   = -1e6 * ipd
+
+meas tran top_min min v(top) from=0 to=4e-6
+meas tran top_max max v(top) from=0 to=4e-6
+
+echo "gain_top = $&gain"
+echo "charge_lost_lsb_low = $&lost_low"
+echo "charge_lost_lsb_high = $&lost_high"
+echo "sample_err_lsb = $&sample_err"
+echo "vcm_droop_mv = $&droop"
+echo "vcm_wake_mv = $&wake"
+echo "vcm_v = $&vcm_final"
+echo "iref_conv_ua = $&iref_conv"
+echo "iref_pd_ua = $&iref_pd"
+echo "top_min_v = $&top_min"
+echo "top_max_v = $&top_max"
+.endc
+.end

@@ -1,0 +1,63 @@
+* Stillo preamp bench
+* ==========================================================================
+* preamp.sp    Pre-amplifier gain, recovery, currents, equalize width
+* ==========================================================================
+.include ../spice/preamp.sp
+.include ../spice/latch.sp
+.include ../spice/bias.sp
+
+.param vcm=0.6 lsb4=0.12m
+
+Vpa   vpa  0 {vdd}
+Vdda  vdda 0 {vdd}
+Vclk  clk_src 0 PULSE(0 {vdd} 0 1n 1n 30.25n 62.5n)
+Rclk  clk_src clk 50
+Vstb  strobe 0 PULSE(0 {vdd} 31.75n 1n 1n 29.25n 62.5n)
+Vboost boost 0 PWL(0 {vdd} 624n {vdd} 625n 0)
+Ven   en   0 PWL(0 {vdd} 749n {vdd} 750n 0)
+
+* inputs: top plate and its hold capacitor
+* Overdrive of +0.5 V, then 0.12 mV the other way; -0.5 V, then +0.12 mV;
+* then 1 mV for the gain.
+Vtop  top_src 0 PWL(0 {vcm+0.5}
++ 188.5n {vcm+0.5}  189.5n {vcm-lsb4}
++ 251n {vcm-lsb4}   252n {vcm-0.5}
++ 376n {vcm-0.5}    377n {vcm+lsb4}
++ 438.5n {vcm+lsb4} 439.5n {vcm+1m})
+Rtop  top_src top 100
+Ctop  top 0 5.7p
+Vref  ref 0 {vcm}
+
+Xbias vdda 0 en nbias bias
+Xpre  vpa 0 top ref outp outm nbias boost en clk preamp
+Xlat  vdda 0 outp outm strobe q latch
+Cq    q 0 5f
+
+.control
+set num_threads=1
+save v(q) v(outp) v(outm) v(xpre.eq) i(vpa)
+tran 0.1n 875n
+meas tran q_neg find v(q) at=249n
+meas tran q_pos find v(q) at=436n
+meas tran q_over find v(q) at=186n
+meas tran vop find v(outp) at=531.25n
+meas tran vom find v(outm) at=531.25n
+meas tran eq_rise when v(xpre.eq)=0.6 rise=2
+meas tran eq_fall when v(xpre.eq)=0.6 fall=2
+meas tran ib avg i(vpa) from=560n to=620n
+meas tran il avg i(vpa) from=680n to=740n
+meas tran io avg i(vpa) from=840n to=870n
+let ok = (q_over gt 0.6) * (q_neg lt 0.6) * (q_pos gt 0.6)
+let gain_int = (vop - vom)/1m
+let eq_width_ns = (eq_fall - eq_rise)*1e9
+let i_boost_ua = -ib*1e6
+let i_low_ua = -il*1e6
+let i_off_na = -io*1e9
+echo "recovery_ok = $&ok"
+echo "gain_int = $&gain_int"
+echo "eq_width_ns = $&eq_width_ns"
+echo "i_boost_ua = $&i_boost_ua"
+echo "i_low_ua = $&i_low_ua"
+echo "i_off_na = $&i_off_na"
+.endc
+.end

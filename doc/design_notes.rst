@@ -1,0 +1,30 @@
+Stillo design notes
+===================
+
+1 Failures met
+--------------
+
+The failures below were met while the first cut was put together, each with
+its cause and fix.
+
+1.1 Counter doubled under d_cosim
+  A counter clocked through an adc_bridge with in_low 0.5 V and in_high 0.6 V
+  counted two edges for each clock edge. The bridge passes each edge through x,
+  and Icarus takes both 0 to x and x to 1 as a posedge. The converter's bridge
+  has in_low equal to in_high (0.6 V).
+
+1.2 Converter operating point
+  The first transient operating point of the whole converter fails at tt with
+  every node at nan. A reset that left the top plate floating was one cause,
+  so reset now leaves the array tracking with rst_top high. The run still fails
+  after that change, and the cause has not been found yet.
+
+1.3 Equalize generator current
+  The RC delay of the equalize pulse generator charges 150 fF every clock
+  cycle, which put the pre-amplifier's low-bias current at 5.2 uA against a
+  4 uA budget. The generator is now gated by boost, since decisions are only
+  made while the pre-amplifier is boosted (1.08 uA low bias, preamp bench, tt).
+
+1.4 Testbench keyword
+  A task variable named before did not compile in Icarus, because before is a
+  SystemVerilog keyword. It was renamed.

@@ -1,0 +1,35 @@
+* ==========================================================================
+* bias.sp    Constant-gm bias generator with start-up and enable
+* ==========================================================================
+.subckt bias vdda vss en nbias
+
+* enable buffer
+XMB1 enb  en  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMB2 enb  en  vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMB3 ena  enb vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMB4 ena  enb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+
+* beta multiplier core
+* nbias reference diode XMN1 is 2u/2u and carries about 0.6 uA at tt
+XMN1 nbias nbias vss  vss  sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMN2 pgate nbias rsrc vss  sg13_lv_nmos w=2u l=2u ng=1 m=4 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMP1 nbias pgate vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMP2 pgate pgate vdda vdda sg13_lv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XR1  rsrc  vss  vss  rppd w=0.5u l=160u b=0                 $ about 1 uA at tt
+
+* start-up
+* The sensing inverter is starved by a 30u long PMOS, so its current stays in the tens of nA once nbias is up.
+XMS1 pgate kick  nbias vss  sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMS2 kick  nbias vss   vss  sg13_lv_nmos w=1u   l=0.5u ng=1 as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+XMS3 kick  nbias sup   vdda sg13_lv_pmos w=0.3u l=30u  ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS4 sup   enb   vdda  vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMS5 kick  enb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* power-down clamps
+XMD1 nbias enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+XMD2 pgate ena  vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+
+* wire load estimate
+Cw1 nbias vss 5f
+Cw2 pgate vss 3f
+.ends bias
