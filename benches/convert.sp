@@ -7,10 +7,16 @@
 + delay=150p
 
 * control
-Vrst   rst_n     0 PWL(0 0 100n 0 101n {vdd})
-Ven    en        0 {vdd}
-Vstart start     0 PWL(0 0 150n 0 151n {vdd})
+Vrst   rst_n     0 PWL(0 0 3.100u 0 3.101u {vdd})
+Ven    en        0 PWL(0 0 100n {vdd})
+Vstart start     0 PWL(0 0 3.150u 0 3.151u {vdd})
 Vfull  full_only 0 0
+
+* power-up
+* The supplies ramp from zero so that the operating point is trivial. The
+* first 3 us charge the vcm network before reset is released.
+Vdda_ramp  vdda_src 0 PWL(0 0 100n {vdd})
+Vref_ramp  vref_src 0 PWL(0 0 100n {vref})
 
 * input steps
 * Each step lands near cycle 8 of the conversion before it, well after its
@@ -18,14 +24,14 @@ Vfull  full_only 0 0
 * (delta), 56.9 (0.05 V, fallback), 50.5 (delta), 967 (fallback), 980.5
 * (delta), 512.5 (fallback near mid-scale), 520.5 (delta).
 Vin vin_src 0 PWL(0 0.85
-+ 0.750u 0.85                 0.751u {975.5*vref/1024}
-+ 1.750u {975.5*vref/1024}    1.751u {970.5*vref/1024}
-+ 2.750u {970.5*vref/1024}    2.751u 0.05
-+ 3.750u 0.05                 3.751u {50.5*vref/1024}
-+ 4.750u {50.5*vref/1024}     4.751u 0.85
-+ 5.750u 0.85                 5.751u {980.5*vref/1024}
-+ 6.750u {980.5*vref/1024}    6.751u {512.5*vref/1024}
-+ 7.750u {512.5*vref/1024}    7.751u {520.5*vref/1024})
++ 3.750u 0.85                 3.751u {975.5*vref/1024}
++ 4.750u {975.5*vref/1024}    4.751u {970.5*vref/1024}
++ 5.750u {970.5*vref/1024}    5.751u 0.05
++ 6.750u 0.05                 6.751u {50.5*vref/1024}
++ 7.750u {50.5*vref/1024}     7.751u 0.85
++ 8.750u 0.85                 8.751u {980.5*vref/1024}
++ 9.750u {980.5*vref/1024}    9.751u {512.5*vref/1024}
++ 10.750u {512.5*vref/1024}    10.751u {520.5*vref/1024})
 
 .include frame.inc
 
@@ -35,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 9.45u
+tran 0.5n 12.45u
 wrdata convert.txt v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

@@ -12,9 +12,9 @@
 .include ../spice/comparator.sp
 .include ../spice/stillo.sp
 
-* supplies
-Vdda  vdda 0 {vdd}
-Vref  vref 0 {vref}
+* supplies, through 0 V meters from the deck's own ramps
+Vdda  vdda vdda_src 0
+Vref  vref vref_src 0
 
 * clock, 16 MHz through 50 Ohm
 Vclk  clk_src 0 PULSE(0 {vdd} 0 1n 1n 30.25n 62.5n)

@@ -16,8 +16,11 @@ its cause and fix.
 1.2 Converter operating point
   The first transient operating point of the whole converter fails at tt with
   every node at nan. A reset that left the top plate floating was one cause,
-  so reset now leaves the array tracking with rst_top high. The run still fails
-  after that change, and the cause has not been found yet.
+  so reset now leaves the array tracking with rst_top high. The operating point
+  still failed at tt and ss_cold. The convert bench now ramps vdda, vref and en
+  from zero in 100 ns, so the operating point is trivial, and releases reset
+  after 3 us, when the vcm network has charged. function_typical then passes
+  (convert, tt, schematic, signoff sim on 2026-12-22).
 
 1.3 Equalize generator current
   The RC delay of the equalize pulse generator charges 150 fF every clock
@@ -28,3 +31,10 @@ its cause and fix.
 1.4 Testbench keyword
   A task variable named before did not compile in Icarus, because before is a
   SystemVerilog keyword. It was renamed.
+
+2 Simulation cost
+-----------------
+
+The convert bench simulates 12.45 us of the whole converter at tt in 316 s
+of wall time on one ngspice thread (signoff sim, 2026-12-22), about 25 s per
+simulated microsecond. The CI wall time is not recorded yet.

@@ -102,7 +102,9 @@ def conversions(record, period_ns=PERIOD_NS):
                       "vin": float(np.interp(sample_time, time, record["v(vin)"])),
                       "code": code, "path": path, "valid_s": float(edge)})
         used.add(float(sample_time))
-    abandoned = [float(t) for t in samples if float(t) not in used]
+    # a conversion still running when the record ends is not abandoned
+    cut = time[-1] - 13 * period
+    abandoned = [float(t) for t in samples if float(t) not in used and t < cut]
     return found, abandoned
 
 

@@ -6,14 +6,21 @@ against that 32-LSB range, and only the five LSBs are searched when it holds.
 
 ## 1 State
 
-The converter is not signed off. The leaf blocks (spice/) and the controller
-(rtl/sar_ctrl.sv) exist as a first cut. The whole converter does not run in
-ngspice yet, because its first operating point fails. signoff/pending lists
-every open row and part.
+The converter is not signed off; the last line of `signoff run` is SIGNOFF
+OPEN. The leaf blocks (spice/) and the controller (rtl/sar_ctrl.sv) exist as a
+first cut, and the whole converter converts the step sequence at tt.
+signoff/pending lists every open row and part.
 
-The figures below come from the preamp bench on the schematic at tt.
+The figures below are from the schematic at tt, through `signoff sim` on
+2026-12-22 (convert and preamp benches).
 
-| Figure | Value |
+| Figure | Value | Run |
+|---|---|---|
+| convert.failures (function_typical) | 0 of 9 conversions | convert, tt, schematic |
+| convert.max_err_lsb | 0.25 LSB | convert, tt, schematic |
+| convert.top_min_v, top_max_v | 0.142 V, 0.959 V | convert, tt, schematic |
+
+| Preamp figure | Value |
 |---|---|
 | integrated gain at the strobe | 23.4 |
 | 0.12 mV resolved after 0.5 V overdrive | yes |
@@ -27,5 +34,8 @@ The figures below come from the preamp bench on the schematic at tt.
 The project needs the installed sign-off command `signoff`. Only a last line
 of SIGNOFF PASS is signed off.
 
-    signoff sim signoff/stillo.toml preamp --corner tt
-    python3 -m pytest -q tests
+The main job runs the converter on the convert sequence at tt and prints each
+code and its path. The second command runs the tests and the whole sign-off.
+
+    make sim BENCH=convert CORNER=tt
+    make test
