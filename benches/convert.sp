@@ -12,12 +12,6 @@ Ven    en        0 PWL(0 0 100n {vdd})
 Vstart start     0 PWL(0 0 3.150u 0 3.151u {vdd})
 Vfull  full_only 0 0
 
-* power-up
-* The supplies ramp from zero so that the operating point is trivial. The
-* first 3 us charge the vcm network before reset is released.
-Vdda_ramp  vdda_src 0 PWL(0 0 100n {vdd})
-Vref_ramp  vref_src 0 PWL(0 0 100n {vref})
-
 * input steps
 * Each step lands near cycle 8 of the conversion before it, well after its
 * sample. Codes in LSB: 967 (0.85 V, full after reset), 975.5 and 970.5
@@ -39,10 +33,10 @@ Vin vin_src 0 PWL(0 0.85
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta)
+save v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta) v(en)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 0.5n 12.45u
-wrdata convert.txt v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta)
+wrdata convert.txt v(vin) v(xadc.sample) v(xadc.top) v(valid) v(delta) v(en)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

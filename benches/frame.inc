@@ -12,7 +12,13 @@
 .include ../spice/comparator.sp
 .include ../spice/stillo.sp
 
-* supplies, through 0 V meters from the deck's own ramps
+* power-up
+* The supplies ramp from zero so that the operating point is trivial. The
+* first 3 us charge the vcm network before reset is released.
+Vdda_ramp  vdda_src 0 PWL(0 0 100n {vdd})
+Vref_ramp  vref_src 0 PWL(0 0 100n {vref})
+
+* supply meters
 Vdda  vdda vdda_src 0
 Vref  vref vref_src 0
 

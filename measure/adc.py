@@ -71,13 +71,17 @@ def conversions(record, period_ns=PERIOD_NS):
     """One entry for each valid pulse, tied to the sampling edge before it.
 
     A sampling edge with no valid pulse after it is an abandoned conversion
-    and is returned in the second list."""
+    and is returned in the second list. With v(en) in the record, an edge
+    while en is low is no sampling edge."""
     time = record["time"]
     high = max(np.max(record["v(xadc.sample)"]), np.max(record["v(valid)"]))
     if high < 0.5:
         raise RecordError("logic never went high")
     level = high / 2
     samples = crossings(time, record["v(xadc.sample)"], level, rising=False)
+    # en falling also opens the switch; such an edge samples nothing
+    if "v(en)" in record:
+        samples = samples[np.interp(samples, time, record["v(en)"]) > level]
     valids = crossings(time, record["v(valid)"], level, rising=True)
     period = period_ns * 1e-9
     found, used = [], set()

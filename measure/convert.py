@@ -11,7 +11,7 @@ import numpy as np
 
 import adc
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(xadc.top)", "v(valid)", "v(delta)"] + adc.CODE_BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(xadc.top)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
 
 
 def judge(found, vref, expected_count):

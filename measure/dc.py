@@ -8,7 +8,7 @@ import numpy as np
 
 import adc
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)"] + adc.CODE_BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
 
 
 def main():

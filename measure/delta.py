@@ -10,7 +10,7 @@ import argparse
 
 import adc
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)"] + adc.CODE_BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
 
 
 def compare(found, per_pass):

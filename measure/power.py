@@ -11,7 +11,7 @@ import numpy as np
 
 import adc
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "i(vdda)"] + adc.CODE_BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)", "i(vdda)"] + adc.CODE_BITS
 
 
 def mean_power(record, start, stop, vdd):

@@ -24,6 +24,7 @@ module sar_ctrl (
   localparam logic [1:0] FULL     = 2'd0;
   localparam logic [1:0] DELTA    = 2'd1;
   localparam logic [1:0] FALLBACK = 2'd2;
+  localparam logic [9:0] MIDSCALE = 10'b10_0000_0000;
 
   logic       busy;
   logic [3:0] cycle;
@@ -122,9 +123,8 @@ module sar_ctrl (
           code <= {kept, 5'd0};
           b    <= {kept, 5'd0};
         end else begin
-          path <= FULL;
-          code <= 10'b10_0000_0000;
-          b    <= 10'b10_0000_0000;
+          path      <= FULL;
+          {code, b} <= {2{MIDSCALE}};
         end
       end
 
@@ -139,9 +139,8 @@ module sar_ctrl (
           code <= {kept, 5'b10000};
           b    <= {kept, 5'b10000};
         end else begin
-          path <= FALLBACK;
-          code <= 10'b10_0000_0000;
-          b    <= 10'b10_0000_0000;
+          path      <= FALLBACK;
+          {code, b} <= {2{MIDSCALE}};
         end
       end
 
@@ -152,7 +151,11 @@ module sar_ctrl (
       end
 
       // code out, kept MSBs on the same edge
+      // The array goes back to tracking at once. Its bottom plates then meet
+      // the new input before the top-plate reset closes, so the reset only
+      // carries the charge of the input step.
       if (last_decision) begin
+        sample     <= 1'b1;
         dout       <= resolved;
         valid      <= 1'b1;
         delta      <= (path == DELTA);
@@ -164,10 +167,7 @@ module sar_ctrl (
       end
 
       // next conversion
-      if (cycle == 4'd15) begin
-        sample <= 1'b1;
-        busy   <= start;
-      end
+      if (cycle == 4'd15) busy <= start;
     end
   end
 

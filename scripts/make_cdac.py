@@ -16,8 +16,9 @@ BIT_WEIGHTS = [512, 256, 128, 64, 32, 16, 8, 4, 2, 1]
 # --------------------------------------------------------------------------
 def mos(name, drain, gate, source, bulk, kind, width, length=LENGTH, fingers=1):
     finger = width / fingers
-    area = finger * 0.29
-    perimeter = 2 * (finger + 0.29)
+    regions = fingers // 2 + 1
+    area = regions * finger * 0.29
+    perimeter = regions * 2 * (finger + 0.29)
     return (f"XM{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l={length:g}u "
             f"ng={fingers} as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
 
@@ -79,8 +80,8 @@ def build():
     lines += inverter("ITRKP", "trk_p", "trk_n", 2.0, 4.0)
     lines += nor2("NHOLD", "hold", "s", "sd", 2.0)
     lines += inverter("IHOLDB", "hold_b", "hold", 1.0, 2.0)
-    lines += inverter("IRB", "rst_b", "rst_top", 1.0, 2.0)
-    lines += inverter("IR", "rst", "rst_b", 1.0, 2.0)
+    lines += inverter("IRB", "rst_b", "rst_top", 2.0, 4.0)
+    lines += inverter("IR", "rst", "rst_b", 2.0, 4.0)
     lines += inverter("IEB", "en_b", "en")
     lines += inverter("IE", "en_on", "en_b")
 
@@ -128,16 +129,19 @@ def build():
         lines.append(f"XCatt_{index} top vss cap_cmim w=21.6u l=21.6u")
     for index in range(4):
         lines.append(f"XCref_{index} ref vss cap_cmim w=21.6u l=21.6u")
-    lines += gate_tg("RSTtop", "top", "vcm", "rst", "rst_b", 4.0)
-    lines += gate_tg("RSTref", "ref", "vcm", "rst", "rst_b", 2.0)
+    lines.append("* Both halves of the reset are near threshold at vcm at ss_cold, about 2.8 kOhm at")
+    lines.append("* 24u, so the top plate settles in 9 time constants of the reset; ref keeps the same W/C.")
+    lines += gate_tg("RSTtop", "top", "vcm", "rst", "rst_b", 24.0)
+    lines += gate_tg("RSTref", "ref", "vcm", "rst", "rst_b", 12.0)
 
     section(lines, "Common-mode network")
-    lines.append("* three equal rhigh units set vcm to two thirds of vref")
+    lines.append("* three equal rppd units of 36 kOhm set vcm to two thirds of vref, 8.3 uA at tt")
+    lines.append("* rppd, not rhigh, because rhigh doubles from ff_hot to ss_cold and vcm would charge in 2 us")
     lines.append("* the lower switch has twice the resistance of the upper one, so their ratio errors cancel")
     lines.append(mos("DIVp", "div_top", "en_b", "vref", "vdda", "pmos", 8.0, fingers=4))
-    lines.append("XRDIV1 div_top vcm vss rhigh w=0.5u l=11u")
-    lines.append("XRDIV2 vcm div_mid vss rhigh w=0.5u l=11u")
-    lines.append("XRDIV3 div_mid div_bot vss rhigh w=0.5u l=11u")
+    lines.append("XRDIV1 div_top vcm vss rppd w=0.5u l=69u b=0")
+    lines.append("XRDIV2 vcm div_mid vss rppd w=0.5u l=69u b=0")
+    lines.append("XRDIV3 div_mid div_bot vss rppd w=0.5u l=69u b=0")
     lines.append(mos("DIVn", "div_bot", "en_on", "vss", "vss", "nmos", 1.0))
     lines.append("* keeper, same units at 128 times the length, always on")
     lines.append("XRKEEP1 vref vcm vss rhigh w=0.5u l=1408u")
