@@ -31,8 +31,13 @@ def read_record(path, names):
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
     with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
+        text = handle.read()
+    # wrdata ends every row with a newline; a cut inside the last field still parses
+    if text and not text.endswith("\n"):
+        raise RecordError(f"{path}: last row cut short")
+    lines = text.splitlines()
+    header = lines[0].split() if lines else []
+    rows = [line.split() for line in lines[1:] if line.strip()]
     if not header or header[0] != "time":
         raise RecordError(f"{path}: no wrdata header")
     missing = [name for name in names if name not in header]
@@ -96,8 +101,10 @@ def conversions(record, period_ns=PERIOD_NS):
         path = min(PATH_CYCLES, key=lambda name: abs(PATH_CYCLES[name] - cycles))
         if abs(PATH_CYCLES[path] - cycles) > 0.5:
             raise RecordError(f"valid {cycles:.2f} cycles after its sample")
-        if path == "delta" and np.interp(at, time, record["v(delta)"]) < level:
-            raise RecordError(f"code at {edge * 1e9:.1f} ns is early but not flagged delta")
+        flagged = bool(np.interp(at, time, record["v(delta)"]) > level)
+        if flagged != (path == "delta"):
+            raise RecordError(f"code at {edge * 1e9:.1f} ns came on the {path} path "
+                              f"with the delta flag {'high' if flagged else 'low'}")
         found.append({"sample_s": float(sample_time),
                       "vin": float(np.interp(sample_time, time, record["v(vin)"])),
                       "code": code, "path": path, "valid_s": float(edge)})

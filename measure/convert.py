@@ -14,9 +14,9 @@ import adc
 NAMES = ["v(vin)", "v(xadc.sample)", "v(xadc.top)", "v(valid)", "v(delta)"] + adc.CODE_BITS
 
 
-def judge(found, vref, expected_count):
+def judge(found, vref):
     errors = adc.fit_errors([c["vin"] for c in found], [c["code"] for c in found], vref)
-    failures = max(0, expected_count - len(found))
+    failures = 0
     previous = None
     lines = []
     for index, (conversion, error) in enumerate(zip(found, errors)):
@@ -39,12 +39,16 @@ def main():
     try:
         record = adc.read_record(args.record or adc.record_path("convert.txt"), NAMES)
         found, abandoned = adc.conversions(record)
+        if len(found) < 2:
+            raise adc.RecordError(f"only {len(found)} conversions")
+        failures, worst, lines = judge(found, vref)
     except adc.RecordError as error:
         adc.fail(str(error))
-    if len(found) < 2:
-        adc.fail(f"only {len(found)} conversions")
-    failures, worst, lines = judge(found, vref, args.conversions)
-    failures += len(abandoned) + max(0, len(found) - args.conversions)
+
+    # an abandoned conversion is one failure, not also a missing one
+    started = len(found) + len(abandoned)
+    failures += len(abandoned) + max(0, args.conversions - started)
+    failures += max(0, len(found) - args.conversions)
     for line in lines:
         print(line)
     start = found[0]["sample_s"]

@@ -20,14 +20,14 @@ def main():
     try:
         record = adc.read_record(args.record or adc.record_path("dc.txt"), NAMES)
         found, abandoned = adc.conversions(record)
+        if len(found) != args.conversions or abandoned:
+            raise adc.RecordError(f"{len(found)} conversions and {len(abandoned)} abandoned, "
+                                  f"{args.conversions} expected")
+        if any(c["path"] != "full" for c in found):
+            raise adc.RecordError("a conversion in full_only mode did not take the full path")
+        errors = adc.fit_errors([c["vin"] for c in found], [c["code"] for c in found], vref)
     except adc.RecordError as error:
         adc.fail(str(error))
-    if len(found) != args.conversions or abandoned:
-        adc.fail(f"{len(found)} conversions and {len(abandoned)} abandoned, "
-                 f"{args.conversions} expected")
-    if any(c["path"] != "full" for c in found):
-        adc.fail("a conversion in full_only mode did not take the full path")
-    errors = adc.fit_errors([c["vin"] for c in found], [c["code"] for c in found], vref)
     for conversion, error in zip(found, errors):
         print(f"input {conversion['vin']:.5f} V, code {conversion['code']}, error {error:+.2f} LSB")
     adc.report("max_err_lsb", float(np.max(np.abs(errors))))
