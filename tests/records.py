@@ -21,7 +21,7 @@ OUT_CYCLE = {"full": 13, "delta": 10, "fallback": 15}
 BITS = ["v(d9)", "v(d8)", "v(d7)", "v(d6)", "v(d5)",
         "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
 
-COLUMNS = ["v(vin)", "v(xadc.sample)", "v(xadc.top)", "v(valid)", "v(delta)", "i(vdda)"] + BITS
+COLUMNS = ["v(vin)", "v(xadc.sample)", "v(xadc.top)", "v(valid)", "v(delta)", "v(en)", "i(vdda)"] + BITS
 
 
 def centre(code):
@@ -142,7 +142,7 @@ def build(conversions, first=4 * PERIOD, in_flight=False, tail=2 * PERIOD,
         end = after + 8 * PERIOD
 
     waves = {"v(vin)": vin, "v(xadc.sample)": sample, "v(xadc.top)": top,
-             "v(valid)": valid, "v(delta)": flag, "i(vdda)": current}
+             "v(valid)": valid, "v(delta)": flag, "v(en)": Wave(HIGH), "i(vdda)": current}
     waves.update(zip(BITS, bits))
     breaks = {t for wave in waves.values() for t in wave.times()}
     grid = np.union1d(np.arange(0.0, end, PERIOD / 4), [t for t in breaks if t <= end])

@@ -12,7 +12,7 @@ from records import Conversion, PERIOD, LSB, VREF
 sys.path.insert(0, str(records.MEASURE))
 import adc  # noqa: E402
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)"] + adc.CODE_BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
 
 
 def convert(tmp_path, conversions, **options):
@@ -136,6 +136,24 @@ def test_abandoned_and_in_flight(tmp_path):
     assert [c["code"] for c in found] == [300, 320]
     assert len(abandoned) == 1
     assert abandoned[0] == pytest.approx(found[0]["sample_s"] + 16 * PERIOD, abs=1e-12)
+
+
+def test_switch_opened_by_en_is_no_sample(tmp_path):
+    record = records.build([Conversion(300), Conversion(310)], tail=40 * PERIOD)
+    time = record["time"]
+    sleep = time > record["time"][-1] - 30 * PERIOD
+    record["v(en)"] = np.where(sleep, 0.0, record["v(en)"])
+    record["v(xadc.sample)"] = np.where(sleep, 0.0, record["v(xadc.sample)"])
+    path = records.write(tmp_path / "run.txt", record)
+    found, abandoned = adc.conversions(adc.read_record(str(path), NAMES))
+    assert [c["code"] for c in found] == [300, 310]
+    assert abandoned == []
+
+    # the same edge with en high is an abandoned conversion
+    record["v(en)"] = np.full_like(time, records.HIGH)
+    path = records.write(tmp_path / "run.txt", record)
+    _, abandoned = adc.conversions(adc.read_record(str(path), NAMES))
+    assert len(abandoned) == 1
 
 
 def test_record_ending_in_valid_pulse(tmp_path):

@@ -9,7 +9,7 @@ import pytest
 import records
 from records import Case, Conversion
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)"] + records.BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + records.BITS
 CODES = [56, 300, 511, 512, 700, 967]
 # mid-scale inputs first and last, where the fit cannot absorb an error
 SHUFFLED = [511, 56, 300, 700, 967, 512]

@@ -6,7 +6,7 @@ import pytest
 import records
 from records import Case, Conversion, PERIOD
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)"] + records.BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + records.BITS
 RAMP = [600, 602, 604, 606, 608, 610]
 
 

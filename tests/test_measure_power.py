@@ -6,7 +6,7 @@ import pytest
 import records
 from records import Case, Conversion
 
-NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "i(vdda)"] + records.BITS
+NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)", "i(vdda)"] + records.BITS
 CODE = 600
 
 # supply current in A: steady level and an extra pulse over one of 16 cycles
