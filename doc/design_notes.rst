@@ -32,6 +32,20 @@ its cause and fix.
   A task variable named before did not compile in Icarus, because before is a
   SystemVerilog keyword. It was renamed.
 
+1.5 Bias off current at ff_hot
+  With en low, the bias generator drew 72 nA at ff_hot against a 20 nA
+  budget. The power-down clamp holds pgate at vdda, and the four XMN2 devices
+  leaked 60 nA from it. XMN3 now stacks on XMN2 and is off in power-down, and
+  the start-up device XMS1 is smaller (16.5 nA at ff_hot, startup bench).
+
+1.6 Bias settling after enable
+  The bias current reaches 2% of its final value 294 ns after en rises at tt,
+  380 ns at ss_cold and 348 ns at ff_hot, which meets the startup row
+  (400 ns) but not the 300 ns block budget. The start-up kick overshoots, and
+  the last few percent settle with a time constant of about 100 ns, set by
+  the gates of the pre-amplifier's tail mirrors on nbias inside the
+  beta-multiplier loop. This is open.
+
 2 Simulation cost
 -----------------
 

@@ -26,14 +26,14 @@ class RecordError(Exception):
 # Record
 # --------------------------------------------------------------------------
 
-def read_record(path, names):
+def read_record(path, names, scale="time"):
     """wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
+    if not header or header[0] != scale:
         raise RecordError(f"{path}: no wrdata header")
     missing = [name for name in names if name not in header]
     if missing:
@@ -47,8 +47,8 @@ def read_record(path, names):
     if data.ndim != 2 or data.shape[1] != len(header):
         raise RecordError(f"{path}: ragged rows")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise RecordError(f"{path}: bad values or time running back")
-    return {name: data[:, header.index(name)] for name in ["time"] + names}
+        raise RecordError(f"{path}: bad values or {scale} running back")
+    return {name: data[:, header.index(name)] for name in [scale] + names}
 
 
 def crossings(time, value, level, rising):
