@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from records import CASES, garble, run, write
+from blockrecords import CASES, garble, run, write
 
 DENSITY = 20e-9
 GAIN = 20.0

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from records import CASES, garble, run, write
+from blockrecords import CASES, garble, run, write
 
 PERIOD = 62.5e-9
 STROBE = 31.75e-9

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from records import CASES, garble, run, write
+from blockrecords import CASES, garble, run, write
 
 VDD = 1.2
 SETTLED = 1.5e-6

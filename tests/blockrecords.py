@@ -1,14 +1,16 @@
 # ==========================================================================
-# records.py    wrdata records for the measurement tests
+# blockrecords.py    wrdata records for the block bench tests
 # ==========================================================================
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+# written fresh by every test session, never committed
+CASES = pathlib.Path(tempfile.mkdtemp(prefix="stillo_records_"))
 
 
 def write(name, scale, columns):
