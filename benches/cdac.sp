@@ -1,4 +1,7 @@
-* cdac bench: charge lost, sample error, vcm network and reference current
+* Stillo cdac bench
+* ==========================================================================
+* cdac.sp    Charge lost, sample error, vcm network, reference current
+* ==========================================================================
 
 .include ../spice/sample_switch.sp
 .include ../spice/cdac.sp
@@ -64,64 +67,10 @@ Cref ref 0 20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(top) v(ref) v(xdut.vcm) i(Vref)
 tran 0.5n 16u
-
-let diff = v(top) - v(ref)
-let t = 62.5n
-
-* gain from the window step, input volts to top-plate volts
-meas tran d_win_low  find diff at=3.68125e-6
-meas tran d_win_high find diff at=3.74375e-6
-let gain = (d_win_high - d_win_low) * 1024 / (32 * 0.9)
-
-* charge lost with the far code held, scaled to 13 cycles
-meas tran a1 find diff at=0.21875e-6
-meas tran a2 find diff at=0.24375e-6
-meas tran a3 find diff at=0.28125e-6
-meas tran a4 find diff at=0.99375e-6
-meas tran c1 find diff at=2.21875e-6
-meas tran c2 find diff at=2.24375e-6
-meas tran c3 find diff at=2.28125e-6
-meas tran c4 find diff at=2.99375e-6
-let lost_low  = abs((a2 - a1) + (a4 - a3)) * 13 / 11.8 / (gain * 0.9 / 1024)
-let lost_high = abs((c2 - c1) + (c4 - c3)) * 13 / 11.8 / (gain * 0.9 / 1024)
-
-* sample error, step against a long track at the same input and code
-meas tran s_step    find diff at=2.24375e-6
-meas tran s_settled find diff at=3.68125e-6
-let sample_err = abs(s_step - s_settled) / (gain * 0.9 / 1024)
-
-* vcm droop after the step
-meas tran vcm_before find v(xdut.vcm) at=1.99e-6
-meas tran vcm_max    max  v(xdut.vcm) from=2.0e-6 to=2.2e-6
-meas tran vcm_min    min  v(xdut.vcm) from=2.0e-6 to=2.2e-6
-let droop = 1000 * max(abs(vcm_max - vcm_before), abs(vcm_min - vcm_before))
-
-* vcm at wake against its settled value
-meas tran vcm_wake  find v(xdut.vcm) at=10.5e-6
-meas tran vcm_final find v(xdut.vcm) at=15.99e-6
-let wake = 1000 * abs(vcm_wake - vcm_final)
-
-* reference current, converting and in power-down
-meas tran iconv avg i(Vref) from=0 to=3e-6
-meas tran ipd   avg i(Vref) from=7e-6 to=10e-6
-let iref_conv = -1e6 * iconv
-let iref_pd   = -1e6 * ipd
-
-meas tran top_min min v(top) from=0 to=4e-6
-meas tran top_max max v(top) from=0 to=4e-6
-
-echo "gain_top = $&gain"
-echo "charge_lost_lsb_low = $&lost_low"
-echo "charge_lost_lsb_high = $&lost_high"
-echo "sample_err_lsb = $&sample_err"
-echo "vcm_droop_mv = $&droop"
-echo "vcm_wake_mv = $&wake"
-echo "vcm_v = $&vcm_final"
-echo "iref_conv_ua = $&iref_conv"
-echo "iref_pd_ua = $&iref_pd"
-echo "top_min_v = $&top_min"
-echo "top_max_v = $&top_max"
+wrdata cdac.txt v(top) v(ref) v(xdut.vcm) i(Vref)
 .endc
 .end

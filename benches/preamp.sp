@@ -12,7 +12,8 @@ Vpa   vpa  0 {vdd}
 Vdda  vdda 0 {vdd}
 Vclk  clk_src 0 PULSE(0 {vdd} 0 1n 1n 30.25n 62.5n)
 Rclk  clk_src clk 50
-Vstb  strobe 0 PULSE(0 {vdd} 31.75n 1n 1n 29.25n 62.5n)
+Vstb  stb_src 0 PULSE(0 {vdd} 31.75n 1n 1n 29.25n 62.5n)
+Rstb  stb_src strobe 50
 Vboost boost 0 PWL(0 {vdd} 624n {vdd} 625n 0)
 Ven   en   0 PWL(0 {vdd} 749n {vdd} 750n 0)
 
@@ -35,29 +36,10 @@ Cq    q 0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(q) v(outp) v(outm) v(xpre.eq) i(vpa)
 tran 0.1n 875n
-meas tran q_neg find v(q) at=249n
-meas tran q_pos find v(q) at=436n
-meas tran q_over find v(q) at=186n
-meas tran vop find v(outp) at=531.25n
-meas tran vom find v(outm) at=531.25n
-meas tran eq_rise when v(xpre.eq)=0.6 rise=2
-meas tran eq_fall when v(xpre.eq)=0.6 fall=2
-meas tran ib avg i(vpa) from=560n to=620n
-meas tran il avg i(vpa) from=680n to=740n
-meas tran io avg i(vpa) from=840n to=870n
-let ok = (q_over gt 0.6) * (q_neg lt 0.6) * (q_pos gt 0.6)
-let gain_int = (vop - vom)/1m
-let eq_width_ns = (eq_fall - eq_rise)*1e9
-let i_boost_ua = -ib*1e6
-let i_low_ua = -il*1e6
-let i_off_na = -io*1e9
-echo "recovery_ok = $&ok"
-echo "gain_int = $&gain_int"
-echo "eq_width_ns = $&eq_width_ns"
-echo "i_boost_ua = $&i_boost_ua"
-echo "i_low_ua = $&i_low_ua"
-echo "i_off_na = $&i_off_na"
+wrdata preamp.txt v(q) v(outp) v(outm) v(xpre.eq) i(vpa)
 .endc
 .end

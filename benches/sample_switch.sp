@@ -1,4 +1,7 @@
-* sample_switch bench: on-resistance and track error at the sine's steepest point
+* Stillo sample_switch bench
+* ==========================================================================
+* sample_switch.sp    On-resistance and track error at the steepest slope
+* ==========================================================================
 
 .include ../spice/sample_switch.sp
 .param lsb   = {0.9/1024}
@@ -35,25 +38,13 @@ Cfast fast_vs 0 {cdac}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(dc_in) v(dc_vs) v(slow_src) v(slow_vs) v(fast_src) v(fast_vs)
 dc Vdc 0 0.9 0.01
-let ron = (v(dc_in) - v(dc_vs)) / 1u
-meas dc ron_max_ohm max ron
-meas dc ron_min_ohm min ron
-echo "ron_max_ohm = $&ron_max_ohm"
-echo "ron_min_ohm = $&ron_min_ohm"
+wrdata sample_switch_ron.txt v(dc_in) v(dc_vs)
 
 tran 0.1n 360n
-meas tran slow_ideal find v(slow_src) at=300n
-meas tran fast_ideal find v(fast_src) at=300n
-meas tran slow_held find v(slow_vs) at=300n
-meas tran fast_held find v(fast_vs) at=300n
-let slow_err = abs(slow_held - slow_ideal) / (0.9/1024)
-let fast_err = abs(fast_held - fast_ideal) / (0.9/1024)
-let slow_signed = (slow_held - slow_ideal) / (0.9/1024)
-let fast_signed = (fast_held - fast_ideal) / (0.9/1024)
-echo "track_err_lsb_slow = $&slow_err"
-echo "track_err_lsb_fast = $&fast_err"
-echo "track_signed_lsb_slow = $&slow_signed"
-echo "track_signed_lsb_fast = $&fast_signed"
+wrdata sample_switch_track.txt v(slow_src) v(slow_vs) v(fast_src) v(fast_vs)
 .endc
 .end

@@ -38,3 +38,118 @@ its cause and fix.
 The convert bench simulates 12.45 us of the whole converter at tt in 316 s
 of wall time on one ngspice thread (signoff sim, 2026-12-22), about 25 s per
 simulated microsecond. The CI wall time is not recorded yet.
+
+3 Block benches at corners
+--------------------------
+
+Each block bench was run once at every corner and at two supply crossings,
+ff_hot at 1.08 V and ss_cold at 1.32 V, with
+``signoff sim signoff/stillo.toml BENCH --corner C [--at vdd=V]`` on the
+schematic. The post scripts under measure/ make every figure from a wrdata
+record and exit non-zero when one cannot be made. The block budgets are
+stretch rows of signoff/stillo.toml, so they are printed and gate nothing.
+Figures in bold miss their budget. The passive corners were not crossed
+against the transistor corners.
+
+3.1 cdac
+  The table below gives the DAC figures. Charge lost is scaled to the 13
+  cycles that a conversion holds the top plate.
+
+  ====================  ======  ========  ========  ========  ========  ========
+  Figure                Budget  tt        ss_cold   ff_hot    ff_hot    ss_cold
+                                                              1.08 V    1.32 V
+  ====================  ======  ========  ========  ========  ========  ========
+  charge_lost_lsb_low   0.1     0.015     0.031     0.0017    **0.51**  0.031
+  charge_lost_lsb_high  0.1     0.0041    0.0066    0.015     0.014     0.0065
+  sample_err_lsb        0.25    0.10      **17.5**  0.16      0.17      0.089
+  top_min_v             0.15    0.175     0.184     0.167     0.168     0.183
+  top_max_v             1.15    1.014     1.013     1.015     1.016     1.012
+  vcm_droop_mv          80      46.3      44.0      47.0      46.3      46.4
+  vcm_wake_mv           5       **5.70**  **11.7**  1.40      1.39      **11.8**
+  iref_conv_ua          10      9.33      6.91      **13.4**  **13.4**  6.93
+  iref_pd_ua            0.1     0.064     0.043     0.099     0.100     0.043
+  gain_top                      0.487     0.486     0.489     0.489     0.486
+  ====================  ======  ========  ========  ========  ========  ========
+
+  The charge lost at 0.05 V with ff_hot at 1.08 V is the reset PMOS leaking.
+  The top plate sits at about 1.0 V there, and the PMOS gate is only about
+  80 mV above it at the low supply. At 1.32 V the same corner loses 0.0017 LSB.
+
+  The ss_cold sample error comes from the reset transmission gate. At
+  1.08 V and -40 C both halves pass the 0.64 V of vcm after the step with
+  little overdrive, so the top plate and the ref hold are still 7.5 mV apart
+  when rst_top falls. At 1.32 V the error is 0.09 LSB.
+
+  The wake figure is vcm 500 ns after en rises against its settled value.
+  The full-scale step at 2 us lifts vcm by about 45 mV, power-down begins
+  2 us later, and the keeper holds vcm where the divider left it (10 to
+  16 mV high). After en rises the divider restores it with a time constant
+  of about 1 us at tt and 1.5 us at ss_cold.
+
+  The reference current while converting follows the divider's rhigh
+  resistors, which are low at ff_hot.
+
+3.2 sample_switch
+  The table below gives the switch figures. The track errors are at the
+  steepest slope of each -1 dBFS sine and carry no budget.
+
+  =====================  ======  =====  =======  ======  ======  =======
+  Figure                 Budget  tt     ss_cold  ff_hot  ff_hot  ss_cold
+                                                         1.08 V  1.32 V
+  =====================  ======  =====  =======  ======  ======  =======
+  ron_max_ohm            2000    109    1921     41.0    79.0    161
+  ron_min_ohm                    15.7   18.2     16.0    19.8    12.7
+  track_signed_lsb_slow          -0.11  -0.14    -0.11   -0.12   -0.11
+  track_signed_lsb_fast          -4.37  -5.13    -4.30   -4.44   -4.31
+  =====================  ======  =====  =======  ======  ======  =======
+
+3.3 preamp
+  The table below gives the pre-amplifier figures. The boosted-current
+  budget holds at tt only. The equalize band of 4 to 12 ns is placed
+  around the planned 8 ns.
+
+  ===========  ======  ========  ========  ========  ========  ========
+  Figure       Budget  tt        ss_cold   ff_hot    ff_hot    ss_cold
+                                                     1.08 V    1.32 V
+  ===========  ======  ========  ========  ========  ========  ========
+  recovery_ok  1       1         **0**     1         1         **0**
+  gain_int     20-40   23.4      21.9      24.1      22.4      23.9
+  eq_width_ns  4-12    6.40      8.49      5.22      5.44      7.37
+  i_boost_ua   40      26.7      16.1      41.1      36.0      21.5
+  i_low_ua     4       1.08      0.60      1.70      1.55      1.38
+  i_off_na     10      **48.9**  **38.6**  **81.0**  **68.5**  **47.1**
+  out_cm_v             0.354     0.417     0.301     0.294     0.430
+  ===========  ======  ========  ========  ========  ========  ========
+
+  At ss_cold the first decision after the +0.5 V overdrive is wrong. The
+  single NMOS equalize switch leaves the outputs 12 mV apart while it is
+  on. When it opens, the first stage releases the overdrive's memory and the
+  output jumps to +186 mV, then decays with a time constant of about 7 ns.
+  It is still +11 mV at the strobe, where 0.12 mV should give about -3 mV.
+  At 1.32 V the decisions after both overdrives are wrong.
+
+  The off current is almost all the running clock. The same deck at tt,
+  run outside signoff with clk stopped and both inputs at 0 V while en is
+  low, gives 5.7 nA, and 45 nA with clk running. The clock edges reach the equalize generator's first gate,
+  whose output is restored from the pre-amplifier's supply.
+
+3.4 latch
+  The latch bench drives a 5 mV input of alternating sign at the tt
+  pre-amplifier output common mode (0.355 V) through 10 kOhm, with the
+  strobe at 16 MHz through 50 Ohm. The table below also gives runs with
+  ``--at vic`` set to each corner's own out_cm_v.
+
+  ================  ======  ====  ========  ======  ======  =======
+  Figure            Budget  tt    ss_cold   ff_hot  ff_hot  ss_cold
+                                                    1.08 V  1.32 V
+  ================  ======  ====  ========  ======  ======  =======
+  decide_ok         1       1     **0**     1       1       **0**
+  regen_ns          5       2.69  none      1.12    1.23    none
+  regen_ns, own cm  5             **7.29**  1.60            4.52
+  ================  ======  ====  ========  ======  ======  =======
+
+  At ss_cold with 0.355 V at its inputs the latch never resolves a negative
+  input, so no regeneration time can be made. At the ss_cold common mode of
+  0.417 V it decides right but takes 7.29 ns against the 5 ns budget. The
+  NMOS input pair (2 um by 0.25 um) has little overdrive at that common
+  mode and a threshold of about 0.35 V at -40 C.

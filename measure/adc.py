@@ -26,14 +26,14 @@ class RecordError(Exception):
 # Record
 # --------------------------------------------------------------------------
 
-def read_record(path, names):
+def read_record(path, names, scale="time"):
     """wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no such record")
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
-    if not header or header[0] != "time":
+    if not header or header[0] != scale:
         raise RecordError(f"{path}: no wrdata header")
     missing = [name for name in names if name not in header]
     if missing:
@@ -48,7 +48,7 @@ def read_record(path, names):
         raise RecordError(f"{path}: ragged rows")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise RecordError(f"{path}: bad values or time running back")
-    return {name: data[:, header.index(name)] for name in ["time"] + names}
+    return {name: data[:, header.index(name)] for name in [scale] + names}
 
 
 def crossings(time, value, level, rising):
@@ -61,6 +61,36 @@ def crossings(time, value, level, rising):
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(record, name, at, scale="time"):
+    """Linear interpolation, which must fall inside the record."""
+    axis = record[scale]
+    if not axis[0] <= at <= axis[-1]:
+        raise RecordError(f"{name} at {at:.6g} is outside the record")
+    return float(np.interp(at, axis, record[name]))
+
+
+def average(record, name, start, stop):
+    """Mean over a time window, trapezoidal like the meas avg of ngspice."""
+    time = record["time"]
+    if not (time[0] <= start < stop <= time[-1]):
+        raise RecordError(f"window {start:.6g} to {stop:.6g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, record[name])
+    area = np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2)
+    return float(area / (stop - start))
+
+
+def supply_value():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        fail("SIGNOFF_VDD is not set")
+    try:
+        return float(text)
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {text!r}")
 
 
 # --------------------------------------------------------------------------

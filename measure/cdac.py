@@ -1,0 +1,105 @@
+# ==========================================================================
+# cdac.py    DAC block figures from the cdac bench record
+# ==========================================================================
+"""The bench runs four conversions on the DAC alone: A at 0.05 V with a far
+code held, B at 0 V, C a step to 0.9 V with a far code held, and D a long
+track at 0.9 V with a window step. Then it powers down from 4 to 10 us."""
+
+import argparse
+
+import adc
+
+NAMES = ["v(top)", "v(ref)", "v(xdut.vcm)", "i(Vref)"]
+PERIOD = 62.5e-9
+LSB_SPAN = 1024
+
+# times in cycles of the bench's schedule
+WINDOW_LOW = 58.9
+WINDOW_HIGH = 59.9
+HOLD_LOW = (3.5, 3.9, 4.5, 15.9)
+HOLD_HIGH = (35.5, 35.9, 36.5, 47.9)
+STEP_SAMPLE = 35.9
+
+# times in seconds
+STEP = 2.0e-6
+VCM_BEFORE = 1.99e-6
+VCM_AFTER = 2.2e-6
+WAKE = 10.5e-6
+SETTLED = 15.99e-6
+CONVERTING = (0.0, 3e-6)
+POWER_DOWN = (7e-6, 10e-6)
+TOP_RANGE = (0.0, 4e-6)
+
+# the hold intervals span 11.8 cycles, scaled to the 13 a conversion can hold
+HELD_CYCLES = 11.8
+CONVERSION_CYCLES = 13
+
+
+def difference(record, cycles):
+    at = cycles * PERIOD
+    return adc.value_at(record, "v(top)", at) - adc.value_at(record, "v(ref)", at)
+
+
+def top_gain(record, vref):
+    """Top-plate volts for one input volt, from the 32-LSB window step."""
+    step = difference(record, WINDOW_HIGH) - difference(record, WINDOW_LOW)
+    gain = step * LSB_SPAN / (32 * vref)
+    if gain <= 0:
+        raise adc.RecordError(f"window step moves the top plate by {step * 1e3:.3f} mV")
+    return gain
+
+
+def charge_lost(record, times, volts_per_lsb):
+    first, second, third, fourth = (difference(record, t) for t in times)
+    drift = (second - first) + (fourth - third)
+    return abs(drift) * CONVERSION_CYCLES / HELD_CYCLES / volts_per_lsb
+
+
+def vcm_droop_mv(record):
+    time = record["time"]
+    before = adc.value_at(record, "v(xdut.vcm)", VCM_BEFORE)
+    window = (time >= STEP) & (time <= VCM_AFTER)
+    if not window.any():
+        raise adc.RecordError("no points after the input step")
+    vcm = record["v(xdut.vcm)"][window]
+    return 1000 * max(abs(vcm.max() - before), abs(vcm.min() - before))
+
+
+def figures(record, vref):
+    gain = top_gain(record, vref)
+    volts_per_lsb = gain * vref / LSB_SPAN
+    time = record["time"]
+    span = (time >= TOP_RANGE[0]) & (time <= TOP_RANGE[1])
+    vcm_final = adc.value_at(record, "v(xdut.vcm)", SETTLED)
+    return {
+        "gain_top": gain,
+        "charge_lost_lsb_low": charge_lost(record, HOLD_LOW, volts_per_lsb),
+        "charge_lost_lsb_high": charge_lost(record, HOLD_HIGH, volts_per_lsb),
+        "sample_err_lsb": abs(difference(record, STEP_SAMPLE) - difference(record, WINDOW_LOW))
+        / volts_per_lsb,
+        "vcm_droop_mv": vcm_droop_mv(record),
+        "vcm_wake_mv": 1000 * abs(adc.value_at(record, "v(xdut.vcm)", WAKE) - vcm_final),
+        "vcm_v": vcm_final,
+        "iref_conv_ua": -1e6 * adc.average(record, "i(Vref)", *CONVERTING),
+        "iref_pd_ua": -1e6 * adc.average(record, "i(Vref)", *POWER_DOWN),
+        "top_min_v": float(record["v(top)"][span].min()),
+        "top_max_v": float(record["v(top)"][span].max()),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--record", default=None)
+    args = parser.parse_args()
+    vref = adc.vref_value()
+    try:
+        record = adc.read_record(args.record or adc.record_path("cdac.txt"), NAMES)
+        found = figures(record, vref)
+    except adc.RecordError as error:
+        adc.fail(str(error))
+    for name, value in found.items():
+        adc.report(name, value)
+
+
+if __name__ == "__main__":
+    main()

@@ -29,6 +29,9 @@ The figures below are from the schematic at tt, through `signoff sim` on
 | off current | 49 nA (budget 10 nA, open) |
 | equalize pulse width | 6.4 ns |
 
+The block benches at every corner and at the supply crossings are recorded
+in the design notes, Section 3, with the block budgets that they miss.
+
 ## 2 Tools
 
 The project needs the installed sign-off command `signoff`. Only a last line
