@@ -68,6 +68,36 @@ def crossings(time, value, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def value_at(record, name, at, scale="time"):
+    """Linear interpolation, which must fall inside the record."""
+    axis = record[scale]
+    if not axis[0] <= at <= axis[-1]:
+        raise RecordError(f"{name} at {at:.6g} is outside the record")
+    return float(np.interp(at, axis, record[name]))
+
+
+def average(record, name, start, stop):
+    """Mean over a time window, trapezoidal like the meas avg of ngspice."""
+    time = record["time"]
+    if not (time[0] <= start < stop <= time[-1]):
+        raise RecordError(f"window {start:.6g} to {stop:.6g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, record[name])
+    area = np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2)
+    return float(area / (stop - start))
+
+
+def supply_value():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        fail("SIGNOFF_VDD is not set")
+    try:
+        return float(text)
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {text!r}")
+
+
 # --------------------------------------------------------------------------
 # Conversions
 # --------------------------------------------------------------------------
