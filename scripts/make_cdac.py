@@ -129,10 +129,14 @@ def build():
         lines.append(f"XCatt_{index} top vss cap_cmim w=21.6u l=21.6u")
     for index in range(4):
         lines.append(f"XCref_{index} ref vss cap_cmim w=21.6u l=21.6u")
-    lines.append("* Both halves of the reset are near threshold at vcm at ss_cold, about 2.8 kOhm at")
-    lines.append("* 24u, so the top plate settles in 9 time constants of the reset; ref keeps the same W/C.")
-    lines += gate_tg("RSTtop", "top", "vcm", "rst", "rst_b", 24.0)
-    lines += gate_tg("RSTref", "ref", "vcm", "rst", "rst_b", 12.0)
+    lines.append("* At ss_cold the NMOS carries the reset up to 0.5 V and is off at vcm, where the PMOS")
+    lines.append("* takes over (3.2 kOhm at 16u). L = 0.45u conducts better than 0.13u there and leaks")
+    lines.append("* 9 times less at ff_hot with 1.08 V, where window tests take the top plate to 1.02 V.")
+    lines.append("* ref keeps the same W/C.")
+    lines.append(mos("RSTtopn", "top", "rst", "vcm", "vss", "nmos", 24.0, fingers=12))
+    lines.append(mos("RSTtopp", "top", "rst_b", "vcm", "vdda", "pmos", 16.0, length=0.45, fingers=8))
+    lines.append(mos("RSTrefn", "ref", "rst", "vcm", "vss", "nmos", 12.0, fingers=6))
+    lines.append(mos("RSTrefp", "ref", "rst_b", "vcm", "vdda", "pmos", 8.0, length=0.45, fingers=4))
 
     section(lines, "Common-mode network")
     lines.append("* three equal rppd units of 36 kOhm set vcm to two thirds of vref, 8.3 uA at tt")

@@ -26,12 +26,12 @@ XRD  ck    ckrc  vss  rppd w=0.5u l=100u b=0                $ 52 kOhm delay
 XCD  ckrc  vss   cap_cmim w=10u l=10u                       $ 150 fF delay
 XMG7 ckd   ckrc  vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XMG8 ckd   ckrc  vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.17p ad=0.17p ps=1.8u pd=1.8u
-XMG9  eqn  ck    gn2  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG10 gn2  ckd   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG11 eqn  ck    vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG12 eqn  ckd   vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG13 eq   eqn   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG14 eq   eqn   vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMG9  eqn  ck    gn2  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ drives 4u of PMOS gate
+XMG10 gn2  ckd   vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMG11 eqn  ck    vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMG12 eqn  ckd   vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMG13 eq   eqn   vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMG14 eq   eqn   vdda vdda sg13_lv_pmos w=2u   l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
 
 * tail currents, 2u/2u units mirrored from the bias diode
 XMT1 tl    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=1  as=0.58p ad=0.58p ps=4.6u pd=4.6u   $ low bias
@@ -60,8 +60,12 @@ XCC1 o1m   outp  cap_cmim w=2u l=2u                          $ about 7 fF
 XCC2 o1p   outm  cap_cmim w=2u l=2u
 
 * equalize switches
-XME1 o1m   eq    o1p  vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XME2 outp  eq    outm vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+* Transmission gates, because an NMOS alone is near threshold at the 0.55 V of the
+* first stage at ss_cold and left 12 mV after a 0.5 V overdrive.
+XME1  o1m  eq    o1p  vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XME1P o1m  eqn   o1p  vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XME2  outp eq    outm vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XME2P outp eqn   outm vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
 
 * off state
 XMO1 o1m   ena   vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
