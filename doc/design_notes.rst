@@ -46,15 +46,68 @@ its cause and fix.
   the gates of the pre-amplifier's tail mirrors on nbias inside the
   beta-multiplier loop. This is open.
 
+1.7 Top-plate reset at ss_cold
+  With the first cut's 4u transmission gate, convert failed all nine
+  conversions at ss_cold (convert, ss_cold, signoff sim). At -40 C and
+  1.08 V the reset NMOS is off at the 0.6 V of vcm and the PMOS is barely
+  on, about 17 kOhm together, and the parked DAC left the top plate at
+  0.07 V, so every reset had to carry the whole input back. The top plate
+  was still 72 mV from vcm when rst_top fell. Three changes fixed it. The
+  controller now returns the array to tracking on the edge that gives the
+  code, so the bottom plates meet the new input before the reset closes and
+  the reset only carries the input step. The reset NMOS is 24u, and the
+  PMOS is 16u at L = 0.45u, which in the kit's models conducts better at
+  ss_cold than 0.13u and leaks nine times less at ff_hot. The ref switch keeps
+  the same W/C. convert then passes at ss_cold with max_err_lsb 0.37.
+
+1.8 vcm divider on rhigh
+  The vcm divider was three rhigh units, whose resistance doubles from
+  ff_hot to ss_cold (23.6 to 52 kOhm for one unit). vcm charged with a time
+  constant of 2 us at ss_cold and was 0.48 V when reset was released, and
+  the vref current reached 13.4 uA at ff_hot. The divider is now rppd,
+  which moves by 9% over the corners.
+
+1.9 Switch opened by en read as a sample
+  The wake post script counted the sampling switch opening at en fall as an
+  abandoned conversion. The converter benches now record en, and a sampling
+  edge while en is low is no sample.
+
+1.10 Equalize switch at ss_cold
+  The preamp bench missed its recovery figure at ss_cold. The single NMOS
+  equalize switch is near threshold at the first stage's 0.55 V and left
+  the outputs 12 mV apart after a 0.5 V overdrive. Both equalize switches
+  are now transmission gates (recovery_ok 1 at ss_cold and tt, preamp
+  bench, signoff sim).
+
+1.11 Reset leak at ff_hot with 1.08 V
+  At ff, 85 C and 1.08 V a window test with a far kept code takes the top
+  plate to 1.02 V, 60 mV under the reset PMOS gate. The cdac bench then
+  loses 0.26 LSB at 0.05 V (0.51 LSB with the first cut's 4u at 0.13u),
+  against 0.1 LSB. Shrinking the PMOS would undo 1.7, so the crossing is
+  kept as the stretch row cdac_charge_lost_low_1v08 and listed as open.
+
 2 Simulation cost
 -----------------
 
 The convert bench simulates 12.45 us of the whole converter at tt in 316 s
 of wall time on one ngspice thread (signoff sim, 2026-12-22), about 25 s per
-simulated microsecond. The CI wall time is not recorded yet.
+simulated microsecond, and in 371 s inside the CI run, where eight runs
+share the machine (30 s per microsecond).
+
+The whole CI run (.ci/run on a clean clone, 2026-12-22) took 22 min 49 s
+of wall time and 127 CPU minutes on 8 cores. The converter benches simulated
+236 us of converter time in all (convert 3 x 12.45 us, dc 8 x 9.1 us, delta
+3 x 15.1 us, wake 3 x 10.2 us, power 3 x 10.9 us, sleep 5.1 us and the
+planted fault's convert run of 12.45 us). The 30 samples of the offset bench and the five dc samples
+are the largest shares after the converter benches.
 
 3 Block benches at corners
 --------------------------
+
+The tables of this section were made before the changes of 1.7, 1.8 and
+1.10, and keep the figures that led to them. The present design's figures
+at tt, ss_cold and ff_hot are in the CI report (build/signoff/stillo/
+report.json), and its crossing runs are given after each table.
 
 Each block bench was run once at every corner and at two supply crossings,
 ff_hot at 1.08 V and ss_cold at 1.32 V, with
@@ -103,6 +156,11 @@ against the transistor corners.
   The reference current while converting follows the divider's rhigh
   resistors, which are low at ff_hot.
 
+  Rerun with the present reset and divider at ff_hot with 1.08 V (cdac,
+  signoff sim): charge_lost_lsb_low 0.26 (open, see 1.11),
+  charge_lost_lsb_high 0.058, sample_err_lsb 0.13, vcm_wake_mv 3.3,
+  iref_conv_ua 10.23 (open, 0.23 uA over), top plate 0.174 to 1.015 V.
+
 3.2 sample_switch
   The table below gives the switch figures. The track errors are at the
   steepest slope of each -1 dBFS sine and carry no budget.
@@ -141,6 +199,10 @@ against the transistor corners.
   output jumps to +186 mV, then decays with a time constant of about 7 ns.
   It is still +11 mV at the strobe, where 0.12 mV should give about -3 mV.
   At 1.32 V the decisions after both overdrives are wrong.
+
+  Rerun with transmission-gate equalize switches (preamp, signoff sim):
+  recovery_ok 1 at ss_cold and at tt, gain_int 21.5 and 23.3, eq_width_ns
+  9.0 and 6.6. The 1.32 V crossing was not rerun.
 
   The off current is almost all the running clock. The same deck at tt,
   run outside signoff with clk stopped and both inputs at 0 V while en is

@@ -4,45 +4,106 @@ Stillo design review
 1 Findings
 ----------
 
-The table below holds each finding of the review of the architecture, with its
-failing case, severity, fix and the run that covers it. A run marked pending is
-listed in signoff/pending.
+The architecture was reviewed before any circuit work, and a second review
+of the plan added four cases. The table below holds each finding with its
+failing case, severity, fix and the run that covers it. Figures are from the
+schematic. "CI" is the whole ``signoff run`` of the project at tt, ss_cold
+and ff_hot, whose report is build/signoff/stillo/report.json. A run marked
+pending is listed in signoff/pending.
 
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| Id  | Failing case                             | Sev.   | Fix                                      | Run                                              |
-+=====+==========================================+========+==========================================+==================================================+
-| R1  | Window test with a far kept code puts    | high   | Attenuation capacitor (a = 0.5), vcm     | convert top_min_v and top_max_v (tt: 0.142 and   |
-|     | the top plate below ground, and the      |        | 0.60 V, NMOS input pair, transmission-   | 0.959 V, schematic, signoff sim 2026-12-22; the  |
-|     | reset NMOS turns on                      |        | gate reset                               | 0.15 V bound is missed by 8 mV); cdac bench      |
-|     |                                          |        |                                          | charge lost, not yet in a CI row                 |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| R2  | vcm source in the tracking loop gives a  | medium | Decoupled vcm with keeper and divider    | cdac bench stretch rows: sample error 17.5 LSB   |
-|     | 19 LSB sample error                      |        |                                          | at ss_cold against 0.25 LSB (0.09 to 0.17 LSB    |
-|     |                                          |        |                                          | elsewhere), vcm droop 44 to 47 mV; wake and      |
-|     |                                          |        |                                          | sleep pending                                    |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| R3  | Miller pre-amplifier does not recover    | medium | Equalization after each DAC edge, gain   | preamp bench recovery_ok: 1 at tt and ff_hot,    |
-|     | from a 0.5 V overdrive                   |        | 20 to 40 at the strobe                   | 0 at ss_cold (1.08 and 1.32 V), schematic;       |
-|     |                                          |        |                                          | convert conversion 7 lands at mid-scale (tt)     |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| R4  | en does not stop the controller          | medium | en gates the schedule and the strobe     | tests/rtl/tb_sar_ctrl.sv en-drop case (pytest);  |
-|     |                                          |        |                                          | sleep bench pending                              |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| R5  | Sampling-switch distortion missing from  | medium | SNDR sine at bin 13, track error into    | sample_switch bench, not yet in a CI row; model  |
-|     | the SNDR budget                          |        | the model                                | pending                                          |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| R6  | Delta energy ratio has a floor above     | medium | Floor stated, row stays stretch          | power bench pending                              |
-|     | 0.70                                     |        |                                          |                                                  |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| S1  | SNDR row passes with no capacitor        | high   | Model applies fixed-seed unit mismatch   | model pending                                    |
-|     | mismatch in the model                    |        | over several seeds, worst SNDR printed   |                                                  |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| S2  | Reset PMOS leaks at ff, 85 C, 1.08 V     | high   | a = 0.5 and vcm 0.60 V keep the top      | cdac bench at ff_hot with vdd 1.08 V: charge     |
-|     | with the top plate at 1.145 V            |        | plate below 1.05 V                       | lost 0.51 LSB at 0.05 V, budget 0.1 LSB missed   |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| S3  | Controller cannot make an 8 ns equalize  | medium | Pulse generated by transistors in the    | preamp bench eq_width_ns, 5.2 to 8.5 ns over     |
-|     | pulse                                    |        | preamp from the clock edge               | corners and crossings (schematic)                |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
-| S4  | en dropped right after valid loses the   | medium | Kept MSBs updated on the same edge as    | tests/rtl/tb_sar_ctrl.sv burst case (pytest)     |
-|     | kept MSBs                                |        | dout                                     |                                                  |
-+-----+------------------------------------------+--------+------------------------------------------+--------------------------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+   * - R1
+     - A window test with a far kept code puts the top plate below ground,
+       and the reset NMOS turns on
+     - high
+     - Attenuation capacitor (a = 0.49), vcm 0.60 V, NMOS input pair,
+       transmission-gate reset
+     - convert top_min_v and top_max_v at every corner, 0.191 to 0.978 V
+       (CI); cdac charge_lost_lsb_low and _high at every corner, at most
+       0.065 LSB (CI)
+   * - R2
+     - The vcm source in the tracking loop gives a 19 LSB sample error
+     - medium
+     - vcm decoupled by 43 pF, keeper, rppd divider; the array tracks the
+       new input before the reset closes, and the reset is sized for
+       ss_cold
+     - cdac sample_err_lsb at every corner, at most 0.12 LSB, vcm droop
+       47 mV (CI); convert's 0.8 V jumps pass at ss_cold (CI); wake and
+       sleep (CI)
+   * - R3
+     - The Miller pre-amplifier does not recover from a 0.5 V overdrive
+     - medium
+     - Both stages equalized by transmission gates for 5 to 9 ns after each
+       clock edge; integrated gain 21.5 to 24.1
+     - preamp recovery_ok 1 at every corner (CI); convert conversion 7, a
+       fallback that lands at code 512 (CI)
+   * - R4
+     - en does not stop the controller
+     - medium
+     - en gates the schedule and the strobe; rst_n marks the kept MSBs
+       invalid
+     - tests/rtl/tb_sar_ctrl.sv, en dropped at cycle 7 and held low for
+       10 us with start high (pytest); sleep with clk running and start
+       high, 0.085 uA at tt (CI); wake after rst_n takes the full path (CI)
+   * - R5
+     - Sampling-switch distortion is missing from the SNDR budget
+     - medium
+     - SNDR sine at bin 13; track error from a sample_switch run goes into
+       the model
+     - sample_switch ron and track error at every corner (CI); the model
+       is pending
+   * - R6
+     - The delta-energy ratio has a floor above 0.70
+     - medium
+     - Floor stated; the row stays a printed stretch figure
+     - power delta_ratio at every corner, 0.78 to 0.79 (CI)
+   * - S1
+     - The SNDR row can pass with no capacitor mismatch in the model
+     - high
+     - The model must apply fixed-seed unit-capacitor mismatch from a cdac
+       run at its corner to the bit weights, over several seeds, and print
+       the worst SNDR
+     - not built yet; the rule stands in the pending row of sndr
+   * - S2
+     - The reset PMOS leaks at ff, 85 C and 1.08 V with the top plate near
+       the supply
+     - high
+     - a = 0.49 and vcm 0.60 V keep the top plate at or below 1.02 V; the
+       reset PMOS is 16u at L = 0.45u
+     - cdac at ff_hot with 1.08 V, stretch row cdac_charge_lost_low_1v08
+       (CI): 0.26 LSB against 0.1 LSB, still open and listed
+   * - S3
+     - The controller cannot make an 8 ns equalize pulse
+     - medium
+     - The pulse is made by transistors in the preamp from the clock edge,
+       gated by boost; the controller has no delays
+     - preamp eq_width_ns at every corner, 5.3 to 9.0 ns (CI)
+   * - S4
+     - en dropped right after valid loses the kept MSBs, so delta readout
+       never begins
+     - medium
+     - The kept MSBs and their valid flag change on the same edge as dout
+     - tests/rtl/tb_sar_ctrl.sv one-reading bursts (pytest)
+
+2 Second review, by case
+------------------------
+
+The four cases of the second review of the plan are resolved as follows.
+
+1. Not built yet. The model does not exist; its mismatch rule is written
+   into the pending row of sndr.
+2. Still open and listed. The suggested a = 0.5 and vcm = 0.60 V are
+   built, and the cdac bench runs at ff_hot with 1.08 V in CI, but the
+   reset PMOS still loses 0.26 LSB there.
+3. Fixed. The equalize pulse is generated in the preamp and its width is
+   printed at every corner.
+4. Fixed. The controller updates the kept MSBs with dout, and the Icarus
+   testbench runs the one-reading burst.

@@ -1,44 +1,107 @@
 # Stillo
 
-Stillo is a 10-bit, 1 MS/s SAR ADC on IHP SG13G2 with delta readout. The five
-MSBs of the last code are kept, two window decisions test the new sample
-against that 32-LSB range, and only the five LSBs are searched when it holds.
+Stillo is a 10-bit, 1 MS/s SAR ADC on IHP SG13G2 for the diagnostics monitor
+of an optical transceiver. It converts 0 to 0.9 V from a 16 MHz clock in 16
+cycles a conversion. Its technique is delta readout: the five MSBs of the last
+code are kept, two window decisions test the new sample against that 32-LSB
+range, and only the five LSBs are searched when it holds (seven decisions in
+place of ten). Otherwise a full search follows in the same 16 cycles. The
+kept MSBs survive power-down, so the first conversion after a wake-up can
+already take the delta path.
 
-## 1 State
+## 1 Design
 
-The converter is not signed off; the last line of `signoff run` is SIGNOFF
-OPEN. The leaf blocks (spice/) and the controller (rtl/sar_ctrl.sv) exist as a
-first cut, and the whole converter converts the step sequence at tt.
-signoff/pending lists every open row and part.
+The converter is single-ended, with bottom-plate sampling on a binary DAC in
+MSB, LSB and window sections. An attenuation capacitor keeps the top plate
+between 0.17 and 1.02 V on every path, so the transmission-gate reset to vcm
+(0.60 V) never conducts in a window test. The comparator is a two-stage
+Miller pre-amplifier, equalized after each clock edge and boosted only while
+deciding, followed by a StrongARM latch. A SystemVerilog controller runs the
+search and is co-simulated in ngspice through d_cosim.
 
-The figures below are from the schematic at tt, through `signoff sim` on
-2026-12-22 (convert and preamp benches).
+```
+            vref ---------------------------+
+             |                              |
+   vin --[sample_switch]--vs--+       +-----v------+    +--[bias]--nbias---+
+                              |       | vcm network|    |                  |
+                         +----v-------v---+  top    +--v---------+  op/on  +-------+  cmp
+                         |      cdac      |-------->|   preamp   |-------->| latch |----+
+                         | MSB LSB WINDOW |   ref   | 2-stage,   |         | Strong|    |
+                         | atten. cap, TG |-------->| Miller, eq |         | ARM+SR|    |
+                         | reset to vcm   |         +-----^------+         +---^---+    |
+                         +-------^--------+               | boost              | strobe |
+                                 | b[9:0] win sample rst_top                   |        |
+                         +-------+--------------------------------------------+--------v--+
+                         |                sar_ctrl.sv (d_cosim, Icarus)                    |
+                         +--^-----^-----^------^----------^--------------------------|-----+
+                           clk  rst_n   en   start    full_only           dout[9:0] valid delta
+```
 
-| Figure | Value | Run |
-|---|---|---|
-| convert.failures (function_typical) | 0 of 9 conversions | convert, tt, schematic |
-| convert.max_err_lsb | 0.25 LSB | convert, tt, schematic |
-| convert.top_min_v, top_max_v | 0.142 V, 0.959 V | convert, tt, schematic |
+The sources are laid out as follows.
 
-| Preamp figure | Value |
+| Path | Content |
 |---|---|
-| integrated gain at the strobe | 23.4 |
-| 0.12 mV resolved after 0.5 V overdrive | yes |
-| boosted current | 26.7 uA |
-| low-bias current | 1.08 uA |
-| off current | 49 nA (budget 10 nA, open) |
-| equalize pulse width | 6.4 ns |
+| spice/ | leaf blocks sample_switch, cdac, preamp, latch, bias; comparator and stillo above them |
+| scripts/make_cdac.py | generator of spice/cdac.sp, which is committed |
+| rtl/ | controller and its d_cosim wrapper |
+| benches/ | ngspice decks, one for each [[bench]] of signoff/stillo.toml |
+| measure/ | post scripts that make the figures from the bench records |
+| tests/ | pytest tests of the scripts, the controller testbench, the planted fault |
+| doc/ | design notes and the design review |
 
-The block benches at every corner and at the supply crossings are recorded
-in the design notes, Section 3, with the block budgets that they miss.
+## 2 Results
 
-## 2 Tools
+The converter is not signed off. The last line of `signoff run` is SIGNOFF
+OPEN, and signoff/pending lists every open row and every part not built yet:
+the model, the controller's own bench and flow, the drawn comparator core and
+three of the planted faults. Only a last line of SIGNOFF PASS is signed off.
 
-The project needs the installed sign-off command `signoff`. Only a last line
-of SIGNOFF PASS is signed off.
+The table below gives each row of the specification as the CI run of
+2026-12-22 measured it (`signoff run signoff/stillo.toml`, report in
+build/signoff/stillo/report.json). Every figure is from the schematic, with
+estimated wire loads and no extracted layout. Where a row holds at every
+corner, the worst of tt, ss_cold and ff_hot is given.
 
-The main job runs the converter on the convert sequence at tt and prints each
-code and its path. The second command runs the tests and the whole sign-off.
+| Row | Figure | Limit | Worst value | Corners |
+|---|---|---|---|---|
+| function_typical | convert.failures | 0 | 0 of 9 conversions | tt |
+| function | convert.failures | 0 | 0 of 9 (max_err 0.73 LSB) | all |
+| linearity | dc.max_err_lsb | 1 LSB | 0.75 LSB | all |
+| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.74 LSB, 5 samples | tt |
+| delta_match | delta.max_diff_lsb | 1 LSB | 1 LSB | all |
+| delta_path | delta.fallbacks | 0 | 0 | all |
+| wake | wake.max_diff_lsb | 1 LSB | 0 LSB | all |
+| noise | noise.vn_uv | 260 uV | 219 uV, estimate on the schematic | all |
+| sndr | model.sndr_db | 55 dB | not built | |
+| power | power.full_uw | 150 uW | 27.5 uW | tt |
+| sleep | sleep.i_ua | 0.5 uA | 0.085 uA | tt |
+| model_match | model.max_diff_lsb | 1 LSB | not built | |
+| startup | startup.settle_ns | 400 ns | 380 ns | all |
+| logic_bench, logic_reset | rtl | 0 | not built | |
+| flow rows | flow | 0 | not built | |
+| delta_energy (stretch) | power.delta_ratio | 0.70 | 0.787, missed | all |
+| offset_sigma (stretch) | offset.vos_mv | 3 mV | 3.13 mV, missed | tt, 30 samples |
+
+The delta-energy ratio has a floor. When every decision costs the same
+energy, seven decisions and a fixed share F per conversion give
+(7a + F)/(10a + F), which is above 0.70 for any F. Only cheaper window
+decisions can go below it.
+
+## 3 Tools
+
+The project needs the installed sign-off command `signoff`, with ngspice 45,
+Icarus Verilog, Verilator and Yosys on the path, and the IHP SG13G2 PDK
+under PDK_ROOT. Python 3 with NumPy and pytest runs the post scripts and
+tests.
+
+The first command runs the converter on the convert sequence at tt and
+prints each code and its path. The second runs the tests and the whole
+sign-off, as CI does (.ci/run).
 
     make sim BENCH=convert CORNER=tt
     make test
+
+The block budgets of the architecture are stretch rows of the project's own
+configuration, printed at every corner. The design notes keep each failure
+met on the way, the block figures at the supply crossings and the simulation
+cost.
