@@ -4,6 +4,7 @@
 """Reads the wrdata records of the converter benches and turns them into
 conversions: the input at the sampling edge, the code, and the path taken."""
 
+import argparse
 import math
 import os
 import sys
@@ -89,13 +90,7 @@ def average(record, name, start, stop):
 
 
 def supply_value():
-    text = os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        fail("SIGNOFF_VDD is not set")
-    try:
-        return float(text)
-    except ValueError:
-        fail(f"SIGNOFF_VDD is not a number: {text!r}")
+    return environment_value("SIGNOFF_VDD")
 
 
 # --------------------------------------------------------------------------
@@ -194,10 +189,29 @@ def record_path(default):
 
 
 def vref_value():
-    text = os.environ.get("SIGNOFF_VREF")
+    return environment_value("SIGNOFF_VREF")
+
+
+def environment_value(name):
+    text = os.environ.get(name)
     if text is None:
-        fail("SIGNOFF_VREF is not set")
+        fail(f"{name} is not set")
     try:
         return float(text)
     except ValueError:
-        fail(f"SIGNOFF_VREF is not a number: {text!r}")
+        fail(f"{name} is not a number: {text!r}")
+
+
+def post(record_name, names, figures, parameter):
+    """Reports every figure that figures(record, parameter) makes of the
+    bench record, given by --record or found in SIGNOFF_DIR."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--record", default=None)
+    args = parser.parse_args()
+    try:
+        record = read_record(args.record or record_path(record_name), names)
+        found = figures(record, parameter)
+    except RecordError as error:
+        fail(str(error))
+    for name, value in found.items():
+        report(name, value)

@@ -5,8 +5,6 @@
 code held, B at 0 V, C a step to 0.9 V with a far code held, and D a long
 track at 0.9 V with a window step. Then it powers down from 4 to 10 us."""
 
-import argparse
-
 import adc
 
 NAMES = ["v(top)", "v(ref)", "v(xdut.vcm)", "i(Vref)"]
@@ -88,17 +86,7 @@ def figures(record, vref):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--record", default=None)
-    args = parser.parse_args()
-    vref = adc.vref_value()
-    try:
-        record = adc.read_record(args.record or adc.record_path("cdac.txt"), NAMES)
-        found = figures(record, vref)
-    except adc.RecordError as error:
-        adc.fail(str(error))
-    for name, value in found.items():
-        adc.report(name, value)
+    adc.post("cdac.txt", NAMES, figures, adc.vref_value())
 
 
 if __name__ == "__main__":

@@ -7,22 +7,9 @@ energy ratio equals the power ratio."""
 
 import argparse
 
-import numpy as np
-
 import adc
 
 NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)", "i(vdda)"] + adc.CODE_BITS
-
-
-def mean_power(record, start, stop, vdd):
-    time = record["time"]
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise adc.RecordError("too few points in a power window")
-    # current into the positive terminal of the source is negative when it delivers
-    current, span = record["i(vdda)"][inside], time[inside]
-    charge = -float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(span)))
-    return vdd * charge / (time[inside][-1] - time[inside][0])
 
 
 def powers(record, found, vdd):
@@ -31,8 +18,9 @@ def powers(record, found, vdd):
     if len(full) < 3 or len(delta) < 3:
         raise adc.RecordError(f"{len(full)} full and {len(delta)} delta conversions, 3 of each needed")
     # skip the first of each mode, which follows the mode change
-    full_w = mean_power(record, full[1]["sample_s"], full[-1]["sample_s"], vdd)
-    delta_w = mean_power(record, delta[1]["sample_s"], delta[-1]["sample_s"], vdd)
+    # current into the positive terminal is negative while the source delivers
+    full_w = -vdd * adc.average(record, "i(vdda)", full[1]["sample_s"], full[-1]["sample_s"])
+    delta_w = -vdd * adc.average(record, "i(vdda)", delta[1]["sample_s"], delta[-1]["sample_s"])
     if full_w <= 0 or delta_w <= 0:
         raise adc.RecordError("the supply delivers nothing")
     return full_w, delta_w

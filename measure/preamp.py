@@ -5,8 +5,6 @@
 other way, then -0.5 V and +0.12 mV, then 1 mV for the gain. Boost falls at
 624 ns and en at 750 ns."""
 
-import argparse
-
 import adc
 
 NAMES = ["v(q)", "v(outp)", "v(outm)", "v(xpre.eq)", "i(vpa)"]
@@ -64,17 +62,7 @@ def figures(record, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--record", default=None)
-    args = parser.parse_args()
-    vdd = adc.supply_value()
-    try:
-        record = adc.read_record(args.record or adc.record_path("preamp.txt"), NAMES)
-        found = figures(record, vdd)
-    except adc.RecordError as error:
-        adc.fail(str(error))
-    for name, value in found.items():
-        adc.report(name, value)
+    adc.post("preamp.txt", NAMES, figures, adc.supply_value())
 
 
 if __name__ == "__main__":

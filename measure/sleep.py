@@ -15,15 +15,6 @@ SETTLE_S = 1e-6
 WINDOW_S = 1e-6
 
 
-def mean_current(time, current, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise adc.RecordError("too few points in the current window")
-    span, value = time[inside], current[inside]
-    # current into the positive terminal is negative while the source delivers
-    return -float(np.sum((value[1:] + value[:-1]) / 2 * np.diff(span))) / (span[-1] - span[0])
-
-
 def sleep_current(record):
     time, enable = record["time"], record["v(en)"]
     level = np.max(enable) / 2
@@ -37,8 +28,9 @@ def sleep_current(record):
         raise adc.RecordError("the current window starts less than 1 us after en fell")
     if np.any(enable[time >= falls[0] + 1e-9] > level):
         raise adc.RecordError("en rises again")
-    supply = mean_current(time, record["i(vdda)"], start, stop)
-    reference = mean_current(time, record["i(vref)"], start, stop)
+    # current into the positive terminal is negative while the source delivers
+    supply = -adc.average(record, "i(vdda)", start, stop)
+    reference = -adc.average(record, "i(vref)", start, stop)
     return supply, reference
 
 
