@@ -3,11 +3,10 @@
 * latch.sp    Regeneration time and decisions at 5 mV
 * ==========================================================================
 .include ../spice/latch.sp
+.include ../spice/preamp.sp
+.include ../spice/bias.sp
 
-* input common mode at the pre-amplifier's output
-* The value is the tt one. The preamp bench prints out_cm_v at each corner
-* (0.417 V at ss_cold, 0.301 V at ff_hot), and --at vic gives it here.
-.param vic   = 0.355
+.param vcm   = 0.6
 .param vdiff = 5m
 
 Vdda  vdda 0 {vdd}
@@ -17,11 +16,21 @@ Vstb  stb_src 0 PULSE(0 {vdd} 31.75n 1n 1n 29.25n 62.5n)
 Rstb  stb_src strobe 50
 Cstb  strobe 0 8f
 
+* input common mode
+* A boosted pre-amplifier with both inputs at vcm and its equalizer off sets
+* the latch's input common mode at each corner, as in the converter.
+Vcm   cm   0 {vcm}
+Vboost boost 0 {vdd}
+Vclk  clk  0 0
+Xbias vdda 0 vdda nbias bias
+Xrep  vdda 0 cm cm rep_p rep_m nbias boost vdda clk preamp
+
 * inputs, sign alternating each strobe so that q switches on every decision
 * The pre-amplifier's output is seen as about 10 kOhm and 5 fF, so the
 * latch's kickback settles as it would in the comparator.
-Vinp  inp_src 0 PULSE({vic+vdiff/2} {vic-vdiff/2} 7.5n 1n 1n 61.5n 125n)
-Vinm  inm_src 0 PULSE({vic-vdiff/2} {vic+vdiff/2} 7.5n 1n 1n 61.5n 125n)
+Vsign sign 0 PULSE(1 -1 7.5n 1n 1n 61.5n 125n)
+Binp  inp_src 0 V = (v(rep_p) + v(rep_m))/2 + v(sign)*{vdiff/2}
+Binm  inm_src 0 V = (v(rep_p) + v(rep_m))/2 - v(sign)*{vdiff/2}
 Rinp  inp_src inp 10k
 Rinm  inm_src inm 10k
 Cinp  inp 0 5f

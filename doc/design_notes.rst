@@ -86,6 +86,14 @@ its cause and fix.
   against 0.1 LSB. Shrinking the PMOS would undo 1.7, so the crossing is
   kept as the stretch row cdac_charge_lost_low_1v08 and listed as open.
 
+1.12 Latch at ss_cold
+  The latch bench first drove the latch at the tt output level of the
+  pre-amplifier (0.355 V), where at ss_cold it resolved no negative input,
+  and at the ss_cold level of 0.417 V it took 7.2 ns against 5 ns. The bench
+  now takes its common mode from a boosted pre-amplifier replica with both
+  inputs at vcm, so every corner sees its own level. The input pair and the
+  tail are now 4u, which gives 3.9 ns at ss_cold (latch, signoff sim).
+
 2 Simulation cost
 -----------------
 
@@ -210,10 +218,11 @@ against the transistor corners.
   whose output is restored from the pre-amplifier's supply.
 
 3.4 latch
-  The latch bench drives a 5 mV input of alternating sign at the tt
-  pre-amplifier output common mode (0.355 V) through 10 kOhm, with the
-  strobe at 16 MHz through 50 Ohm. The table below also gives runs with
-  ``--at vic`` set to each corner's own out_cm_v.
+  The table below is of the first latch and of the first bench, which
+  drove a 5 mV input of alternating sign at the tt pre-amplifier output
+  common mode (0.355 V) through 10 kOhm, with the strobe at 16 MHz through
+  50 Ohm. Its last row gives runs with the input level set to each
+  corner's own out_cm_v. The present latch and bench are in 1.12.
 
   ================  ======  ====  ========  ======  ======  =======
   Figure            Budget  tt    ss_cold   ff_hot  ff_hot  ss_cold

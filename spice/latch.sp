@@ -10,9 +10,9 @@ XMB3 clkl  stb    vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6
 XMB4 clkl  stb    vdda vdda sg13_lv_pmos w=2u   l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
 
 * input pair and tail
-XMT  tail  clkl   vss  vss  sg13_lv_nmos w=2u   l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XM1  xm    inp    tail vss  sg13_lv_nmos w=2u   l=0.25u as=0.58p ad=0.58p ps=4.6u pd=4.6u   $ 0.5 um2, 15 mV sigma
-XM2  xp    inm    tail vss  sg13_lv_nmos w=2u   l=0.25u as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XMT  tail  clkl   vss  vss  sg13_lv_nmos w=4u   l=0.13u as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XM1  xm    inp    tail vss  sg13_lv_nmos w=4u   l=0.25u as=1.16p ad=1.16p ps=8.6u pd=8.6u   $ 1 um2, 11 mV sigma; 4u for 4 ns at ss_cold
+XM2  xp    inm    tail vss  sg13_lv_nmos w=4u   l=0.25u as=1.16p ad=1.16p ps=8.6u pd=8.6u
 
 * regenerative pair
 XM3  lm    lp     xm   vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
