@@ -103,7 +103,9 @@ simulated microsecond, and in 371 s inside the CI run, where eight runs
 share the machine (30 s per microsecond).
 
 The whole CI run (.ci/run on a clean clone, 2026-12-22) took 22 min 49 s
-of wall time and 127 CPU minutes on 8 cores. The converter benches simulated
+of wall time and 127 CPU minutes on 8 cores. With the sleep and offset
+benches added at every corner, a later run took 26 min and 135 CPU minutes
+while other simulations shared the machine. The converter benches simulated
 236 us of converter time in all (convert 3 x 12.45 us, dc 8 x 9.1 us, delta
 3 x 15.1 us, wake 3 x 10.2 us, power 3 x 10.9 us, sleep 5.1 us and the
 planted fault's convert run of 12.45 us). The 30 samples of the offset bench and the five dc samples

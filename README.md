@@ -56,7 +56,7 @@ OPEN, and signoff/pending lists every open row and every part not built yet:
 the model, the controller's own bench and flow, the drawn comparator core and
 three of the planted faults. Only a last line of SIGNOFF PASS is signed off.
 
-The table below gives each row of the specification as the CI run of
+The table below gives each row of the specification as the last CI run of
 2026-12-22 measured it (`signoff run signoff/stillo.toml`, report in
 build/signoff/stillo/report.json). Every figure is from the schematic, with
 estimated wire loads and no extracted layout. Where a row holds at every
@@ -67,13 +67,13 @@ corner, the worst of tt, ss_cold and ff_hot is given.
 | function_typical | convert.failures | 0 | 0 of 9 conversions | tt |
 | function | convert.failures | 0 | 0 of 9 (max_err 0.73 LSB) | all |
 | linearity | dc.max_err_lsb | 1 LSB | 0.75 LSB | all |
-| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.74 LSB, 5 samples | tt |
+| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.63 LSB, 5 samples | tt |
 | delta_match | delta.max_diff_lsb | 1 LSB | 1 LSB | all |
 | delta_path | delta.fallbacks | 0 | 0 | all |
 | wake | wake.max_diff_lsb | 1 LSB | 0 LSB | all |
-| noise | noise.vn_uv | 260 uV | 219 uV, estimate on the schematic | all |
+| noise | noise.vn_uv | 260 uV | 216 uV, estimate on the schematic | all |
 | sndr | model.sndr_db | 55 dB | not built | |
-| power | power.full_uw | 150 uW | 27.5 uW | tt |
+| power | power.full_uw | 150 uW | 27.6 uW | tt |
 | sleep | sleep.i_ua | 0.5 uA | 0.085 uA | tt |
 | model_match | model.max_diff_lsb | 1 LSB | not built | |
 | startup | startup.settle_ns | 400 ns | 380 ns | all |
