@@ -15,12 +15,9 @@ BIT_WEIGHTS = [512, 256, 128, 64, 32, 16, 8, 4, 2, 1]
 # Device helpers
 # --------------------------------------------------------------------------
 def mos(name, drain, gate, source, bulk, kind, width, length=LENGTH, fingers=1):
-    finger = width / fingers
-    regions = fingers // 2 + 1
-    area = regions * finger * 0.29
-    perimeter = regions * 2 * (finger + 0.29)
+    # Junction areas are left to the kit, which computes them from w and ng.
     return (f"XM{name} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={width:g}u l={length:g}u "
-            f"ng={fingers} as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
+            f"ng={fingers}")
 
 
 def inverter(name, out, inp, n_width=0.5, p_width=1.0, length=LENGTH):

@@ -4,38 +4,38 @@
 .subckt latch vdda vss inp inm strobe q
 
 * strobe buffers
-XMB1 stb   strobe vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMB2 stb   strobe vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMB3 clkl  stb    vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMB4 clkl  stb    vdda vdda sg13_lv_pmos w=2u   l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XMB1 stb   strobe vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMB2 stb   strobe vdda vdda sg13_lv_pmos w=1u   l=0.13u
+XMB3 clkl  stb    vss  vss  sg13_lv_nmos w=1u   l=0.13u
+XMB4 clkl  stb    vdda vdda sg13_lv_pmos w=2u   l=0.13u
 
 * input pair and tail
-XMT  tail  clkl   vss  vss  sg13_lv_nmos w=4u   l=0.13u as=1.16p ad=1.16p ps=8.6u pd=8.6u
-XM1  xm    inp    tail vss  sg13_lv_nmos w=4u   l=0.25u as=1.16p ad=1.16p ps=8.6u pd=8.6u   $ 1 um2, 11 mV sigma; 4u for 4 ns at ss_cold
-XM2  xp    inm    tail vss  sg13_lv_nmos w=4u   l=0.25u as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMT  tail  clkl   vss  vss  sg13_lv_nmos w=4u   l=0.13u
+XM1  xm    inp    tail vss  sg13_lv_nmos w=4u   l=0.25u   $ 1 um2, 11 mV sigma; 4u for 4 ns at ss_cold
+XM2  xp    inm    tail vss  sg13_lv_nmos w=4u   l=0.25u
 
 * regenerative pair
-XM3  lm    lp     xm   vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XM4  lp    lm     xp   vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XM5  lm    lp     vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XM6  lp    lm     vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XM3  lm    lp     xm   vss  sg13_lv_nmos w=1u   l=0.13u
+XM4  lp    lm     xp   vss  sg13_lv_nmos w=1u   l=0.13u
+XM5  lm    lp     vdda vdda sg13_lv_pmos w=1u   l=0.13u
+XM6  lp    lm     vdda vdda sg13_lv_pmos w=1u   l=0.13u
 
 * reset while strobe is low
-XMR1 lm    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMR2 lp    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMR3 xm    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMR4 xp    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMR1 lm    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMR2 lp    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMR3 xm    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMR4 xp    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * SR hold, NAND pair
 * lm falls when inp is above inm, which sets q
-XMS1 q     lm     vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMS2 q     qb     vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMS3 q     lm     ns1  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMS4 ns1   qb     vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMS5 qb    lp     vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMS6 qb    q      vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMS7 qb    lp     ns2  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMS8 ns2   q      vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMS1 q     lm     vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMS2 q     qb     vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMS3 q     lm     ns1  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMS4 ns1   qb     vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMS5 qb    lp     vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMS6 qb    q      vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMS7 qb    lp     ns2  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMS8 ns2   q      vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * wire loads, estimated
 Cw1 lm vss 2f

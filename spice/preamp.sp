@@ -4,56 +4,56 @@
 .subckt preamp vdda vss inp inm outp outm nbias boost en clk
 
 * logic buffers
-XMI1 enb   en    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI2 enb   en    vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.17p ad=0.17p ps=1.8u pd=1.8u
-XMI3 ena   enb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI4 ena   enb   vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.17p ad=0.17p ps=1.8u pd=1.8u
-XMI5 bstb  boost vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI6 bstb  boost vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.17p ad=0.17p ps=1.8u pd=1.8u
-XMI7 bsta  bstb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMI8 bsta  bstb  vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.17p ad=0.17p ps=1.8u pd=1.8u
+XMI1 enb   en    vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+XMI2 enb   en    vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+XMI3 ena   enb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+XMI4 ena   enb   vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+XMI5 bstb  boost vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+XMI6 bstb  boost vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+XMI7 bsta  bstb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+XMI8 bsta  bstb  vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 
 * equalize pulse
 * clk rising edge gated by boost, when decisions are made; the pulse is clk AND NOT(clk delayed by an
 * RC of about 8 ns), so its width follows the kit resistor and MIM
-XMG1 ckn   clk   gn1  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG2 gn1   bsta  vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG3 ckn   clk   vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG4 ckn   bsta  vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG5 ck    ckn   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMG6 ck    ckn   vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
+XMG1 ckn   clk   gn1  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMG2 gn1   bsta  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMG3 ckn   clk   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMG4 ckn   bsta  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
+XMG5 ck    ckn   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMG6 ck    ckn   vdda vdda sg13_lv_pmos w=1u   l=0.13u
 XRD  ck    ckrc  vss  rppd w=0.5u l=100u b=0                $ 52 kOhm delay
 XCD  ckrc  vss   cap_cmim w=10u l=10u                       $ 150 fF delay
-XMG7 ckd   ckrc  vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMG8 ckd   ckrc  vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.17p ad=0.17p ps=1.8u pd=1.8u
-XMG9  eqn  ck    gn2  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u   $ drives 4u of PMOS gate
-XMG10 gn2  ckd   vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMG11 eqn  ck    vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMG12 eqn  ckd   vdda vdda sg13_lv_pmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMG13 eq   eqn   vss  vss  sg13_lv_nmos w=1u   l=0.13u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XMG14 eq   eqn   vdda vdda sg13_lv_pmos w=2u   l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XMG7 ckd   ckrc  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+XMG8 ckd   ckrc  vdda vdda sg13_lv_pmos w=0.6u l=0.13u
+XMG9  eqn  ck    gn2  vss  sg13_lv_nmos w=1u   l=0.13u   $ drives 4u of PMOS gate
+XMG10 gn2  ckd   vss  vss  sg13_lv_nmos w=1u   l=0.13u
+XMG11 eqn  ck    vdda vdda sg13_lv_pmos w=1u   l=0.13u
+XMG12 eqn  ckd   vdda vdda sg13_lv_pmos w=1u   l=0.13u
+XMG13 eq   eqn   vss  vss  sg13_lv_nmos w=1u   l=0.13u
+XMG14 eq   eqn   vdda vdda sg13_lv_pmos w=2u   l=0.13u
 
 * tail currents, 2u/2u units mirrored from the bias diode
-XMT1 tl    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=1  as=0.58p ad=0.58p ps=4.6u pd=4.6u   $ low bias
-XMT2 tb    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=18 as=0.58p ad=0.58p ps=4.6u pd=4.6u   $ boost
-XMS1 tail  ena   tl   vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XMS2 tail  bsta  tb   vss  sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.6u pd=8.6u
+XMT1 tl    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=1   $ low bias
+XMT2 tb    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=18   $ boost
+XMS1 tail  ena   tl   vss  sg13_lv_nmos w=2u l=0.13u
+XMS2 tail  bsta  tb   vss  sg13_lv_nmos w=4u l=0.13u
 
 * first stage
-XM1  o1m   inp   tail vss  sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.6u pd=8.6u     $ 4 um2, offset
-XM2  o1p   inm   tail vss  sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.6u pd=8.6u
-XM3  o1m   o1m   vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XM4  o1p   o1p   vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XM3X o1m   o1p   vdda vdda sg13_lv_pmos w=1.6u l=0.5u as=0.46p ad=0.46p ps=3.8u pd=3.8u $ 0.8 of diode, gain
-XM4X o1p   o1m   vdda vdda sg13_lv_pmos w=1.6u l=0.5u as=0.46p ad=0.46p ps=3.8u pd=3.8u
+XM1  o1m   inp   tail vss  sg13_lv_nmos w=4u l=1u     $ 4 um2, offset
+XM2  o1p   inm   tail vss  sg13_lv_nmos w=4u l=1u
+XM3  o1m   o1m   vdda vdda sg13_lv_pmos w=2u l=0.5u
+XM4  o1p   o1p   vdda vdda sg13_lv_pmos w=2u l=0.5u
+XM3X o1m   o1p   vdda vdda sg13_lv_pmos w=1.6u l=0.5u $ 0.8 of diode, gain
+XM4X o1p   o1m   vdda vdda sg13_lv_pmos w=1.6u l=0.5u
 
 * second stage
-XM5  outp  o1m   vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XM6  outm  o1p   vdda vdda sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XM7  outp  outp  vss  vss  sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XM8  outm  outm  vss  vss  sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.6u pd=2.6u
-XM7X outp  outm  vss  vss  sg13_lv_nmos w=0.7u l=0.5u as=0.2p ad=0.2p ps=2u pd=2u       $ 0.7 of diode, gain
-XM8X outm  outp  vss  vss  sg13_lv_nmos w=0.7u l=0.5u as=0.2p ad=0.2p ps=2u pd=2u
+XM5  outp  o1m   vdda vdda sg13_lv_pmos w=2u l=0.5u
+XM6  outm  o1p   vdda vdda sg13_lv_pmos w=2u l=0.5u
+XM7  outp  outp  vss  vss  sg13_lv_nmos w=1u l=0.5u
+XM8  outm  outm  vss  vss  sg13_lv_nmos w=1u l=0.5u
+XM7X outp  outm  vss  vss  sg13_lv_nmos w=0.7u l=0.5u       $ 0.7 of diode, gain
+XM8X outm  outp  vss  vss  sg13_lv_nmos w=0.7u l=0.5u
 
 * Miller capacitors
 XCC1 o1m   outp  cap_cmim w=2u l=2u                          $ about 7 fF
@@ -62,14 +62,14 @@ XCC2 o1p   outm  cap_cmim w=2u l=2u
 * equalize switches
 * Transmission gates, because an NMOS alone is near threshold at the 0.55 V of the
 * first stage at ss_cold and left 12 mV after a 0.5 V overdrive.
-XME1  o1m  eq    o1p  vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XME1P o1m  eqn   o1p  vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XME2  outp eq    outm vss  sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
-XME2P outp eqn   outm vdda sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.6u pd=4.6u
+XME1  o1m  eq    o1p  vss  sg13_lv_nmos w=2u l=0.13u
+XME1P o1m  eqn   o1p  vdda sg13_lv_pmos w=2u l=0.13u
+XME2  outp eq    outm vss  sg13_lv_nmos w=2u l=0.13u
+XME2P outp eqn   outm vdda sg13_lv_pmos w=2u l=0.13u
 
 * off state
-XMO1 o1m   ena   vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XMO2 o1p   ena   vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XMO1 o1m   ena   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+XMO2 o1p   ena   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
 * wire loads, estimated
 Cw1 o1m  vss 3f
