@@ -1,5 +1,5 @@
 * ==========================================================================
-* bias.sp    Constant-gm bias generator with start-up and enable
+* bias.sp    Constant-gm bias generator with follower output
 * ==========================================================================
 .subckt bias vdda vss en nbias
 
@@ -9,30 +9,51 @@ XMB2 enb  en  vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMB3 ena  enb vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMB4 ena  enb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* beta multiplier core
-* nbias reference diode XMN1 is 2u/2u and carries about 0.85 uA at tt
-XMN1 nbias nbias vss  vss  sg13_lv_nmos w=2u l=2u ng=1
-XMN2 pdrn  nbias rsrc vss  sg13_lv_nmos w=2u l=2u ng=1 m=4
-* XMN3 stacks on XMN2 so that the branch does not leak from pgate, which the
-* power-down clamp holds at vdda. XMN2 alone leaked 60 nA at ff_hot.
-XMN3 pgate ena  pdrn vss  sg13_lv_nmos w=0.5u l=1u ng=1  $ off-state stack
-XMP1 nbias pgate vdda vdda sg13_lv_pmos w=2u l=4u ng=1
-XMP2 pgate pgate vdda vdda sg13_lv_pmos w=2u l=4u ng=1
-XR1  rsrc  vss  vss  rppd w=0.5u l=160u b=0                 $ about 1 uA at tt
+* --------------------------------------------------------------------------
+* Beta-multiplier core
+* --------------------------------------------------------------------------
+* The core runs at half the output current, at the current density of the
+* 2u/2u mirror units, and carries no load on its own nodes.
+XMN1 ncore ncore vss   vss  sg13_lv_nmos w=1u   l=2u   ng=1       $ half a 2u/2u unit
+XMN2 pdrn  ncore rsrc  vss  sg13_lv_nmos w=1u   l=2u   ng=1 m=4
+XMN3 pgate ena   pdrn  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1      $ power-down stack
+XMR  shift shift ncore vss  sg13_lv_nmos w=1u   l=2u   ng=1       $ replica of one XMH finger
+XMP1 shift pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
+XMP2 pgate pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
+XR1  rsrc  vss   vss   rppd w=0.5u l=376u b=0                     $ 0.81 uA at the output, tt
 
-* start-up
-* The sensing inverter is starved by a 30u long PMOS, so its current stays in the tens of nA once nbias is up.
-XMS1 pgate kick  nbias vss  sg13_lv_nmos w=0.3u l=1u  ng=1  $ leakage at ff_hot
-XMS2 kick  nbias vss   vss  sg13_lv_nmos w=1u   l=0.5u ng=1
-XMS3 kick  nbias sup   vdda sg13_lv_pmos w=0.3u l=30u  ng=1
-XMS4 sup   enb   vdda  vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMS5 kick  enb   vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+* --------------------------------------------------------------------------
+* Output
+* --------------------------------------------------------------------------
+* XMH follows shift one XMR drop down, so nbias sits at ncore and XMN4, a
+* 2u/2u unit, carries twice the core current. The follower sources hard
+* while nbias is low and the diode and follower together set the settling
+* of the pre-amplifier tail gates, outside the core loop.
+XMC  fdrn  enb   vdda  vdda sg13_lv_pmos w=1u   l=0.13u ng=1      $ XMH leaks 17 nA without it
+XMH  fdrn  shift nbias vss  sg13_lv_nmos w=2u   l=2u   ng=2       $ two 1u fingers
+XMN4 nbias nbias vss   vss  sg13_lv_nmos w=2u   l=2u   ng=1       $ one mirror unit
+
+* --------------------------------------------------------------------------
+* Start-up
+* --------------------------------------------------------------------------
+* kick is held high in power-down, so XMS1 pulls pgate down as soon as ena
+* rises. XMS2 ends the kick once ncore is up. The starved XMS3 keeps the
+* kick on from the all-off state during a supply ramp with en high.
+XMS1 pgate kick  ksrc  vss  sg13_lv_nmos w=0.3u  l=1u    ng=1
+XMS6 ksrc  ena   ncore vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMS2 kick  ncore ksnk  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1
+XMS7 ksnk  ena   vss   vss  sg13_lv_nmos w=1u    l=0.13u ng=1     $ power-down stack
+XMS3 kick  ncore vdda  vdda sg13_lv_pmos w=0.15u l=15u   ng=1     $ tens of nA, small gate
 
 * power-down clamps
 XMD1 nbias enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMD3 ncore enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMD4 shift enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD2 pgate ena  vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * wire load estimate
 Cw1 nbias vss 5f
 Cw2 pgate vss 3f
+Cw3 ncore vss 2f
+Cw4 shift vss 2f
 .ends bias
