@@ -39,7 +39,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q) v(outp) v(outm) v(xpre.eq) i(vpa)
-tran 0.1n 875n
+tran 0.1n 1.6u
 wrdata preamp.txt v(q) v(outp) v(outm) v(xpre.eq) i(vpa)
 .endc
 .end

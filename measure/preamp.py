@@ -3,7 +3,7 @@
 # ==========================================================================
 """The bench gives the pre-amplifier a +0.5 V overdrive, then 0.12 mV the
 other way, then -0.5 V and +0.12 mV, then 1 mV for the gain. Boost falls at
-624 ns and en at 750 ns."""
+624 ns and en at 750 ns, and the off current is taken 750 ns later."""
 
 import adc
 
@@ -15,7 +15,8 @@ GAIN_TIME = 531.25e-9
 GAIN_INPUT = 1e-3
 BOOST = (560e-9, 620e-9)
 LOW = (680e-9, 740e-9)
-OFF = (840e-9, 870e-9)
+# well after en falls, so the node discharge that follows it is over
+OFF = (1.5e-6, 1.6e-6)
 
 # the equalize pulse on the clock edge at time zero starts from the operating
 # point, so the width is taken from the next one

@@ -14,14 +14,18 @@ XMI7 bsta  bstb  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XMI8 bsta  bstb  vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 
 * equalize pulse
-* clk rising edge gated by boost, when decisions are made; the pulse is clk AND NOT(clk delayed by an
-* RC of about 8 ns), so its width follows the kit resistor and MIM
-XMG1 ckn   clk   gn1  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMG2 gn1   bsta  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMG3 ckn   clk   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMG4 ckn   bsta  vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMG5 ck    ckn   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMG6 ck    ckn   vdda vdda sg13_lv_pmos w=1u   l=0.13u
+* The pulse is ck AND NOT(ck delayed by an RC of about 8 ns), so its width
+* follows the kit resistor and MIM. ck follows clk only while boost and en are
+* high. The clk input sits on a NOR whose output is held low when disabled, so
+* clk edges with en low are returned to vss and draw nothing from vdda.
+XMG1  ckx  clk   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMG2  ckx  bstb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMG2E ckx  enb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMG4E gp1  enb   vdda vdda sg13_lv_pmos w=1.5u l=0.13u
+XMG4  gp2  bstb  gp1  vdda sg13_lv_pmos w=1.5u l=0.13u
+XMG3  ckx  clk   gp2  vdda sg13_lv_pmos w=1.5u l=0.13u
+XMG5 ck    ckx   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMG6 ck    ckx   vdda vdda sg13_lv_pmos w=1u   l=0.13u
 XRD  ck    ckrc  vss  rppd w=0.5u l=100u b=0                $ 52 kOhm delay
 XCD  ckrc  vss   cap_cmim w=10u l=10u                       $ 150 fF delay
 XMG7 ckd   ckrc  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
@@ -35,29 +39,29 @@ XMG14 eq   eqn   vdda vdda sg13_lv_pmos w=2u   l=0.13u
 
 * tail currents, 2u/2u units mirrored from the bias diode
 XMT1 tl    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=1   $ low bias
-XMT2 tb    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=18   $ boost
+XMT2 tb    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=24  $ boost, 20 uA at tt
 XMS1 tail  ena   tl   vss  sg13_lv_nmos w=2u l=0.13u
 XMS2 tail  bsta  tb   vss  sg13_lv_nmos w=4u l=0.13u
 
 * first stage
-XM1  o1m   inp   tail vss  sg13_lv_nmos w=4u l=1u     $ 4 um2, offset
-XM2  o1p   inm   tail vss  sg13_lv_nmos w=4u l=1u
-XM3  o1m   o1m   vdda vdda sg13_lv_pmos w=2u l=0.5u
-XM4  o1p   o1p   vdda vdda sg13_lv_pmos w=2u l=0.5u
-XM3X o1m   o1p   vdda vdda sg13_lv_pmos w=1.6u l=0.5u $ 0.8 of diode, gain
-XM4X o1p   o1m   vdda vdda sg13_lv_pmos w=1.6u l=0.5u
+XM1  o1m   inp   tail vss  sg13_lv_nmos w=12u l=1u    $ 12 um2, offset and 1/f
+XM2  o1p   inm   tail vss  sg13_lv_nmos w=12u l=1u
+XM3  o1m   o1m   vdda vdda sg13_lv_pmos w=3u l=1u     $ long, low gm for noise
+XM4  o1p   o1p   vdda vdda sg13_lv_pmos w=3u l=1u
+XM3X o1m   o1p   vdda vdda sg13_lv_pmos w=2.4u l=1u   $ 0.8 of diode, gain
+XM4X o1p   o1m   vdda vdda sg13_lv_pmos w=2.4u l=1u
 
 * second stage
-XM5  outp  o1m   vdda vdda sg13_lv_pmos w=2u l=0.5u
-XM6  outm  o1p   vdda vdda sg13_lv_pmos w=2u l=0.5u
+XM5  outp  o1m   vdda vdda sg13_lv_pmos w=3u l=1u
+XM6  outm  o1p   vdda vdda sg13_lv_pmos w=3u l=1u
 XM7  outp  outp  vss  vss  sg13_lv_nmos w=1u l=0.5u
 XM8  outm  outm  vss  vss  sg13_lv_nmos w=1u l=0.5u
 XM7X outp  outm  vss  vss  sg13_lv_nmos w=0.7u l=0.5u       $ 0.7 of diode, gain
 XM8X outm  outp  vss  vss  sg13_lv_nmos w=0.7u l=0.5u
 
 * Miller capacitors
-XCC1 o1m   outp  cap_cmim w=2u l=2u                          $ about 7 fF
-XCC2 o1p   outm  cap_cmim w=2u l=2u
+XCC1 o1m   outp  cap_cmim w=3u l=3u                          $ 14 fF, sets the noise bandwidth
+XCC2 o1p   outm  cap_cmim w=3u l=3u
 
 * equalize switches
 * Transmission gates, because an NMOS alone is near threshold at the 0.55 V of the

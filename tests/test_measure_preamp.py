@@ -9,7 +9,7 @@ from conftest import BAD_RECORDS, run_script, write_record
 VDD = 1.08
 
 
-def record(path, q_levels=(1, 0, 0, 1), pulses=True, stop=875e-9):
+def record(path, q_levels=(1, 0, 0, 1), pulses=True, stop=1.6e-6):
     time = np.arange(0, stop + 1e-15, 0.05e-9)
 
     # latch output held over each decision window
@@ -58,7 +58,7 @@ def test_missing_equalize_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    status, found, _ = run_script("preamp.py", ["--record", record(tmp_path / "p.txt", stop=800e-9)], vdd=VDD)
+    status, found, _ = run_script("preamp.py", ["--record", record(tmp_path / "p.txt", stop=1.2e-6)], vdd=VDD)
     assert status != 0
     assert not found
 
