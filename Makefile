@@ -4,7 +4,16 @@
 BENCH  ?= convert
 CORNER ?= tt
 
+PYTHON ?= python3
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: rtl sim test signoff
+
+# Python packages, installed once for each change of the pinned list
+build/python.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 rtl: build/rtl/sar_ctrl.vvp
 
@@ -13,13 +22,14 @@ build/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	iverilog -g2012 -s sar_ctrl_cosim -o $@ $^
 
 # The post script's own lines (each code and its path) follow the figures.
-sim: rtl
+sim: rtl layout build/python.stamp
 	signoff sim signoff/stillo.toml $(BENCH) --corner $(CORNER)
 	@cat build/signoff/stillo.sim.$(BENCH)/spec/$(BENCH)/$(CORNER)/post.log 2>/dev/null || true
 
-test: rtl
-	python3 -m pytest -q tests
-	signoff run signoff/stillo.toml
+# Every configuration is run even when one fails, and any failure fails the target.
+test: rtl layout build/python.stamp
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: rtl
-	signoff run signoff/stillo.toml
+signoff: rtl layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
