@@ -10,22 +10,36 @@
 .param vcm=0.6 vtest=1m
 
 * estimate
-* ngspice has no periodic noise analysis, so the figure is an estimate. The
-* pre-amplifier's output noise from .noise is integrated from 1 kHz and
-* referred to the input by the integrated gain that the transient gives at
-* the strobe, because the pre-amplifier settles well inside its window. The
-* latch is bounded at 2 mV rms at its input, which is 4kT/(gm t) with
-* gm = 100 uS and t = 40 ps, both cautious for its input pair, and is divided
-* by the same gain. The kit's rppd gives 4kTR in .noise, so the bias
-* resistor's noise is included.
+* ngspice has no periodic noise analysis, so the figure is an estimate made
+* of two terms added in power, each referred to the comparator input.
+*
+* Pre-amplifier. Its output noise from .noise is integrated from 1 kHz and
+* divided by the integrated gain that the transient gives at the strobe,
+* because the pre-amplifier settles well inside its window. The kit's rppd
+* gives 4kTR in .noise, so the bias resistor's noise is included.
+*
+* Latch. A second latch (Xlat) is held in evaluation with its strobe high
+* and both inputs at the pre-amplifier's output common mode from the
+* operating point of this run, where the symmetric latch sits at its
+* balanced point. Its input-referred density from .noise is integrated from
+* 1 kHz through the sinc^2 response of a boxcar of length T, whose noise
+* bandwidth is 1/(2T), and divided by the same integrated gain. T is taken
+* from the transient of Xlat. It opens when the mean of xm and xp has
+* fallen 50 mV below vdda, once the tail conducts, and closes when the mean
+* of lm and lp has fallen 0.2 V, which is under the PMOS threshold at every
+* corner, so regeneration has not yet taken over from the input pair. At
+* the balanced point the regenerative pairs conduct and add noise, and the
+* input pair can be in triode (ss_cold), although neither holds for most of
+* the window, so the latch term errs high.
 
 Vdda  vdda 0 {vdd}
 Ven   en   0 {vdd}
 Vboost boost 0 {vdd}
 
 * clock and strobe
-* Both are low at the operating point, so the equalizer is off and the latch
-* is in reset for .noise. The transient then runs two cycles.
+* Both are low at the operating point, so the equalizer is off and the
+* comparator's latch is in reset for .noise. The transient then runs two
+* cycles.
 Vclk  clk_src 0 PULSE(0 {vdd} 20n 1n 1n 30.25n 62.5n)
 Rclk  clk_src clk 50
 Vstb  strobe 0 PULSE(0 {vdd} 51.75n 1n 1n 29.25n 62.5n)
@@ -40,15 +54,69 @@ Xbias vdda 0 en nbias bias
 Xcmp  vdda 0 inp cm nbias boost en clk strobe q comparator
 Cq    q 0 5f
 
+* latch in evaluation
+* The strobe's DC value holds Xlat in evaluation at the operating point,
+* and its pulse gives the transient two decisions. Vlcm is set to the
+* pre-amplifier's output common mode before .noise. The inputs have no
+* source resistor, because the pre-amplifier's output noise is already in
+* the first term. Vlin steps to 1 mV so that every decision resolves.
+Vlstb lstb_src 0 DC {vdd} PULSE(0 {vdd} 51.75n 1n 1n 29.25n 62.5n)
+Rlstb lstb_src lstb 50
+Vlcm  lcm  0 DC {vcm}
+Vlin  linp lcm DC 0 AC 1 PWL(0 0 5n 0 6n {vtest})
+Xlat  vdda 0 linp lcm lstb lq latch
+Clq   lq 0 3f
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* latch input level
+op
+let pre_cm = (v(xcmp.outp) + v(xcmp.outm)) / 2
+set pre_cm = "$&pre_cm"
+alter vlcm dc = $pre_cm
+
+* balanced point
+* A failed operating point would silently become a transient one and leave
+* Xlat decided, so the post script checks that lm and lp (and xm and xp)
+* agree.
+op
+let lcm = v(lcm)
+let lm = v(xlat.lm)
+let lp = v(xlat.lp)
+let xm = v(xlat.xm)
+let xp = v(xlat.xp)
+set lcm = "$&lcm"
+set lm = "$&lm"
+set lp = "$&lp"
+set xm = "$&xm"
+set xp = "$&xp"
+
+* pre-amplifier noise
 noise v(xcmp.outp,xcmp.outm) vin dec 20 1k 100g
-setplot noise1
+setplot previous
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
+
+* latch noise
+* The balanced levels go into the record as constant columns, because an
+* operating point has no scale for wrdata.
+noise v(xlat.lm,xlat.lp) vlin dec 20 1k 100g
+setplot previous
+let pre_cm = $pre_cm + 0 * frequency
+let lcm = $lcm + 0 * frequency
+let lm = $lm + 0 * frequency
+let lp = $lp + 0 * frequency
+let xm = $xm + 0 * frequency
+let xp = $xp + 0 * frequency
+wrdata latch_spectrum.txt inoise_spectrum pre_cm lcm lm lp xm xp
+
+* window, gain and latch integration time
 save v(xcmp.outp) v(xcmp.outm) v(xcmp.xpre.eq) v(strobe)
++    v(lstb) v(xlat.xm) v(xlat.xp) v(xlat.lm) v(xlat.lp)
 tran 0.05n 125n
 wrdata noise_window.txt v(xcmp.outp) v(xcmp.outm) v(xcmp.xpre.eq) v(strobe)
+wrdata latch_window.txt v(lstb) v(xlat.xm) v(xlat.xp) v(xlat.lm) v(xlat.lp)
 .endc
 .end

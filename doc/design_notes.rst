@@ -94,6 +94,36 @@ its cause and fix.
   inputs at vcm, so every corner sees its own level. The input pair and the
   tail are now 4u, which gives 3.9 ns at ss_cold (latch, signoff sim).
 
+1.13 Latch term of the noise estimate
+  The noise figure's latch term was an assumed 2 mV rms at the latch input
+  (4kT/(gm t) with gm and t chosen by hand), divided by the pre-amplifier's
+  integrated gain, so half of the estimate came from no simulation. The
+  noise bench now holds a second latch in evaluation, with its strobe high
+  and both inputs at the pre-amplifier's output common mode from the same
+  operating point, and the post script fails unless lm and lp, and xm and
+  xp, are within 5 mV of each other. The latch's input-referred density
+  from .noise at that balanced point is integrated from 1 kHz through the
+  sinc response of a boxcar of length T. T is measured in a transient of
+  the same latch, from the mean of xm and xp falling 50 mV below vdda to
+  the mean of lm and lp falling 0.2 V, before the PMOS pair conducts. The
+  table below gives the noise bench's figures on the schematic (signoff
+  sim, one corner at a time).
+
+  ============  =======  =======  =======
+  Figure        tt       ss_cold  ff_hot
+  ============  =======  =======  =======
+  latch_t_ns    0.397    1.08     0.203
+  latch_in_uv   855      1965     996
+  vn_latch_uv   36.8     91.2     41.3
+  vn_pre_uv     176.8    155.5    199.2
+  vn_uv         180.5    180.2    203.4
+  ============  =======  =======  =======
+
+  The term errs high, because the regenerative pairs conduct at the
+  balanced point and add noise that they do not add while the input pair
+  integrates. At ss_cold the input pair is also in triode there (xm at
+  18 mV), so the term stays close to the old bound at that corner.
+
 2 Simulation cost
 -----------------
 
