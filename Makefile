@@ -33,3 +33,8 @@ test: rtl layout build/python.stamp
 
 signoff: rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Block benches at the crossing corners, outside CI
+.PHONY: crossings
+crossings: build/python.stamp
+	$(PYTHON) crossings/run.py

@@ -39,12 +39,48 @@ its cause and fix.
   the start-up device XMS1 is smaller (16.5 nA at ff_hot, startup bench).
 
 1.6 Bias settling after enable
-  The bias current reaches 2% of its final value 294 ns after en rises at tt,
-  380 ns at ss_cold and 348 ns at ff_hot, which meets the startup row
-  (400 ns) but not the 300 ns block budget. The start-up kick overshoots, and
-  the last few percent settle with a time constant of about 100 ns, set by
-  the gates of the pre-amplifier's tail mirrors on nbias inside the
-  beta-multiplier loop. This is open.
+  The first generator reached 2% of its final current 294 ns after en rose
+  at tt, 380 ns at ss_cold and 348 ns at ff_hot, against the 300 ns block
+  budget. Its kick overshot, and the last few percent settled with a time
+  constant of about 100 ns, set by the gates of the pre-amplifier's tail
+  mirrors on nbias inside the beta-multiplier loop. With the present
+  pre-amplifier's 25 tail units it would take 443 ns at ss_cold, past the
+  400 ns row.
+
+  The core now runs at half the output current on its own diode node
+  (ncore), and nbias is driven outside the loop by a source follower (XMH)
+  and a 2u/2u diode (XMN4). XMR, in the core's diode branch, holds the
+  follower's gate one drop above ncore, so nbias sits at ncore and every
+  2u/2u unit on nbias carries about 0.83 uA at tt, as before. The follower
+  sources many times its quiescent current while nbias is low, and the
+  loop now holds only the core's own small gates, so the mirror gates no
+  longer set its time constant. The kick is held ready in power-down
+  (1.15).
+
+  The table below gives the startup bench on the schematic (signoff sim,
+  one corner at a time) with the pre-amplifier's 25 tail units on nbias.
+  The rows for the tail give the time for the pre-amplifier's low-bias tail
+  current to reach 2% of its final value after en rises, from the same deck
+  with a meter on XMT1 in a local copy of the pre-amplifier, once with its
+  own 25 units and once with 38 units (twice the 19 units of the first
+  pre-amplifier).
+
+  ========================  ======  =======  ======
+  Figure                    tt      ss_cold  ff_hot
+  ========================  ======  =======  ======
+  settle_ns                 127.7   154.5    116.5
+  settle_ns, 38 units       141.8   169.8    128.8
+  tail settling, 25 units   197     223      190
+  tail settling, 38 units   218     244      211
+  i_bias_ua                 1.57    0.93     2.31
+  i_off_na                  0.45    0.066    10.6
+  ripple_pct                3e-7    1e-7     1e-7
+  ========================  ======  =======  ======
+
+  At 1.08 V, settle_ns is 131 ns at tt and 125 ns at ff_hot. Over 16
+  mismatch seeds at tt (the kit's mos_tt_mismatch, same local deck) the
+  tail current spreads by 10.2% (one sigma) against 10.9% with the first
+  generator, and the slowest seed settles in 144 ns (tail 228 ns).
 
 1.7 Top-plate reset at ss_cold
   With the first cut's 4u transmission gate, convert failed all nine
@@ -123,6 +159,33 @@ its cause and fix.
   balanced point and add noise that they do not add while the input pair
   integrates. At ss_cold the input pair is also in triode there (xm at
   18 mV), so the term stays close to the old bound at that corner.
+
+1.14 Follower drain leak at ff_hot
+  With its gate and source clamped to vss, the follower XMH leaked 17 nA
+  from vdda at ff_hot, and the generator drew 33 nA with en low against
+  20 nA. The kit's lv NMOS leak more with a longer channel at ff_hot
+  (1.9 nA/um at 0.13u, 13 nA/um at 0.5u and 8 nA/um at 2u, with 1.32 V
+  across and the gate at the source). XMC now opens the follower's drain
+  in power-down, and the stacks that block a leak in power-down (XMN3,
+  XMS6, XMS7) are 0.13u long. The generator then draws 10.6 nA at ff_hot.
+
+1.15 Late kick
+  With the kick device discharging pgate into the small ncore node, the
+  core started only 60 to 75 ns after en rose at ss_cold, because the
+  starved inverter had to charge kick from zero first. Discharging pgate
+  into vss instead started it at once but overshot nbias by 80 mV, and the
+  tail current then took 400 ns to settle. kick is now held high in
+  power-down, and XMS6 lets XMS1 pull pgate towards ncore as soon as ena
+  rises. The core is up within 20 ns.
+
+1.16 Start-up sensing
+  A 0.13u sense NMOS never fully released the kick at the 0.26 to 0.33 V of
+  ncore, and the generator drew 3.6 to 5.2 uA and oscillated at tt and
+  ff_hot. XMS2 is 0.5u long again, with the 0.13u stack XMS7 below it. The
+  first starved PMOS (0.3u by 30u) put 9 um2 of gate on ncore and slowed the
+  core. With its gate at vss, kick stayed at 0.36 V and XMS1 fed the core,
+  which raised the tail current at ss_cold from 0.45 to 0.67 uA. XMS3 is now
+  0.15u by 15u with its gate on ncore.
 
 2 Simulation cost
 -----------------
@@ -270,3 +333,87 @@ against the transistor corners.
   0.417 V it decides right but takes 7.29 ns against the 5 ns budget. The
   NMOS input pair (2 um by 0.25 um) has little overdrive at that common
   mode and a threshold of about 0.35 V at -40 C.
+
+4 Crossings
+-----------
+
+Every block bench was run once at six crossing corners with ``make
+crossings``. The target runs ``signoff sim crossings/stillo_crossings.toml
+BENCH --corner CORNER`` for each bench and corner, two at a time and each in
+its own folder under build/crossings, and writes every printed figure to
+build/crossings/summary.txt. The configuration lies outside signoff/, so CI
+does not run it. It uses the decks and post scripts of the sign-off
+configuration, takes its budgets from the rows there and gives the offset
+bench one nominal run without mismatch. The sleep bench is a converter bench
+and is not run.
+
+The corners are given in the table below. The supply and temperature
+crossings keep the passives of their transistor corner, as ss_cold and
+ff_hot do. The passive crossings keep the supply and temperature where
+their transistor corner is hardest, because slow transistors at -40 C and
+1.08 V have the least overdrive and fast ones at 85 C and 1.32 V leak and
+draw the most. Only the passives then differ from ss_cold and ff_hot.
+
+============  ===  ======  ======  ========
+Corner        MOS  Temp    vdd     res, cap
+============  ===  ======  ======  ========
+ss_hot_1v08   ss   85 C    1.08 V  wcs
+ss_cold_1v32  ss   -40 C   1.32 V  wcs
+ff_hot_1v08   ff   85 C    1.08 V  bcs
+ff_cold_1v32  ff   -40 C   1.32 V  bcs
+ss_cold_bcs   ss   -40 C   1.08 V  bcs
+ff_hot_wcs    ff   85 C    1.32 V  wcs
+============  ===  ======  ======  ========
+
+A budget applies at every crossing, including those set at ss_cold alone
+(sample_switch_ron, latch_regeneration). Rows held at tt alone
+(preamp_boost_current) and rows over mismatch samples (offset_sigma) are
+left out. The table below gives the figures that carry a budget, from the
+run on the bias generator of 1.6 and the pre-amplifier with 25 tail units.
+Figures in bold miss their budget, and "failed" marks a run whose post
+script stopped.
+
+====================  ========  =========  ========  =========  =========  =========  =========
+Figure                Budget    ss_hot     ss_cold   ff_hot     ff_cold    ss_cold    ff_hot
+                                1.08 V     1.32 V    1.08 V     1.32 V     bcs        wcs
+====================  ========  =========  ========  =========  =========  =========  =========
+charge_lost_lsb_low   0.1       **0.230**  0.031     **0.257**  **0.128**  **0.119**  **0.246**
+charge_lost_lsb_high  0.1       0.034      0.0061    0.058      0.018      0.025      0.0053
+sample_err_lsb        0.25      0.086      0.094     0.133      0.106      0.116      0.067
+vcm_droop_mv          80        46.1       47.0      47.0       47.5       46.3       47.1
+vcm_wake_mv           5         **7.90**   **7.65**  3.31       3.29       3.39       **7.67**
+iref_conv_ua          10        8.76       8.93      **10.23**  **10.42**  **10.37**  8.79
+iref_pd_ua            0.1       0.058      0.044     0.099      0.074      0.074      0.058
+top_min_v             0.15 min  0.181      0.178     0.174      0.171      0.172      0.180
+top_max_v             1.15      1.012      1.010     1.015      1.013      1.013      1.012
+ron_max_ohm           2000      326        161       79         51         1921       41
+recovery_ok           1 min     1          1         1          1          1          1
+gain_int              20-40     20.4       27.4      24.0       33.2       24.9       26.0
+eq_width_ns           4-12      8.40       7.62      5.61       5.23       6.69       7.38
+i_low_ua              4         1.25       1.09      1.74       1.40       0.91       1.59
+i_off_na (preamp)     10        1.91       1.16      **23.6**   1.58       1.08       **27.2**
+decide_ok             1 min     1          1         1          1          1          1
+regen_ns              5         1.85       2.10      1.23       1.51       2.86       1.15
+settle_ns             400       139.7      104.8     124.5      110.4      130.4      124.0
+vn_uv                 260       failed     87.2      127.5      78.5       failed     failed
+vos_mv                3         0.0004     -0.0002   -0.0002    -0.0003    0.0003     -0.0002
+====================  ========  =========  ========  =========  =========  =========  =========
+
+The bias generator draws 1.14 to 1.99 uA and 0.07 to 10.6 nA with en low
+at the crossings. The boosted pre-amplifier current, whose budget holds at
+tt, is 45.1 uA at ff_hot_1v08 and 45.8 uA at ff_hot_wcs.
+
+Charge lost at 0.05 V misses at both hot crossings, where the reset PMOS
+leaks as in 1.11, and also at -40 C with bcs capacitors (ss_cold_bcs and
+ff_cold_1v32), where leakage is small. With wcs capacitors at -40 C
+(ss_cold_1v32) it is 0.031 LSB, so a charge that does not scale with the
+array is the likely cause at the cold crossings. This was not examined
+further. The vcm wake figure misses wherever the resistors are wcs, and
+the reference current wherever they are bcs, as at the corners of 3.1. The
+pre-amplifier's off current misses at ff and 85 C with either supply.
+
+The noise bench stopped at ss_hot_1v08, ss_cold_bcs and ff_hot_wcs, because
+its separate latch (Xlat) decided the 1 mV test step low at both strobes,
+which the post script rejects. The first bias generator gives the same
+result at ss_hot_1v08 and ff_hot_wcs, and Xlat does not use nbias. The
+latch bench, at 5 mV, decides right at every crossing.
