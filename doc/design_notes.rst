@@ -82,6 +82,12 @@ its cause and fix.
   tail current spreads by 10.2% (one sigma) against 10.9% with the first
   generator, and the slowest seed settles in 144 ns (tail 228 ns).
 
+  Switching the boost off pulls nbias down by about 27 mV in the preamp
+  bench at tt. It is back within 1 mV 75 ns later, where the first
+  generator was still 10 mV low after 115 ns. The bench's i_low_ua, taken
+  from 55 to 115 ns after the boost ends, now reads the settled 1.28 uA,
+  where it read 1.01 uA with the first generator (preamp, signoff sim, tt).
+
 1.7 Top-plate reset at ss_cold
   With the first cut's 4u transmission gate, convert failed all nine
   conversions at ss_cold (convert, ss_cold, signoff sim). At -40 C and

@@ -20,15 +20,14 @@ XMN3 pgate ena   pdrn  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1      $ power-down s
 XMR  shift shift ncore vss  sg13_lv_nmos w=1u   l=2u   ng=1       $ replica of one XMH finger
 XMP1 shift pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
 XMP2 pgate pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
-XR1  rsrc  vss   vss   rppd w=0.5u l=376u b=0                     $ 0.81 uA at the output, tt
+XR1  rsrc  vss   vss   rppd w=0.5u l=376u b=0                     $ 0.83 uA per unit at tt
 
 * --------------------------------------------------------------------------
 * Output
 * --------------------------------------------------------------------------
-* XMH follows shift one XMR drop down, so nbias sits at ncore and XMN4, a
-* 2u/2u unit, carries twice the core current. The follower sources hard
-* while nbias is low and the diode and follower together set the settling
-* of the pre-amplifier tail gates, outside the core loop.
+* XMH sits one XMR drop below shift, so nbias equals ncore and XMN4 carries
+* twice the core current. The tail gates on nbias settle through XMH and
+* XMN4, outside the core loop.
 XMC  fdrn  enb   vdda  vdda sg13_lv_pmos w=1u   l=0.13u ng=1      $ XMH leaks 17 nA without it
 XMH  fdrn  shift nbias vss  sg13_lv_nmos w=2u   l=2u   ng=2       $ two 1u fingers
 XMN4 nbias nbias vss   vss  sg13_lv_nmos w=2u   l=2u   ng=1       $ one mirror unit
@@ -41,7 +40,7 @@ XMN4 nbias nbias vss   vss  sg13_lv_nmos w=2u   l=2u   ng=1       $ one mirror u
 * kick on from the all-off state during a supply ramp with en high.
 XMS1 pgate kick  ksrc  vss  sg13_lv_nmos w=0.3u  l=1u    ng=1
 XMS6 ksrc  ena   ncore vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMS2 kick  ncore ksnk  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1
+XMS2 kick  ncore ksnk  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1     $ at 0.13u it never let go
 XMS7 ksnk  ena   vss   vss  sg13_lv_nmos w=1u    l=0.13u ng=1     $ power-down stack
 XMS3 kick  ncore vdda  vdda sg13_lv_pmos w=0.15u l=15u   ng=1     $ tens of nA, small gate
 
