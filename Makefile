@@ -23,3 +23,7 @@ test: rtl
 
 signoff: rtl
 	signoff run signoff/stillo.toml
+
+.PHONY: layout
+layout:
+	$(or $(PYTHON_EXE),python3) scripts/layout_comparator.py

@@ -37,8 +37,4 @@ XMS6 qb    q      vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 XMS7 qb    lp     ns2  vss  sg13_lv_nmos w=0.5u l=0.13u
 XMS8 ns2   q      vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
-* wire loads, estimated
-Cw1 lm vss 2f
-Cw2 lp vss 2f
-Cw3 q  vss 3f
 .ends latch

@@ -71,9 +71,4 @@ XME2P outp eqn   outm vdda sg13_lv_pmos w=2u l=0.13u
 XMO1 o1m   ena   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 XMO2 o1p   ena   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
 
-* wire loads, estimated
-Cw1 o1m  vss 3f
-Cw2 o1p  vss 3f
-Cw3 outp vss 3f
-Cw4 outm vss 3f
 .ends preamp

@@ -1,0 +1,444 @@
+#!/usr/bin/env python3
+# ==========================================================================
+# layout_comparator.py    Comparator core layout, preamp and latch
+# ==========================================================================
+"""Usage: $PYTHON_EXE scripts/layout_comparator.py
+
+Writes build/gds/preamp.gds and build/gds/latch.gds, and generates the
+pictures doc/layout_preamp.png and doc/layout_latch.png from them.
+"""
+
+import os
+import sys
+
+KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                          "ihp-sg13g2/libs.tech/klayout/python")
+sys.path.append(KIT_PYTHON)
+sys.path.append(os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python"))
+
+import klayout.db as db
+import klayout.lay as lay
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# --------------------------------------------------------------------------
+# Matched devices
+# --------------------------------------------------------------------------
+INPUT_W     = 4.0     # pre-amplifier XM1 and XM2, total um each
+INPUT_L     = 1.0
+INPUT_UNITS = 2       # units per device, placed ABBA
+
+LOAD_W      = 2.0     # diode loads XM3 and XM4
+CROSS_W     = 1.6     # cross-coupled loads XM3X and XM4X
+LOAD_L      = 0.5
+LOAD_UNITS  = 2
+
+# --------------------------------------------------------------------------
+# Layers and rules
+# --------------------------------------------------------------------------
+LAYERS = {
+    "Activ": (1, 0),  "GatPoly": (5, 0),   "Cont": (6, 0),     "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0),     "Metal2": (10, 0),  "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0),    "Metal4": (50, 0),  "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+TEXT = {"Metal3": (30, 25), "Metal4": (50, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS   = ["Via1", "Via2", "Via3", "Via4"]
+
+VIA        = 0.19     # Via1 to Via4
+PAD        = 0.29     # metal landing around every via
+WIRE       = 0.29     # as wide as a via landing, so no notches
+TRACK      = 0.52     # Metal3 track pitch in a channel
+TRUNK      = 0.60     # Metal4 trunk pitch
+SPACE      = 0.60     # between the items of a row
+ROW_GAP    = 1.60
+GATE_ZONE  = 0.80     # poly bar, contact and Via1 above the active
+
+# --------------------------------------------------------------------------
+# Device tables
+# --------------------------------------------------------------------------
+# (name, kind, w, l, ng, drain, gate, source); the bulk is vss or vdda.
+PREAMP = {
+    "XMI1":  ("n", 0.3, 0.13, 1, "enb",  "en",    "vss"),
+    "XMI2":  ("p", 0.6, 0.13, 1, "enb",  "en",    "vdda"),
+    "XMI3":  ("n", 0.3, 0.13, 1, "ena",  "enb",   "vss"),
+    "XMI4":  ("p", 0.6, 0.13, 1, "ena",  "enb",   "vdda"),
+    "XMI5":  ("n", 0.3, 0.13, 1, "bstb", "boost", "vss"),
+    "XMI6":  ("p", 0.6, 0.13, 1, "bstb", "boost", "vdda"),
+    "XMI7":  ("n", 0.3, 0.13, 1, "bsta", "bstb",  "vss"),
+    "XMI8":  ("p", 0.6, 0.13, 1, "bsta", "bstb",  "vdda"),
+    "XMG1":  ("n", 0.5, 0.13, 1, "ckn",  "clk",   "gn1"),
+    "XMG2":  ("n", 0.5, 0.13, 1, "gn1",  "bsta",  "vss"),
+    "XMG3":  ("p", 0.5, 0.13, 1, "ckn",  "clk",   "vdda"),
+    "XMG4":  ("p", 0.5, 0.13, 1, "ckn",  "bsta",  "vdda"),
+    "XMG5":  ("n", 0.5, 0.13, 1, "ck",   "ckn",   "vss"),
+    "XMG6":  ("p", 1.0, 0.13, 1, "ck",   "ckn",   "vdda"),
+    "XMG7":  ("n", 0.3, 0.13, 1, "ckd",  "ckrc",  "vss"),
+    "XMG8":  ("p", 0.6, 0.13, 1, "ckd",  "ckrc",  "vdda"),
+    "XMG9":  ("n", 1.0, 0.13, 1, "eqn",  "ck",    "gn2"),
+    "XMG10": ("n", 1.0, 0.13, 1, "gn2",  "ckd",   "vss"),
+    "XMG11": ("p", 1.0, 0.13, 1, "eqn",  "ck",    "vdda"),
+    "XMG12": ("p", 1.0, 0.13, 1, "eqn",  "ckd",   "vdda"),
+    "XMG13": ("n", 1.0, 0.13, 1, "eq",   "eqn",   "vss"),
+    "XMG14": ("p", 2.0, 0.13, 1, "eq",   "eqn",   "vdda"),
+    "XMT1":  ("n", 2.0, 2.0,  1, "tl",   "nbias", "vss"),
+    "XMS1":  ("n", 2.0, 0.13, 1, "tail", "ena",   "tl"),
+    "XMS2":  ("n", 4.0, 0.13, 1, "tail", "bsta",  "tb"),
+    "XM5":   ("p", 2.0, 0.5,  1, "outp", "o1m",   "vdda"),
+    "XM6":   ("p", 2.0, 0.5,  1, "outm", "o1p",   "vdda"),
+    "XM7":   ("n", 1.0, 0.5,  1, "outp", "outp",  "vss"),
+    "XM8":   ("n", 1.0, 0.5,  1, "outm", "outm",  "vss"),
+    "XM7X":  ("n", 0.7, 0.5,  1, "outp", "outm",  "vss"),
+    "XM8X":  ("n", 0.7, 0.5,  1, "outm", "outp",  "vss"),
+    "XME1":  ("n", 2.0, 0.13, 1, "o1m",  "eq",    "o1p"),
+    "XME1P": ("p", 2.0, 0.13, 1, "o1m",  "eqn",   "o1p"),
+    "XME2":  ("n", 2.0, 0.13, 1, "outp", "eq",    "outm"),
+    "XME2P": ("p", 2.0, 0.13, 1, "outp", "eqn",   "outm"),
+    "XMO1":  ("p", 0.3, 0.13, 1, "o1m",  "ena",   "vdda"),
+    "XMO2":  ("p", 0.3, 0.13, 1, "o1p",  "ena",   "vdda"),
+}
+
+# XMT2 is m=18 in the netlist, drawn as 18 devices
+TAIL_UNITS = 18
+for index in range(TAIL_UNITS):
+    PREAMP[f"XMT2_{index}"] = ("n", 2.0, 2.0, 1, "tb", "nbias", "vss")
+
+# matched units, split from one netlist device each
+for index in range(INPUT_UNITS):
+    PREAMP[f"XM1_{index}"] = ("n", INPUT_W / INPUT_UNITS, INPUT_L, 1, "o1m", "inp", "tail")
+    PREAMP[f"XM2_{index}"] = ("n", INPUT_W / INPUT_UNITS, INPUT_L, 1, "o1p", "inm", "tail")
+for index in range(LOAD_UNITS):
+    PREAMP[f"XM3_{index}"]  = ("p", LOAD_W / LOAD_UNITS,  LOAD_L, 1, "o1m", "o1m", "vdda")
+    PREAMP[f"XM4_{index}"]  = ("p", LOAD_W / LOAD_UNITS,  LOAD_L, 1, "o1p", "o1p", "vdda")
+    PREAMP[f"XM3X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1m", "o1p", "vdda")
+    PREAMP[f"XM4X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1p", "o1m", "vdda")
+
+PREAMP_PASSIVES = {
+    "XRD":  ("rppd", 0.5, 100.0, "ck",   "ckrc"),
+    "XCD":  ("cmim", 10.0, 10.0, "ckrc", "vss"),
+    "XCC1": ("cmim", 2.0, 2.0,   "o1m",  "outp"),
+    "XCC2": ("cmim", 2.0, 2.0,   "o1p",  "outm"),
+}
+
+LATCH = {
+    "XMB1": ("n", 0.5, 0.13, 1, "stb",  "strobe", "vss"),
+    "XMB2": ("p", 1.0, 0.13, 1, "stb",  "strobe", "vdda"),
+    "XMB3": ("n", 1.0, 0.13, 1, "clkl", "stb",    "vss"),
+    "XMB4": ("p", 2.0, 0.13, 1, "clkl", "stb",    "vdda"),
+    "XMT":  ("n", 4.0, 0.13, 1, "tail", "clkl",   "vss"),
+    "XM3":  ("n", 1.0, 0.13, 1, "lm",   "lp",     "xm"),
+    "XM4":  ("n", 1.0, 0.13, 1, "lp",   "lm",     "xp"),
+    "XM5":  ("p", 1.0, 0.13, 1, "lm",   "lp",     "vdda"),
+    "XM6":  ("p", 1.0, 0.13, 1, "lp",   "lm",     "vdda"),
+    "XMR1": ("p", 0.5, 0.13, 1, "lm",   "clkl",   "vdda"),
+    "XMR2": ("p", 0.5, 0.13, 1, "lp",   "clkl",   "vdda"),
+    "XMR3": ("p", 0.5, 0.13, 1, "xm",   "clkl",   "vdda"),
+    "XMR4": ("p", 0.5, 0.13, 1, "xp",   "clkl",   "vdda"),
+    "XMS1": ("p", 0.5, 0.13, 1, "q",    "lm",     "vdda"),
+    "XMS2": ("p", 0.5, 0.13, 1, "q",    "qb",     "vdda"),
+    "XMS3": ("n", 0.5, 0.13, 1, "q",    "lm",     "ns1"),
+    "XMS4": ("n", 0.5, 0.13, 1, "ns1",  "qb",     "vss"),
+    "XMS5": ("p", 0.5, 0.13, 1, "qb",   "lp",     "vdda"),
+    "XMS6": ("p", 0.5, 0.13, 1, "qb",   "q",      "vdda"),
+    "XMS7": ("n", 0.5, 0.13, 1, "qb",   "lp",     "ns2"),
+    "XMS8": ("n", 0.5, 0.13, 1, "ns2",  "q",      "vss"),
+}
+LATCH_UNITS = 4
+for index in range(LATCH_UNITS):
+    LATCH[f"XM1_{index}"] = ("n", 4.0 / LATCH_UNITS, 0.25, 1, "xm", "inp", "tail")
+    LATCH[f"XM2_{index}"] = ("n", 4.0 / LATCH_UNITS, 0.25, 1, "xp", "inm", "tail")
+
+
+def dummy(kind, w, l):
+    rail = "vss" if kind == "n" else "vdda"
+    return (kind, w, l, 1, rail, rail, rail)
+
+
+# --------------------------------------------------------------------------
+# Drawing
+# --------------------------------------------------------------------------
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Block:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.target = self.cell
+        self.rows = []
+        self.blocked = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.target.shapes(self.layer[layer]).insert(
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def stack(self, x, y, lower, upper, pad=PAD):
+        for level in range(lower, upper):
+            self.square(VIAS[level - 1], x, y, VIA)
+            self.square(METALS[level - 1], x, y, pad)
+            self.square(METALS[level], x, y, pad)
+
+    def pcell(self, name, params, x, y, rotation=0):
+        variant = self.layout.create_cell(name, "SG13_dev", params)
+        trans = db.DCplxTrans(1.0, rotation, False, x, y)
+        self.target.insert(db.DCellInstArray(variant.cell_index(), trans))
+        return variant, trans
+
+    def shapes_of(self, variant, trans, layer):
+        found = set()
+        for item in variant.begin_shapes_rec(self.layer[layer]):
+            if item.shape().is_text():
+                continue
+            box = item.shape().dbbox().transformed(item.dtrans()).transformed(trans)
+            found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+        return sorted(found)
+
+    # ---- MOS with its gate contact on the right ---------------------------
+    def mos(self, x, y, spec):
+        kind, w, l, ng, drain, gate, source = spec
+        params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}
+        variant, trans = self.pcell("nmos" if kind == "n" else "pmos", params, x, y)
+        active = self.shapes_of(variant, trans, "Activ")
+        right = max(box[2] for box in active)
+        top = y + w / ng
+        strips = [box for box in self.shapes_of(variant, trans, "Metal1") if box[3] - box[1] > 0.25]
+        polys = self.shapes_of(variant, trans, "GatPoly")
+
+        self.box("GatPoly", min(box[0] for box in polys), top + 0.10, right + 0.75, top + 0.46)
+        gate_x = right + 0.45
+        self.square("Cont", gate_x, top + 0.31, 0.16)
+        self.box("Metal1", gate_x - 0.15, top + 0.18, gate_x + 0.15, top + GATE_ZONE)
+        pins = []
+        if drain == gate == source:
+            self.box("Metal1", strips[0][0], top - 0.01, gate_x + 0.15, top + GATE_ZONE)
+        else:
+            for index, strip in enumerate(strips):
+                center = (strip[0] + strip[2]) / 2
+                self.box("Metal1", center - 0.16, top - PAD, center + 0.16, top)
+                self.stack(center, top - PAD / 2, 1, 2)
+                pins.append((center, top - PAD / 2, source if index % 2 == 0 else drain))
+        self.stack(gate_x, top + GATE_ZONE - PAD / 2, 1, 2)
+        pins.append((gate_x, top + GATE_ZONE - PAD / 2, gate))
+        return right + 0.75, top + GATE_ZONE, pins
+
+    # ---- substrate and well taps ------------------------------------------
+    def tap(self, x, y, kind):
+        name, net = ("ptap1", "vss") if kind == "n" else ("ntap1", "vdda")
+        self.pcell(name, {"w": "1u", "l": "1u"}, x, y)
+        self.stack(x + 0.5, y + 0.5, 1, 2)
+        return x + 1.0, y + 1.0, [(x + 0.5, y + 0.5, net)]
+
+    # ---- poly resistor, laid along the row --------------------------------
+    def rppd(self, x, y, spec):
+        _, w, l, first, second = spec
+        params = {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}
+        variant, trans = self.pcell("rppd", params, x + l + 0.61, y + 0.18, 90)
+        ends = sorted(self.shapes_of(variant, trans, "Metal1"))
+        pins = []
+        for box, net in zip(ends, (first, second)):
+            center_x, center_y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+            self.stack(center_x, center_y, 1, 2)
+            pins.append((center_x, center_y, net))
+        return x + l + 1.22, y + 0.9, pins
+
+    # ---- MIM capacitor, top plate first -----------------------------------
+    def cmim(self, x, y, spec):
+        _, w, l, top_net, bottom_net = spec
+        x0, y0 = x + 0.6, y + 0.6
+        self.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x0, y0)
+        bottom = (x0 - 0.3, y0 + l + 0.3)
+        self.stack(*bottom, 2, 5, pad=0.4)
+        self.blocked.append(bottom[0])
+
+        # top plate brought out on TopMetal1 to its own Metal5 island
+        middle = x0 + w / 2
+        island = y0 + l + 0.6 + 1.0 + 0.31
+        self.box("TopMetal1", middle - 0.82, y0 + 0.37, middle + 0.82, island + 0.63)
+        self.box("Metal5", middle - 0.31, island - 0.31, middle + 0.31, island + 0.9)
+        self.square("TopVia1", middle, island, 0.42)
+        self.stack(middle, island + 0.6, 2, 5, pad=0.4)
+        self.blocked.append(middle)
+        top = island + 0.9
+        return x0 + w + 0.6, top, [(middle, island + 0.6, top_net), (bottom[0], bottom[1], bottom_net)]
+
+    # ---- one row of items, stacked and wired by finish() -------------------
+    def row(self, items, wells=False):
+        self.target = self.layout.create_cell(f"{self.cell.name}_row{len(self.rows)}")
+        x, top, pins = 0.0, 0.0, []
+        for kind, spec in items:
+            draw = {"mos": self.mos, "tap": self.tap, "rppd": self.rppd, "cmim": self.cmim}[kind]
+            right, height, found = draw(x, 0.0, spec)
+            pins += found
+            top = max(top, height)
+            x = right + SPACE
+        if wells:
+            height = max(spec[1] / spec[3] for kind, spec in items if kind == "mos")
+            self.box("NWell", -0.31, -0.31, x - SPACE + 0.31, max(height + 0.31, 1.24))
+        self.rows.append({"cell": self.target, "pins": pins, "top": top})
+        self.target = self.cell
+
+    # ---- channels, trunks and labels ---------------------------------------
+    def finish(self, labels):
+        rows_of, xs_of = {}, {}
+        for number, row in enumerate(self.rows):
+            for x, _, net in row["pins"]:
+                rows_of.setdefault(net, set()).add(number)
+                xs_of.setdefault(net, []).append(x)
+
+        # Metal4 trunks near the middle of their pins, clear of each other
+        trunks = {}
+        for net in sorted(rows_of, key=lambda net: -len(xs_of[net])):
+            if len(rows_of[net]) < 2:
+                continue
+            xs = sorted(xs_of[net])
+            want = snap(xs[len(xs) // 2])
+            for step in range(400):
+                x = want + TRUNK / 2 * ((step + 1) // 2) * (1 if step % 2 else -1)
+                if all(abs(x - other) >= TRUNK for other in trunks.values()) and \
+                        all(abs(x - other) >= TRUNK for other in self.blocked):
+                    trunks[net] = x
+                    break
+
+        # tracks shared by nets whose spans do not meet
+        y, levels = 0.0, {}
+        for row in self.rows:
+            self.cell.insert(db.DCellInstArray(row["cell"].cell_index(), db.DTrans(0, snap(y))))
+            spans = {}
+            for x, _, net in row["pins"]:
+                spans.setdefault(net, [x, x])
+                spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
+            for net in spans:
+                if net in trunks:
+                    spans[net] = [min(spans[net][0], trunks[net]), max(spans[net][1], trunks[net])]
+            ends, tracks = [], {}
+            for net in sorted(spans, key=lambda net: spans[net][0]):
+                for index, end in enumerate(ends):
+                    if end + 1.0 <= spans[net][0]:
+                        break
+                else:
+                    index = len(ends)
+                    ends.append(0.0)
+                ends[index] = spans[net][1]
+                tracks[net] = snap(y + row["top"] + 0.5 + PAD / 2 + index * TRACK)
+
+            for x, pin_y, net in row["pins"]:
+                self.box("Metal2", x - WIRE / 2, y + pin_y, x + WIRE / 2, tracks[net])
+                self.stack(x, tracks[net], 2, 3)
+            for net, track in tracks.items():
+                left, right = spans[net]
+                self.box("Metal3", left - 0.3, track - WIRE / 2, right + 0.3, track + WIRE / 2)
+                if net in trunks:
+                    self.stack(trunks[net], track, 3, 4)
+                    levels.setdefault(net, []).append(track)
+                elif net in labels:
+                    self.text("Metal3", left, track, net)
+            y = max(tracks.values()) + PAD / 2 + ROW_GAP
+
+        for net, x in trunks.items():
+            self.box("Metal4", x - WIRE / 2, min(levels[net]), x + WIRE / 2, max(levels[net]))
+            if net in labels:
+                self.text("Metal4", x, min(levels[net]), net)
+
+    def text(self, layer, x, y, net):
+        self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
+    def write(self, path):
+        self.cell.flatten(-1, True)
+        for index in self.layout.layer_indexes():
+            if self.layout.get_info(index).datatype in (25,):
+                continue
+            shapes = self.cell.shapes(index)
+            for shape in list(shapes.each()):
+                if shape.is_text():
+                    shapes.erase(shape)
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+
+    def picture(self, gds, png, width=1400):
+        view = lay.LayoutView()
+        view.load_layout(gds, True)
+        view.load_layer_props(os.path.join(KIT_PYTHON, "../tech/sg13g2.lyp"))
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        view.max_hier()
+        view.zoom_fit()
+        box = self.cell.dbbox()
+        view.save_image(png, width, int(width * box.height() / box.width()) + 40)
+
+
+# --------------------------------------------------------------------------
+# Cells
+# --------------------------------------------------------------------------
+def mos_items(table, names):
+    return [("mos", table[name]) for name in names]
+
+
+def with_taps(kind, items, every=4):
+    row = [("tap", kind)]
+    for index in range(0, len(items), every):
+        row += items[index:index + every] + [("tap", kind)]
+    return row
+
+
+def draw_preamp():
+    block = Block("preamp")
+    pair = []
+    for index in range(0, INPUT_UNITS, 2):
+        pair += [f"XM1_{index}", f"XM2_{index}", f"XM2_{index + 1}", f"XM1_{index + 1}"]
+    loads = ["XM3_0", "XM4_0", "XM3X_0", "XM4X_0", "XM4X_1", "XM3X_1", "XM4_1", "XM3_1"]
+    input_dummy = ("mos", dummy("n", INPUT_W / INPUT_UNITS, INPUT_L))
+    load_dummy = ("mos", dummy("p", LOAD_W / LOAD_UNITS, LOAD_L))
+
+    half = TAIL_UNITS // 2
+    tails = [f"XMT2_{index}" for index in range(half)] + ["XMT1"] + \
+            [f"XMT2_{index}" for index in range(half, TAIL_UNITS)]
+    block.row(with_taps("n", mos_items(PREAMP, tails)))
+
+    block.row(with_taps("n", mos_items(PREAMP, ["XMS1", "XMS2"]) + [input_dummy]
+                        + mos_items(PREAMP, pair) + [input_dummy]
+                        + mos_items(PREAMP, ["XME1", "XME2", "XM7", "XM7X", "XM8X", "XM8",
+                                             "XMI1", "XMI3", "XMI5", "XMI7", "XMG1", "XMG2", "XMG5",
+                                             "XMG7", "XMG9", "XMG10", "XMG13"]), every=5))
+
+    block.row(with_taps("p", [load_dummy] + mos_items(PREAMP, loads) + [load_dummy]
+                        + mos_items(PREAMP, ["XM5", "XM6", "XME1P", "XME2P", "XMO1", "XMO2",
+                                             "XMI2", "XMI4", "XMI6", "XMI8", "XMG3", "XMG4", "XMG6",
+                                             "XMG8", "XMG11", "XMG12", "XMG14"]), every=5), wells=True)
+
+    block.row([("rppd", PREAMP_PASSIVES["XRD"])])
+    block.row([("cmim", PREAMP_PASSIVES[name]) for name in ["XCC1", "XCC2", "XCD"]])
+    block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "en", "clk", "eq"])
+    return block
+
+
+def draw_latch():
+    block = Block("latch")
+    pair = ["XM1_0", "XM2_0", "XM2_1", "XM1_1", "XM1_2", "XM2_2", "XM2_3", "XM1_3"]
+    n_row = ([("tap", "n")] + mos_items(LATCH, ["XMB1", "XMB3", "XMT"])
+             + [("mos", dummy("n", 1.0, 0.25))] + mos_items(LATCH, pair) + [("mos", dummy("n", 1.0, 0.25))]
+             + [("tap", "n")] + mos_items(LATCH, ["XM3", "XM4", "XMS3", "XMS4", "XMS7", "XMS8"]) + [("tap", "n")])
+    p_row = ([("tap", "p")] + mos_items(LATCH, ["XMB2", "XMB4", "XMR3", "XMR1", "XM5", "XM6", "XMR2", "XMR4"])
+             + [("tap", "p")] + mos_items(LATCH, ["XMS1", "XMS2", "XMS5", "XMS6"]) + [("tap", "p")])
+    block.row(n_row)
+    block.row(p_row, wells=True)
+    block.finish(["vdda", "vss", "inp", "inm", "strobe", "q", "xm", "xp", "lm", "lp"])
+    return block
+
+
+def main():
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    for name, draw in (("preamp", draw_preamp), ("latch", draw_latch)):
+        block = draw()
+        gds = os.path.join(root, f"build/gds/{name}.gds")
+        block.write(gds)
+        block.picture(gds, os.path.join(root, f"doc/layout_{name}.png"))
+
+
+if __name__ == "__main__":
+    main()
