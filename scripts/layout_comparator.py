@@ -23,13 +23,13 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # --------------------------------------------------------------------------
 # Matched devices
 # --------------------------------------------------------------------------
-INPUT_W     = 4.0     # pre-amplifier XM1 and XM2, total um each
+INPUT_W     = 12.0    # pre-amplifier XM1 and XM2, total um each
 INPUT_L     = 1.0
-INPUT_UNITS = 2       # units per device, placed ABBA
+INPUT_UNITS = 4       # units per device, placed ABBA ABBA
 
-LOAD_W      = 2.0     # diode loads XM3 and XM4
-CROSS_W     = 1.6     # cross-coupled loads XM3X and XM4X
-LOAD_L      = 0.5
+LOAD_W      = 3.0     # diode loads XM3 and XM4
+CROSS_W     = 2.4     # cross-coupled loads XM3X and XM4X
+LOAD_L      = 1.0
 LOAD_UNITS  = 2
 
 # --------------------------------------------------------------------------
@@ -67,12 +67,14 @@ PREAMP = {
     "XMI6":  ("p", 0.6, 0.13, 1, "bstb", "boost", "vdda"),
     "XMI7":  ("n", 0.3, 0.13, 1, "bsta", "bstb",  "vss"),
     "XMI8":  ("p", 0.6, 0.13, 1, "bsta", "bstb",  "vdda"),
-    "XMG1":  ("n", 0.5, 0.13, 1, "ckn",  "clk",   "gn1"),
-    "XMG2":  ("n", 0.5, 0.13, 1, "gn1",  "bsta",  "vss"),
-    "XMG3":  ("p", 0.5, 0.13, 1, "ckn",  "clk",   "vdda"),
-    "XMG4":  ("p", 0.5, 0.13, 1, "ckn",  "bsta",  "vdda"),
-    "XMG5":  ("n", 0.5, 0.13, 1, "ck",   "ckn",   "vss"),
-    "XMG6":  ("p", 1.0, 0.13, 1, "ck",   "ckn",   "vdda"),
+    "XMG1":  ("n", 0.5, 0.13, 1, "ckx",  "clk",   "vss"),
+    "XMG2":  ("n", 0.5, 0.13, 1, "ckx",  "bstb",  "vss"),
+    "XMG2E": ("n", 0.5, 0.13, 1, "ckx",  "enb",   "vss"),
+    "XMG4E": ("p", 1.5, 0.13, 1, "gp1",  "enb",   "vdda"),
+    "XMG4":  ("p", 1.5, 0.13, 1, "gp2",  "bstb",  "gp1"),
+    "XMG3":  ("p", 1.5, 0.13, 1, "ckx",  "clk",   "gp2"),
+    "XMG5":  ("n", 0.5, 0.13, 1, "ck",   "ckx",   "vss"),
+    "XMG6":  ("p", 1.0, 0.13, 1, "ck",   "ckx",   "vdda"),
     "XMG7":  ("n", 0.3, 0.13, 1, "ckd",  "ckrc",  "vss"),
     "XMG8":  ("p", 0.6, 0.13, 1, "ckd",  "ckrc",  "vdda"),
     "XMG9":  ("n", 1.0, 0.13, 1, "eqn",  "ck",    "gn2"),
@@ -84,8 +86,6 @@ PREAMP = {
     "XMT1":  ("n", 2.0, 2.0,  1, "tl",   "nbias", "vss"),
     "XMS1":  ("n", 2.0, 0.13, 1, "tail", "ena",   "tl"),
     "XMS2":  ("n", 4.0, 0.13, 1, "tail", "bsta",  "tb"),
-    "XM5":   ("p", 2.0, 0.5,  1, "outp", "o1m",   "vdda"),
-    "XM6":   ("p", 2.0, 0.5,  1, "outm", "o1p",   "vdda"),
     "XM7":   ("n", 1.0, 0.5,  1, "outp", "outp",  "vss"),
     "XM8":   ("n", 1.0, 0.5,  1, "outm", "outm",  "vss"),
     "XM7X":  ("n", 0.7, 0.5,  1, "outp", "outm",  "vss"),
@@ -98,8 +98,8 @@ PREAMP = {
     "XMO2":  ("p", 0.3, 0.13, 1, "o1p",  "ena",   "vdda"),
 }
 
-# XMT2 is m=18 in the netlist, drawn as 18 devices
-TAIL_UNITS = 18
+# XMT2 is m=24 in the netlist, drawn as 24 devices
+TAIL_UNITS = 24
 for index in range(TAIL_UNITS):
     PREAMP[f"XMT2_{index}"] = ("n", 2.0, 2.0, 1, "tb", "nbias", "vss")
 
@@ -113,11 +113,17 @@ for index in range(LOAD_UNITS):
     PREAMP[f"XM3X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1m", "o1p", "vdda")
     PREAMP[f"XM4X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1p", "o1m", "vdda")
 
+# Second-stage PMOS in two units each, because an n-well taller than 3 um
+# grows a buried layer that meets the n-taps' own in slivers (NBL.a).
+for index in range(2):
+    PREAMP[f"XM5_{index}"] = ("p", 1.5, 1.0, 1, "outp", "o1m", "vdda")
+    PREAMP[f"XM6_{index}"] = ("p", 1.5, 1.0, 1, "outm", "o1p", "vdda")
+
 PREAMP_PASSIVES = {
     "XRD":  ("rppd", 0.5, 100.0, "ck",   "ckrc"),
     "XCD":  ("cmim", 10.0, 10.0, "ckrc", "vss"),
-    "XCC1": ("cmim", 2.0, 2.0,   "o1m",  "outp"),
-    "XCC2": ("cmim", 2.0, 2.0,   "o1p",  "outm"),
+    "XCC1": ("cmim", 3.0, 3.0,   "o1m",  "outp"),
+    "XCC2": ("cmim", 3.0, 3.0,   "o1p",  "outm"),
 }
 
 LATCH = {
@@ -403,12 +409,12 @@ def draw_preamp():
     block.row(with_taps("n", mos_items(PREAMP, ["XMS1", "XMS2"]) + [input_dummy]
                         + mos_items(PREAMP, pair) + [input_dummy]
                         + mos_items(PREAMP, ["XME1", "XME2", "XM7", "XM7X", "XM8X", "XM8",
-                                             "XMI1", "XMI3", "XMI5", "XMI7", "XMG1", "XMG2", "XMG5",
+                                             "XMI1", "XMI3", "XMI5", "XMI7", "XMG1", "XMG2", "XMG2E", "XMG5",
                                              "XMG7", "XMG9", "XMG10", "XMG13"]), every=5))
 
     block.row(with_taps("p", [load_dummy] + mos_items(PREAMP, loads) + [load_dummy]
-                        + mos_items(PREAMP, ["XM5", "XM6", "XME1P", "XME2P", "XMO1", "XMO2",
-                                             "XMI2", "XMI4", "XMI6", "XMI8", "XMG3", "XMG4", "XMG6",
+                        + mos_items(PREAMP, ["XM5_0", "XM6_0", "XM6_1", "XM5_1", "XME1P", "XME2P", "XMO1", "XMO2",
+                                             "XMI2", "XMI4", "XMI6", "XMI8", "XMG4E", "XMG4", "XMG3", "XMG6",
                                              "XMG8", "XMG11", "XMG12", "XMG14"]), every=5), wells=True)
 
     block.row([("rppd", PREAMP_PASSIVES["XRD"])])
