@@ -240,3 +240,117 @@ against the transistor corners.
   0.417 V it decides right but takes 7.29 ns against the 5 ns budget. The
   NMOS input pair (2 um by 0.25 um) has little overdrive at that common
   mode and a threshold of about 0.35 V at -40 C.
+
+4 Layout
+--------
+
+The comparator core is drawn by scripts/layout_comparator.py (make layout)
+with the kit's PCells from SG13_dev. It writes build/gds/preamp.gds and
+build/gds/latch.gds and the pictures doc/layout_preamp.png and
+doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
+
+4.1 Drawing
+  Devices are placed in rows, NMOS and PMOS apart, each device with its own
+  active and a poly bar across its gates that is contacted to the right of
+  the active. Every source, drain and gate is brought up on Metal2 to a
+  channel of Metal3 tracks above its row, with one track for each net and
+  tracks shared by nets whose spans do not meet. Nets that reach more than
+  one row are joined by a Metal4 trunk placed at the middle of their pins.
+  Every port and the probed inner nets (eq in preamp, xm, xp, lm and lp in
+  the latch) are labelled on that Metal3 or Metal4 in the top cell. The
+  inner labels keep their names in the extracted netlists and do not become
+  ports.
+
+  Substrate taps (ptap1) and n-well taps (ntap1, 1 um square) are placed at
+  the ends of every row and after every four or five devices, so no active
+  is more than about 10 um from a tap. Each PMOS row sits in one n-well tied
+  to vdda, and vss is the only net that taps the substrate.
+
+  The matched devices are split into equal units with shorted dummies at
+  the row ends (gate, drain and source on vss, or on vdda for PMOS), which
+  LVS drops. The arrangement of each group is given in the table below.
+
+  ==============================  ===================  ==========================
+  Devices                         Units                Order in the row
+  ==============================  ===================  ==========================
+  preamp XM1, XM2                 4 of 3u x 1u each    D ABBA ABBA D
+  preamp XM3, XM4, XM3X, XM4X     2 each, l = 1u       D ABCD DCBA D
+  preamp XM5, XM6                 2 of 1.5u x 1u each  ABBA
+  preamp XMT2 (m=24), XMT1        24 + 1 of 2u x 2u    XMT1 in the middle
+  latch XM1, XM2                  4 of 1u x 0.25u      D ABBA ABBA D
+  ==============================  ===================  ==========================
+
+  The delay resistor XRD (rppd, 100 um, no bends) is a row of its own, and
+  the three MIM capacitors are placed in the top row. A capacitor's top
+  plate is brought out on TopMetal1 to a Metal5 island beside it, and its
+  bottom plate is contacted in the Metal5 margin.
+
+4.2 Results
+  The results below were taken with ``signoff run signoff/comparator.toml
+  --only drc,lvs,pex`` and with ``signoff sim signoff/comparator.toml noise
+  --corner C`` on the extracted cells, after the pre-amplifier was resized.
+  Density and antenna rules were not run.
+
+  ======================  ============  ==========
+  Figure                  preamp        latch
+  ======================  ============  ==========
+  DRC violations          0             0
+  LVS devices and ports   50 and 10     23 and 6
+  Area                    5288 um2      805 um2
+  Wiring capacitance      450 fF        133 fF
+  ======================  ============  ==========
+
+  The noise row on the extracted core gives the figures of the next table
+  against its limit of 260 uV rms. The same bench on the schematic
+  (--schematic) gave 128.8 uV at tt.
+
+  ========  ==============
+  Corner    noise.vn_uv
+  ========  ==============
+  tt        121.6
+  ss_cold   131.8
+  ff_hot    115.2
+  ========  ==============
+
+  The wiring is not symmetric between the halves. The extracted netlist has
+  64.6 fF on o1m against 56.3 fF on o1p, 32.1 fF on outp against 35.4 fF on
+  outm, and in the latch 24.1 fF on lm against 20.8 fF on lp. The offset
+  bench has not been run on the extracted cells.
+
+  The planted fault tests/faults/comparator_gate_swap.patch wires the gate of
+  one input unit to inm. ``signoff run signoff/comparator.toml --only
+  faults`` reports it caught by lvs:preamp.
+
+4.3 Failures met
+  The estimated wire loads (Cw lines) were refused by LVS as ideal
+  elements, and were removed from the preamp and latch schematics.
+
+  Metal3 notches of 0.01 um (M3.b) appeared where a trunk's via landing sat
+  0.3 um from a pin's landing on the same track. Trunks are now placed on a
+  pin, and every Metal2, Metal3 and Metal4 wire is as wide as a landing
+  (0.29 um), so no notch can form.
+
+  A track that held one pin and a trunk on the same spot was under the
+  Metal3 minimum area (M3.d). Tracks now run 0.3 um past their end pins.
+  The Via1 landings on the 0.3 um devices were under the Metal1 minimum area
+  (M1.d) and were widened to 0.32 um. The lone Metal3 and Metal4 landings in
+  the capacitor via stacks (M3.d, M4.d) are 0.4 um square.
+
+  The kit's cap_cmim PCell draws its TopMetal1 0.74 um narrower than the
+  capacitor, which is under the 1.64 um minimum (TM1.a) for the 2 um Miller
+  capacitors of the first cut. The top plate connection is a 1.64 um
+  TopMetal1 strip drawn over the plate, which covers it.
+
+  After the resize, the 3 um second-stage PMOS made the PMOS row's n-well
+  taller than 3 um. The kit's full deck then grows a buried layer inside the
+  n-well, which met the n-taps' own nBuLay in slivers under 1 um (NBL.a).
+  XM5 and XM6 are drawn as two parallel units of 1.5 um each, so the
+  n-well stays under 3 um.
+
+4.4 Extraction notes
+  Magic extracts the body of XRD as a net of its own, which carries 13 fF
+  to vss and no device, so that capacitance is lost from both ends of the
+  delay resistor. The bias cell is not drawn. The noise deck includes
+  spice/bias.sp and spice/comparator.sp, which signoff simulates from their
+  schematics, with their estimated wire loads, beside the extracted preamp
+  and latch.

@@ -357,7 +357,7 @@ class Block:
     def write(self, path):
         self.cell.flatten(-1, True)
         for index in self.layout.layer_indexes():
-            if self.layout.get_info(index).datatype in (25,):
+            if self.layout.get_info(index).datatype == 25:
                 continue
             shapes = self.cell.shapes(index)
             for shape in list(shapes.each()):
