@@ -208,6 +208,9 @@ class Block:
     # ---- MOS with its gate contact on the right ---------------------------
     def mos(self, x, y, spec):
         kind, w, l, ng, drain, gate, source = spec
+        # The kit PCell draws a finger off the 10 nm grid without contacts, and says nothing.
+        if abs(w / ng * 100 - round(w / ng * 100)) > 1e-6:
+            raise ValueError(f"finger width {w / ng:g} um is not a multiple of 10 nm")
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}
         variant, trans = self.pcell("nmos" if kind == "n" else "pmos", params, x, y)
         active = self.shapes_of(variant, trans, "Activ")
@@ -394,6 +397,8 @@ def with_taps(kind, items, every=4):
 
 def draw_preamp():
     block = Block("preamp")
+    if INPUT_UNITS % 2:
+        raise ValueError("INPUT_UNITS must be even for the ABBA order")
     pair = []
     for index in range(0, INPUT_UNITS, 2):
         pair += [f"XM1_{index}", f"XM2_{index}", f"XM2_{index + 1}", f"XM1_{index + 1}"]
