@@ -256,15 +256,18 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   channel of Metal3 tracks above its row, with one track for each net and
   tracks shared by nets whose spans do not meet. Nets that reach more than
   one row are joined by a Metal4 trunk placed at the middle of their pins.
+  The trunks of a differential pair (o1m and o1p, outp and outm, lm and lp,
+  xm and xp) are placed as mirror images about the pair's mean pin position.
   Every port and the probed inner nets (eq in preamp, xm, xp, lm and lp in
   the latch) are labelled on that Metal3 or Metal4 in the top cell. The
   inner labels keep their names in the extracted netlists and do not become
   ports.
 
   Substrate taps (ptap1) and n-well taps (ntap1, 1 um square) are placed at
-  the ends of every row and after every four or five devices, so no active
-  is more than about 10 um from a tap. Each PMOS row sits in one n-well tied
-  to vdda, and vss is the only net that taps the substrate.
+  the ends of every row and between groups of devices, never inside a
+  matched row, so no active is more than about 16 um from a tap. Each PMOS
+  row sits in one n-well tied to vdda, and vss is the only net that taps the
+  substrate.
 
   The matched devices are split into equal units with shorted dummies at
   the row ends (gate, drain and source on vss, or on vdda for PMOS), which
@@ -296,8 +299,8 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   ======================  ============  ==========
   DRC violations          0             0
   LVS devices and ports   50 and 10     23 and 6
-  Area                    5288 um2      805 um2
-  Wiring capacitance      450 fF        133 fF
+  Area                    5388 um2      780 um2
+  Wiring capacitance      482 fF        131 fF
   ======================  ============  ==========
 
   The noise row on the extracted core gives the figures of the next table
@@ -307,15 +310,23 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   ========  ==============
   Corner    noise.vn_uv
   ========  ==============
-  tt        121.6
-  ss_cold   131.8
-  ff_hot    115.2
+  tt        132.0
+  ss_cold   139.4
+  ff_hot    130.7
   ========  ==============
 
-  The wiring is not symmetric between the halves. The extracted netlist has
-  64.6 fF on o1m against 56.3 fF on o1p, 32.1 fF on outp against 35.4 fF on
-  outm, and in the latch 24.1 fF on lm against 20.8 fF on lp. The offset
-  bench has not been run on the extracted cells.
+  The wiring is not fully symmetric between the halves. The extracted
+  netlist has 67.7 fF on o1m against 59.8 fF on o1p and 32.8 fF on outp
+  against 38.6 fF on outm, most of the difference being coupling to ena,
+  bsta and vss from neighbouring tracks. The latch has 21.3 fF on lm against
+  21.6 fF on lp and 25.6 fF on xm against 22.7 fF on xp. The offset bench
+  has not been run on the extracted cells.
+
+  A fully mirrored placement was tried, with every unit of the right half
+  flipped. It balanced o1m and o1p within 1 fF but ran every net across the
+  whole row, and coupled eq and eqn to o1p and outm by 11 to 13 fF against
+  3 fF on the other side. The noise bench then gave an integrated gain of
+  9.4 at tt and of the wrong sign at ff_hot, so that placement was dropped.
 
   The planted fault tests/faults/comparator_gate_swap.patch wires the gate of
   one input unit to inm. ``signoff run signoff/comparator.toml --only

@@ -293,24 +293,39 @@ class Block:
         self.target = self.cell
 
     # ---- channels, trunks and labels ---------------------------------------
-    def finish(self, labels):
+    def finish(self, labels, pairs=()):
         rows_of, xs_of = {}, {}
         for number, row in enumerate(self.rows):
             for x, _, net in row["pins"]:
                 rows_of.setdefault(net, set()).add(number)
                 xs_of.setdefault(net, []).append(x)
 
-        # Metal4 trunks near the middle of their pins, clear of each other
+        # Metal4 trunks near the middle of their pins, a pair's mirrored about its own axis
         trunks = {}
+
+        def free(x):
+            return all(abs(x - other) >= TRUNK for other in list(trunks.values()) + self.blocked)
+
+        for first, second in pairs:
+            if len(rows_of.get(first, ())) < 2:
+                continue
+            axis = (sum(xs_of[first]) / len(xs_of[first]) + sum(xs_of[second]) / len(xs_of[second])) / 2
+            xs = sorted(xs_of[first])
+            want = snap(xs[len(xs) // 2])
+            for step in range(400):
+                x = want + TRUNK / 2 * ((step + 1) // 2) * (1 if step % 2 else -1)
+                mirror = snap(2 * axis - x)
+                if free(x) and free(mirror) and abs(x - mirror) >= TRUNK:
+                    trunks[first], trunks[second] = x, mirror
+                    break
         for net in sorted(rows_of, key=lambda net: -len(xs_of[net])):
-            if len(rows_of[net]) < 2:
+            if len(rows_of[net]) < 2 or net in trunks:
                 continue
             xs = sorted(xs_of[net])
             want = snap(xs[len(xs) // 2])
             for step in range(400):
                 x = want + TRUNK / 2 * ((step + 1) // 2) * (1 if step % 2 else -1)
-                if all(abs(x - other) >= TRUNK for other in trunks.values()) and \
-                        all(abs(x - other) >= TRUNK for other in self.blocked):
+                if free(x):
                     trunks[net] = x
                     break
 
@@ -388,10 +403,10 @@ def mos_items(table, names):
     return [("mos", table[name]) for name in names]
 
 
-def with_taps(kind, items, every=4):
+def with_taps(kind, groups):
     row = [("tap", kind)]
-    for index in range(0, len(items), every):
-        row += items[index:index + every] + [("tap", kind)]
+    for group in groups:
+        row += group + [("tap", kind)]
     return row
 
 
@@ -406,25 +421,36 @@ def draw_preamp():
     input_dummy = ("mos", dummy("n", INPUT_W / INPUT_UNITS, INPUT_L))
     load_dummy = ("mos", dummy("p", LOAD_W / LOAD_UNITS, LOAD_L))
 
+    # tail mirror, XMT1 in the middle
+    tails = [f"XMT2_{index}" for index in range(TAIL_UNITS)]
     half = TAIL_UNITS // 2
-    tails = [f"XMT2_{index}" for index in range(half)] + ["XMT1"] + \
-            [f"XMT2_{index}" for index in range(half, TAIL_UNITS)]
-    block.row(with_taps("n", mos_items(PREAMP, tails)))
+    groups = [tails[index:index + 4] for index in range(0, half, 4)]
+    groups[-1] = groups[-1] + ["XMT1"]
+    groups += [tails[index:index + 4] for index in range(half, TAIL_UNITS, 4)]
+    block.row(with_taps("n", [mos_items(PREAMP, group) for group in groups]))
 
-    block.row(with_taps("n", mos_items(PREAMP, ["XMS1", "XMS2"]) + [input_dummy]
-                        + mos_items(PREAMP, pair) + [input_dummy]
-                        + mos_items(PREAMP, ["XME1", "XME2", "XM7", "XM7X", "XM8X", "XM8",
-                                             "XMI1", "XMI3", "XMI5", "XMI7", "XMG1", "XMG2", "XMG2E", "XMG5",
-                                             "XMG7", "XMG9", "XMG10", "XMG13"]), every=5))
+    # Taps go between groups only, so every matched row keeps its unit pitch.
+    block.row(with_taps("n", [
+        mos_items(PREAMP, ["XMS1", "XMS2"]),
+        [input_dummy] + mos_items(PREAMP, pair) + [input_dummy],
+        mos_items(PREAMP, ["XME1", "XME2", "XM7", "XM7X", "XM8X", "XM8"]),
+        mos_items(PREAMP, ["XMI1", "XMI3", "XMI5", "XMI7"]),
+        mos_items(PREAMP, ["XMG1", "XMG2", "XMG2E", "XMG5"]),
+        mos_items(PREAMP, ["XMG7", "XMG9", "XMG10", "XMG13"])]))
 
-    block.row(with_taps("p", [load_dummy] + mos_items(PREAMP, loads) + [load_dummy]
-                        + mos_items(PREAMP, ["XM5_0", "XM6_0", "XM6_1", "XM5_1", "XME1P", "XME2P", "XMO1", "XMO2",
-                                             "XMI2", "XMI4", "XMI6", "XMI8", "XMG4E", "XMG4", "XMG3", "XMG6",
-                                             "XMG8", "XMG11", "XMG12", "XMG14"]), every=5), wells=True)
+    block.row(with_taps("p", [
+        mos_items(PREAMP, ["XMI2", "XMI4"]),
+        [load_dummy] + mos_items(PREAMP, loads) + [load_dummy],
+        mos_items(PREAMP, ["XM5_0", "XM6_0", "XM6_1", "XM5_1"]),
+        mos_items(PREAMP, ["XME1P", "XME2P", "XMO1", "XMO2"]),
+        mos_items(PREAMP, ["XMI6", "XMI8", "XMG4E", "XMG4"]),
+        mos_items(PREAMP, ["XMG3", "XMG6", "XMG8"]),
+        mos_items(PREAMP, ["XMG11", "XMG12", "XMG14"])]), wells=True)
 
     block.row([("rppd", PREAMP_PASSIVES["XRD"])])
     block.row([("cmim", PREAMP_PASSIVES[name]) for name in ["XCC1", "XCC2", "XCD"]])
-    block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "en", "clk", "eq"])
+    block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "en", "clk", "eq"],
+                 pairs=[("o1m", "o1p"), ("outp", "outm")])
     return block
 
 
@@ -438,7 +464,8 @@ def draw_latch():
              + [("tap", "p")] + mos_items(LATCH, ["XMS1", "XMS2", "XMS5", "XMS6"]) + [("tap", "p")])
     block.row(n_row)
     block.row(p_row, wells=True)
-    block.finish(["vdda", "vss", "inp", "inm", "strobe", "q", "xm", "xp", "lm", "lp"])
+    block.finish(["vdda", "vss", "inp", "inm", "strobe", "q", "xm", "xp", "lm", "lp"],
+                 pairs=[("lm", "lp"), ("xm", "xp"), ("q", "qb")])
     return block
 
 
