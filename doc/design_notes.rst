@@ -324,9 +324,9 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
 
   A fully mirrored placement was tried, with every unit of the right half
   flipped. It balanced o1m and o1p within 1 fF but ran every net across the
-  whole row, and coupled eq and eqn to o1p and outm by 11 to 13 fF against
-  3 fF on the other side. The noise bench then gave an integrated gain of
-  9.4 at tt and of the wrong sign at ff_hot, so that placement was dropped.
+  whole row, and coupled eq and eqn to o1p by 11 and 13 fF against 2.7 and
+  0.9 fF to o1m. The noise bench then gave an integrated gain of 9.4 at tt
+  and of the wrong sign at ff_hot, so that placement was dropped.
 
   The planted fault tests/faults/comparator_gate_swap.patch wires the gate of
   one input unit to inm. ``signoff run signoff/comparator.toml --only
@@ -335,6 +335,10 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
 4.3 Failures met
   The estimated wire loads (Cw lines) were refused by LVS as ideal
   elements, and were removed from the preamp and latch schematics.
+
+  The first placement put a tap after every four or five devices, which
+  split the ABBA rows of the input pair and the loads at uneven points
+  although DRC and LVS passed. Taps are now placed between groups only.
 
   Metal3 notches of 0.01 um (M3.b) appeared where a trunk's via landing sat
   0.3 um from a pin's landing on the same track. Trunks are now placed on a
