@@ -7,7 +7,7 @@
 .include ../spice/bias.sp
 .include ../spice/comparator.sp
 
-.param vcm=0.6 vtest=1m
+.param vcm=0.6 vtest=1m latch_test=5m
 
 * estimate
 * ngspice has no periodic noise analysis, so the figure is an estimate made
@@ -59,11 +59,13 @@ Cq    q 0 5f
 * and its pulse gives the transient two decisions. Vlcm is set to the
 * pre-amplifier's output common mode before .noise. The inputs have no
 * source resistor, because the pre-amplifier's output noise is already in
-* the first term. Vlin steps to 1 mV so that every decision resolves.
+* the first term. Vlin steps to 5 mV, the latch bench's input, so that
+* every decision resolves. 1 mV was too little at ff_hot with the inputs
+* near 0.3 V, where the SR stage's state left the latch deciding low.
 Vlstb lstb_src 0 DC {vdd} PULSE(0 {vdd} 51.75n 1n 1n 29.25n 62.5n)
 Rlstb lstb_src lstb 50
 Vlcm  lcm  0 DC {vcm}
-Vlin  linp lcm DC 0 AC 1 PWL(0 0 5n 0 6n {vtest})
+Vlin  linp lcm DC 0 AC 1 PWL(0 0 5n 0 6n {latch_test})
 Xlat  vdda 0 linp lcm lstb lq latch
 Clq   lq 0 3f
 

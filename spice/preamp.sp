@@ -54,10 +54,10 @@ XM4X o1p   o1m   vdda vdda sg13_lv_pmos w=2.4u l=1u
 * second stage
 XM5  outp  o1m   vdda vdda sg13_lv_pmos w=3u l=1u
 XM6  outm  o1p   vdda vdda sg13_lv_pmos w=3u l=1u
-XM7  outp  outp  vss  vss  sg13_lv_nmos w=1u l=0.5u
-XM8  outm  outm  vss  vss  sg13_lv_nmos w=1u l=0.5u
-XM7X outp  outm  vss  vss  sg13_lv_nmos w=0.7u l=0.5u       $ 0.7 of diode, gain
-XM8X outm  outp  vss  vss  sg13_lv_nmos w=0.7u l=0.5u
+XM7  outp  outp  vss  vss  sg13_lv_nmos w=1.2u l=0.5u       $ output level for the latch
+XM8  outm  outm  vss  vss  sg13_lv_nmos w=1.2u l=0.5u
+XM7X outp  outm  vss  vss  sg13_lv_nmos w=0.9u l=0.5u       $ 0.75 of diode, gain
+XM8X outm  outp  vss  vss  sg13_lv_nmos w=0.9u l=0.5u
 
 * Miller capacitors
 XCC1 o1m   outp  cap_cmim w=3u l=3u                          $ 14 fF, sets the noise bandwidth
