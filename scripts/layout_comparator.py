@@ -131,7 +131,6 @@ LATCH = {
     "XMB2": ("p", 1.0, 0.13, 1, "stb",  "strobe", "vdda"),
     "XMB3": ("n", 1.0, 0.13, 1, "clkl", "stb",    "vss"),
     "XMB4": ("p", 2.0, 0.13, 1, "clkl", "stb",    "vdda"),
-    "XMT":  ("n", 4.0, 0.13, 1, "tail", "clkl",   "vss"),
     "XM3":  ("n", 1.0, 0.13, 1, "lm",   "lp",     "xm"),
     "XM4":  ("n", 1.0, 0.13, 1, "lp",   "lm",     "xp"),
     "XM5":  ("p", 1.0, 0.13, 1, "lm",   "lp",     "vdda"),
@@ -149,7 +148,10 @@ LATCH = {
     "XMS7": ("n", 0.5, 0.13, 1, "qb",   "lp",     "ns2"),
     "XMS8": ("n", 0.5, 0.13, 1, "ns2",  "q",      "vss"),
 }
-LATCH_UNITS = 4
+for index in range(2):
+    LATCH[f"XMT_{index}"] = ("n", 2.0, 0.13, 1, "tail", "clkl", "vss")
+
+LATCH_UNITS = 2
 for index in range(LATCH_UNITS):
     LATCH[f"XM1_{index}"] = ("n", 4.0 / LATCH_UNITS, 0.25, 1, "xm", "inp", "tail")
     LATCH[f"XM2_{index}"] = ("n", 4.0 / LATCH_UNITS, 0.25, 1, "xp", "inm", "tail")
@@ -205,27 +207,34 @@ class Block:
             found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
         return sorted(found)
 
-    # ---- MOS with its gate contact on the right ---------------------------
-    def mos(self, x, y, spec):
+    # ---- MOS with its gate contact on the right, or on the left if flipped --
+    def mos(self, x, y, spec, flip=False):
         kind, w, l, ng, drain, gate, source = spec
         # The kit PCell draws a finger off the 10 nm grid without contacts, and says nothing.
         if abs(w / ng * 100 - round(w / ng * 100)) > 1e-6:
             raise ValueError(f"finger width {w / ng:g} um is not a multiple of 10 nm")
         params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}
-        variant, trans = self.pcell("nmos" if kind == "n" else "pmos", params, x, y)
+        variant, trans = self.pcell("nmos" if kind == "n" else "pmos", params, x + (0.75 if flip else 0.0), y)
         active = self.shapes_of(variant, trans, "Activ")
         right = max(box[2] for box in active)
         top = y + w / ng
         strips = [box for box in self.shapes_of(variant, trans, "Metal1") if box[3] - box[1] > 0.25]
         polys = self.shapes_of(variant, trans, "GatPoly")
 
-        self.box("GatPoly", min(box[0] for box in polys), top + 0.10, right + 0.75, top + 0.46)
-        gate_x = right + 0.45
+        if flip:
+            strips.reverse()
+            self.box("GatPoly", x, top + 0.10, max(box[2] for box in polys), top + 0.46)
+            gate_x = x + 0.30
+        else:
+            self.box("GatPoly", min(box[0] for box in polys), top + 0.10, right + 0.75, top + 0.46)
+            gate_x = right + 0.45
         self.square("Cont", gate_x, top + 0.31, 0.16)
         self.box("Metal1", gate_x - 0.15, top + 0.18, gate_x + 0.15, top + GATE_ZONE)
         pins = []
         if drain == gate == source:
-            self.box("Metal1", strips[0][0], top - 0.01, gate_x + 0.15, top + GATE_ZONE)
+            edges = [strip[0] for strip in strips] + [strip[2] for strip in strips]
+            self.box("Metal1", min(edges + [gate_x - 0.15]), top - 0.01, max(edges + [gate_x + 0.15]),
+                     top + GATE_ZONE)
         else:
             for index, strip in enumerate(strips):
                 center = (strip[0] + strip[2]) / 2
@@ -234,7 +243,7 @@ class Block:
                 pins.append((center, top - PAD / 2, source if index % 2 == 0 else drain))
         self.stack(gate_x, top + GATE_ZONE - PAD / 2, 1, 2)
         pins.append((gate_x, top + GATE_ZONE - PAD / 2, gate))
-        return right + 0.75, top + GATE_ZONE, pins
+        return (right if flip else right + 0.75), top + GATE_ZONE, pins
 
     # ---- substrate and well taps ------------------------------------------
     def tap(self, x, y, kind):
@@ -277,25 +286,34 @@ class Block:
         return x0 + w + 0.6, top, [(middle, island + 0.6, top_net), (bottom[0], bottom[1], bottom_net)]
 
     # ---- one row of items, stacked and wired by finish() -------------------
-    def row(self, items, wells=False):
+    def row(self, items, wells=False, order=None):
         self.target = self.layout.create_cell(f"{self.cell.name}_row{len(self.rows)}")
         x, top, pins = 0.0, 0.0, []
         for kind, spec in items:
-            draw = {"mos": self.mos, "tap": self.tap, "rppd": self.rppd, "cmim": self.cmim}[kind]
-            right, height, found = draw(x, 0.0, spec)
+            if kind == "flip":
+                right, height, found = self.mos(x, 0.0, spec, flip=True)
+            else:
+                draw = {"mos": self.mos, "tap": self.tap, "rppd": self.rppd, "cmim": self.cmim}[kind]
+                right, height, found = draw(x, 0.0, spec)
             pins += found
             top = max(top, height)
             x = right + SPACE
         if wells:
-            height = max(spec[1] / spec[3] for kind, spec in items if kind == "mos")
+            height = max(spec[1] / spec[3] for kind, spec in items if kind in ("mos", "flip"))
             self.box("NWell", -0.31, -0.31, x - SPACE + 0.31, max(height + 0.31, 1.24))
-        self.rows.append({"cell": self.target, "pins": pins, "top": top})
+        self.rows.append({"cell": self.target, "pins": pins, "top": top, "width": x - SPACE,
+                          "blocked": self.blocked, "order": order})
+        self.blocked = []
         self.target = self.cell
 
     # ---- channels, trunks and labels ---------------------------------------
-    def finish(self, labels, pairs=()):
-        rows_of, xs_of = {}, {}
+    def finish(self, labels, pairs=(), centred=()):
+        width = max(row["width"] for row in self.rows)
+        rows_of, xs_of, blocked = {}, {}, []
         for number, row in enumerate(self.rows):
+            row["shift"] = snap((width - row["width"]) / 2) if centred else 0.0
+            row["pins"] = [(x + row["shift"], y, net) for x, y, net in row["pins"]]
+            blocked += [x + row["shift"] for x in row["blocked"]]
             for x, _, net in row["pins"]:
                 rows_of.setdefault(net, set()).add(number)
                 xs_of.setdefault(net, []).append(x)
@@ -304,7 +322,11 @@ class Block:
         trunks = {}
 
         def free(x):
-            return all(abs(x - other) >= TRUNK for other in list(trunks.values()) + self.blocked)
+            return all(abs(x - other) >= TRUNK for other in list(trunks.values()) + blocked)
+
+        # a self-symmetric net takes the axis of a centred block
+        for net in centred:
+            trunks[net] = snap(width / 2)
 
         for first, second in pairs:
             if len(rows_of.get(first, ())) < 2:
@@ -332,7 +354,7 @@ class Block:
         # tracks shared by nets whose spans do not meet
         y, levels = 0.0, {}
         for row in self.rows:
-            self.cell.insert(db.DCellInstArray(row["cell"].cell_index(), db.DTrans(0, snap(y))))
+            self.cell.insert(db.DCellInstArray(row["cell"].cell_index(), db.DTrans(row["shift"], snap(y))))
             spans = {}
             for x, _, net in row["pins"]:
                 spans.setdefault(net, [x, x])
@@ -340,29 +362,39 @@ class Block:
             for net in spans:
                 if net in trunks:
                     spans[net] = [min(spans[net][0], trunks[net]), max(spans[net][1], trunks[net])]
-            ends, tracks = [], {}
-            for net in sorted(spans, key=lambda net: spans[net][0]):
-                for index, end in enumerate(ends):
-                    if end + 1.0 <= spans[net][0]:
-                        break
-                else:
-                    index = len(ends)
-                    ends.append(0.0)
-                ends[index] = spans[net][1]
-                tracks[net] = snap(y + row["top"] + 0.5 + PAD / 2 + index * TRACK)
+            base = y + row["top"] + 0.5 + PAD / 2
+            tracks = {}
+            if row["order"]:
+                # A net may be listed more than once, as a shield between two others.
+                order = row["order"] + [net for net in spans if net not in row["order"]]
+                for index, net in enumerate(order):
+                    tracks.setdefault(net, []).append(snap(base + index * TRACK))
+            else:
+                ends = []
+                for net in sorted(spans, key=lambda net: spans[net][0]):
+                    for index, end in enumerate(ends):
+                        if end + 1.0 <= spans[net][0]:
+                            break
+                    else:
+                        index = len(ends)
+                        ends.append(0.0)
+                    ends[index] = spans[net][1]
+                    tracks[net] = [snap(base + index * TRACK)]
 
             for x, pin_y, net in row["pins"]:
-                self.box("Metal2", x - WIRE / 2, y + pin_y, x + WIRE / 2, tracks[net])
-                self.stack(x, tracks[net], 2, 3)
-            for net, track in tracks.items():
+                self.box("Metal2", x - WIRE / 2, y + pin_y, x + WIRE / 2, max(tracks[net]))
+                for track in tracks[net]:
+                    self.stack(x, track, 2, 3)
+            for net, levels_here in tracks.items():
                 left, right = spans[net]
-                self.box("Metal3", left - 0.3, track - WIRE / 2, right + 0.3, track + WIRE / 2)
-                if net in trunks:
-                    self.stack(trunks[net], track, 3, 4)
-                    levels.setdefault(net, []).append(track)
-                elif net in labels:
-                    self.text("Metal3", left, track, net)
-            y = max(tracks.values()) + PAD / 2 + ROW_GAP
+                for track in levels_here:
+                    self.box("Metal3", left - 0.3, track - WIRE / 2, right + 0.3, track + WIRE / 2)
+                    if net in trunks:
+                        self.stack(trunks[net], track, 3, 4)
+                        levels.setdefault(net, []).append(track)
+                if net in labels and net not in trunks:
+                    self.text("Metal3", left, levels_here[0], net)
+            y = max(max(levels_here) for levels_here in tracks.values()) + PAD / 2 + ROW_GAP
 
         for net, x in trunks.items():
             self.box("Metal4", x - WIRE / 2, min(levels[net]), x + WIRE / 2, max(levels[net]))
@@ -454,18 +486,28 @@ def draw_preamp():
     return block
 
 
+def mirrored(left, right, middle=()):
+    # right[i] is placed flipped at the mirror image of left[i]
+    flipped = [("flip", spec) if kind == "mos" else (kind, spec) for kind, spec in right]
+    return left + list(middle) + flipped[::-1]
+
+
 def draw_latch():
+    # The latch is mirrored about its axis, tracks included, because any
+    # difference between lm and lp or xm and xp is an offset at its input.
     block = Block("latch")
-    pair = ["XM1_0", "XM2_0", "XM2_1", "XM1_1", "XM1_2", "XM2_2", "XM2_3", "XM1_3"]
-    n_row = ([("tap", "n")] + mos_items(LATCH, ["XMB1", "XMB3", "XMT"])
-             + [("mos", dummy("n", 1.0, 0.25))] + mos_items(LATCH, pair) + [("mos", dummy("n", 1.0, 0.25))]
-             + [("tap", "n")] + mos_items(LATCH, ["XM3", "XM4", "XMS3", "XMS4", "XMS7", "XMS8"]) + [("tap", "n")])
-    p_row = ([("tap", "p")] + mos_items(LATCH, ["XMB2", "XMB4", "XMR3", "XMR1", "XM5", "XM6", "XMR2", "XMR4"])
-             + [("tap", "p")] + mos_items(LATCH, ["XMS1", "XMS2", "XMS5", "XMS6"]) + [("tap", "p")])
-    block.row(n_row)
-    block.row(p_row, wells=True)
+    block.row(mirrored(
+        [("tap", "n")] + mos_items(LATCH, ["XMB1", "XMT_0", "XMS4", "XMS3", "XM3", "XM1_0", "XM2_0"]),
+        [("tap", "n")] + mos_items(LATCH, ["XMB3", "XMT_1", "XMS8", "XMS7", "XM4", "XM2_1", "XM1_1"])),
+        order=["vss", "xm", "xp", "vss", "lm", "lp", "vss", "tail", "clkl", "vss", "inp", "inm", "vss",
+               "q", "qb", "ns1", "ns2", "stb", "strobe"])
+    block.row(mirrored(
+        [("tap", "p")] + mos_items(LATCH, ["XMB2", "XMS2", "XMR3", "XMS1", "XMR1", "XM5"]),
+        [("tap", "p")] + mos_items(LATCH, ["XMB4", "XMS6", "XMR4", "XMS5", "XMR2", "XM6"])),
+        wells=True, order=["vdda", "lm", "lp", "vdda", "xm", "xp", "vdda", "clkl", "vdda",
+                           "q", "qb", "stb", "strobe"])
     block.finish(["vdda", "vss", "inp", "inm", "strobe", "q", "xm", "xp", "lm", "lp"],
-                 pairs=[("lm", "lp"), ("xm", "xp"), ("q", "qb")])
+                 pairs=[("lm", "lp"), ("xm", "xp"), ("q", "qb")], centred=["clkl"])
     return block
 
 
