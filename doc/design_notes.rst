@@ -281,17 +281,22 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
 
 4.1 Drawing
   Devices are placed in rows, NMOS and PMOS apart, each device with its own
-  active and a poly bar across its gates that is contacted to the right of
-  the active. Every source, drain and gate is brought up on Metal2 to a
-  channel of Metal3 tracks above its row, with one track for each net and
-  tracks shared by nets whose spans do not meet. Nets that reach more than
-  one row are joined by a Metal4 trunk placed at the middle of their pins.
-  The trunks of a differential pair (o1m and o1p, outp and outm, lm and lp,
-  xm and xp) are placed as mirror images about the pair's mean pin position.
-  Every port and the probed inner nets (eq in preamp, xm, xp, lm and lp in
-  the latch) are labelled on that Metal3 or Metal4 in the top cell. The
-  inner labels keep their names in the extracted netlists and do not become
-  ports.
+  active and a poly bar across its gates that is contacted beside the
+  active. Every source, drain and gate is brought up on Metal2 to a channel
+  of Metal3 tracks above its row. Nets that reach more than one row are
+  joined by a Metal4 trunk near the middle of their pins, and the trunks of
+  a differential pair are placed as mirror images about the pair's mean pin
+  position. Every port and the probed inner nets (eq in preamp, xm, xp, lm
+  and lp in the latch) are labelled on that Metal3 or Metal4 in the top
+  cell. The inner labels keep their names in the extracted netlists and do
+  not become ports.
+
+  In the pre-amplifier the tracks of a channel are shared by nets whose
+  spans do not meet. The latch is mirrored about its axis instead. Each
+  device of the right half is the flipped image of its partner on the left,
+  with lm and lp, xm and xp, and q and qb exchanged, and every channel has
+  a fixed track order in which each pair lies on neighbouring tracks between
+  vss or vdda shield tracks. The clkl trunk is on the axis.
 
   Substrate taps (ptap1) and n-well taps (ntap1, 1 um square) are placed at
   the ends of every row and between groups of devices, never inside a
@@ -299,19 +304,21 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   row sits in one n-well tied to vdda, and vss is the only net that taps the
   substrate.
 
-  The matched devices are split into equal units with shorted dummies at
-  the row ends (gate, drain and source on vss, or on vdda for PMOS), which
-  LVS drops. The arrangement of each group is given in the table below.
+  The matched devices are split into equal parallel units. The pre-amplifier
+  groups have shorted dummies at their ends (gate, drain and source on vss,
+  or on vdda for PMOS), which LVS drops. The arrangement of each group is
+  given in the table below.
 
-  ==============================  ===================  ==========================
-  Devices                         Units                Order in the row
-  ==============================  ===================  ==========================
-  preamp XM1, XM2                 4 of 3u x 1u each    D ABBA ABBA D
-  preamp XM3, XM4, XM3X, XM4X     2 each, l = 1u       D ABCD DCBA D
-  preamp XM5, XM6                 2 of 1.5u x 1u each  ABBA
-  preamp XMT2 (m=24), XMT1        24 + 1 of 2u x 2u    XMT1 in the middle
-  latch XM1, XM2                  4 of 1u x 0.25u      D ABBA ABBA D
-  ==============================  ===================  ==========================
+  ============================  ===================  ==============================
+  Devices                       Units                Order in the row
+  ============================  ===================  ==============================
+  preamp XM1, XM2               4 of 3u x 1u each    D ABBA ABBA D
+  preamp XM3, XM4, XM3X, XM4X   2 each, l = 1u       D ABCD DCBA D
+  preamp XM5, XM6               2 of 1.5u x 1u each  ABBA
+  preamp XMT2 (m=24), XMT1      24 + 1 of 2u x 2u    XMT1 in the middle
+  latch XM1, XM2                2 of 2u x 0.25u      ABAB, right half flipped
+  latch XMT                     2 of 2u x 0.13u      one at each end
+  ============================  ===================  ==============================
 
   The delay resistor XRD (rppd, 100 um, no bends) is a row of its own, and
   the three MIM capacitors are placed in the top row. A capacitor's top
@@ -320,43 +327,43 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
 
 4.2 Results
   The results below were taken with ``signoff run signoff/comparator.toml
-  --only drc,lvs,pex`` and with ``signoff sim signoff/comparator.toml noise
-  --corner C`` on the extracted cells, after the pre-amplifier was resized.
-  Density and antenna rules were not run.
+  --only drc,lvs,pex`` and ``signoff sim signoff/comparator.toml noise
+  --corner C`` on the extracted cells, with the pre-amplifier as resized
+  and its second-stage NMOS widened. Density and antenna rules were not run.
 
   ======================  ============  ==========
   Figure                  preamp        latch
   ======================  ============  ==========
   DRC violations          0             0
   LVS devices and ports   50 and 10     23 and 6
-  Area                    5388 um2      780 um2
-  Wiring capacitance      482 fF        131 fF
+  Area                    5388 um2      820 um2
+  Wiring capacitance      482 fF        171 fF
   ======================  ============  ==========
 
   The noise row on the extracted core gives the figures of the next table
   against its limit of 260 uV rms. The same bench on the schematic
-  (--schematic) gave 128.8 uV at tt.
+  (--schematic) gave 106.9 uV at tt.
 
   ========  ==============
   Corner    noise.vn_uv
   ========  ==============
-  tt        132.0
-  ss_cold   139.4
-  ff_hot    130.7
+  tt        98.3
+  ss_cold   101.8
+  ff_hot    104.2
   ========  ==============
 
-  The wiring is not fully symmetric between the halves. The extracted
-  netlist has 67.7 fF on o1m against 59.8 fF on o1p and 32.8 fF on outp
-  against 38.6 fF on outm, most of the difference being coupling to ena,
-  bsta and vss from neighbouring tracks. The latch has 21.3 fF on lm against
-  21.6 fF on lp and 25.6 fF on xm against 22.7 fF on xp. The offset bench
-  has not been run on the extracted cells.
+  The extracted latch has 18.9 fF of wiring on lm against 19.7 fF on lp and
+  12.0 fF on xm against 12.7 fF on xp, and clkl couples 0.8 to 0.9 fF to
+  each of them. The pre-amplifier is not mirrored, and has 67.7 fF on o1m
+  against 59.8 fF on o1p and 32.7 fF on outp against 38.6 fF on outm, most
+  of the difference being coupling to ena, bsta and vss from neighbouring
+  tracks.
 
-  A fully mirrored placement was tried, with every unit of the right half
-  flipped. It balanced o1m and o1p within 1 fF but ran every net across the
-  whole row, and coupled eq and eqn to o1p by 11 and 13 fF against 2.7 and
-  0.9 fF to o1m. The noise bench then gave an integrated gain of 9.4 at tt
-  and of the wrong sign at ff_hot, so that placement was dropped.
+  The offset bench was run once at each corner on the extracted cells
+  through a temporary configuration that is not committed. It gave
+  -0.125 mV at tt and -0.145 mV at ff_hot, against 0.0002 mV on the
+  schematic. At ss_cold its post script stopped because two decisions
+  disagreed by 32.5 uV, which the schematic does not show.
 
   The planted fault tests/faults/comparator_gate_swap.patch wires the gate of
   one input unit to inm. ``signoff run signoff/comparator.toml --only
@@ -391,6 +398,22 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   n-well, which met the n-taps' own nBuLay in slivers under 1 um (NBL.a).
   XM5 and XM6 are drawn as two parallel units of 1.5 um each, so the
   n-well stays under 3 um.
+
+  With the noise bench's second latch, the first extracted latch decided lm
+  high whatever its input, up to 20 mV either way. Its clkl wiring coupled
+  2.7 fF to lm against 0.6 fF to lp and 3.0 fF to xm against 0.6 fF to xp,
+  so the strobe edge itself set the decision. The latch was then mirrored.
+  The first mirrored latch had an ABBA ABBA input pair and resolved too
+  slowly at ss_cold (lp - lm was 0.17 V at the end of the run), because the
+  interdigitated pair spread xm and xp across the row and lm carried 25 fF.
+  The pair is now ABAB in two units a side, with XM3, XM4, XMS3 and XMS7
+  next to it, which brought lm to 19 fF and xm to 12 fF.
+
+  A mirrored pre-amplifier was also tried. It balanced o1m and o1p within
+  1 fF but ran every net across the whole row, and coupled eq and eqn to o1p
+  by 11 and 13 fF against 2.7 and 0.9 fF to o1m. The noise bench then gave
+  an integrated gain of 9.4 at tt and of the wrong sign at ff_hot, so that
+  placement was dropped.
 
 4.4 Extraction notes
   Magic extracts the body of XRD as a net of its own, which carries 13 fF
