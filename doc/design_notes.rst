@@ -293,10 +293,11 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
 
   In the pre-amplifier the tracks of a channel are shared by nets whose
   spans do not meet. The latch is mirrored about its axis instead. Each
-  device of the right half is the flipped image of its partner on the left,
-  with lm and lp, xm and xp, and q and qb exchanged, and every channel has
-  a fixed track order in which each pair lies on neighbouring tracks between
-  vss or vdda shield tracks. The clkl trunk is on the axis.
+  device of the right half is the flipped image of one on the left, with lm
+  and lp, xm and xp, and q and qb exchanged, and only the strobe buffers
+  differ between the halves. Every latch channel has a fixed track order in
+  which each pair lies on neighbouring tracks between vss or vdda shield
+  tracks, and the clkl trunk is on the axis.
 
   Substrate taps (ptap1) and n-well taps (ntap1, 1 um square) are placed at
   the ends of every row and between groups of devices, never inside a
@@ -317,7 +318,7 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   preamp XM5, XM6               2 of 1.5u x 1u each  ABBA
   preamp XMT2 (m=24), XMT1      24 + 1 of 2u x 2u    XMT1 in the middle
   latch XM1, XM2                2 of 2u x 0.25u      ABAB, right half flipped
-  latch XMT                     2 of 2u x 0.13u      one at each end
+  latch XMT                     2 of 2u x 0.13u      one in each half
   ============================  ===================  ==============================
 
   The delay resistor XRD (rppd, 100 um, no bends) is a row of its own, and
@@ -400,7 +401,7 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   n-well stays under 3 um.
 
   With the noise bench's second latch, the first extracted latch decided lm
-  high whatever its input, up to 20 mV either way. Its clkl wiring coupled
+  high for every input step tried, from -5 mV to 20 mV. Its clkl wiring coupled
   2.7 fF to lm against 0.6 fF to lp and 3.0 fF to xm against 0.6 fF to xp,
   so the strobe edge itself set the decision. The latch was then mirrored.
   The first mirrored latch had an ABBA ABBA input pair and resolved too
