@@ -416,7 +416,7 @@ class Block:
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
 
-    def picture(self, gds, png, width=1400):
+    def picture(self, gds, png, width=1400, height=800):
         view = lay.LayoutView()
         view.load_layout(gds, True)
         view.load_layer_props(os.path.join(KIT_PYTHON, "../tech/sg13g2.lyp"))
@@ -425,6 +425,7 @@ class Block:
         view.max_hier()
         view.zoom_fit()
         box = self.cell.dbbox()
+        width = min(width, int(height * box.width() / box.height()))
         view.save_image(png, width, int(width * box.height() / box.width()) + 40)
 
 
