@@ -34,6 +34,10 @@ test: rtl layout build/python.stamp
 signoff: rtl layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+.PHONY: layout
+layout:
+	$(or $(PYTHON_EXE),python3) scripts/layout_comparator.py
+
 # Block benches at the crossing corners, outside CI
 .PHONY: crossings
 crossings: build/python.stamp
