@@ -69,12 +69,12 @@ its cause and fix.
   Figure                    tt      ss_cold  ff_hot
   ========================  ======  =======  ======
   settle_ns                 127.7   154.5    116.5
-  settle_ns, 38 units       141.8   169.8    128.8
+  settle_ns, 38 units       141.8   170.1    128.8
   tail settling, 25 units   197     223      190
-  tail settling, 38 units   218     244      211
+  tail settling, 38 units   218     242      211
   i_bias_ua                 1.57    0.93     2.31
   i_off_na                  0.45    0.066    10.6
-  ripple_pct                3e-7    1e-7     1e-7
+  ripple_pct                2e-7    1e-7     1e-7
   ========================  ======  =======  ======
 
   At 1.08 V, settle_ns is 131 ns at tt and 125 ns at ff_hot. Over 16
@@ -527,42 +527,41 @@ ff_hot_wcs    ff   85 C    1.32 V  wcs
 A budget applies at every crossing, including those set at ss_cold alone
 (sample_switch_ron, latch_regeneration). Rows held at tt alone
 (preamp_boost_current) and rows over mismatch samples (offset_sigma) are
-left out. The table below gives the figures that carry a budget, from the
-run on the bias generator of 1.6 and the pre-amplifier with 25 tail units.
-Figures in bold miss their budget, and "failed" marks a run whose post
-script stopped.
+left out. The table below gives the figures that carry a budget, from one
+run of the target on the schematics, with the bias generator of 1.6.
+Figures in bold miss their budget. Every run completed.
 
-====================  ========  =========  ========  =========  =========  =========  =========
-Figure                Budget    ss_hot     ss_cold   ff_hot     ff_cold    ss_cold    ff_hot
-                                1.08 V     1.32 V    1.08 V     1.32 V     bcs        wcs
-====================  ========  =========  ========  =========  =========  =========  =========
-charge_lost_lsb_low   0.1       **0.230**  0.031     **0.257**  **0.128**  **0.119**  **0.246**
-charge_lost_lsb_high  0.1       0.034      0.0061    0.058      0.018      0.025      0.0053
-sample_err_lsb        0.25      0.086      0.094     0.133      0.106      0.116      0.067
-vcm_droop_mv          80        46.1       47.0      47.0       47.5       46.3       47.1
-vcm_wake_mv           5         **7.90**   **7.65**  3.31       3.29       3.39       **7.67**
-iref_conv_ua          10        8.76       8.93      **10.23**  **10.42**  **10.37**  8.79
-iref_pd_ua            0.1       0.058      0.044     0.099      0.074      0.074      0.058
-top_min_v             0.15 min  0.181      0.178     0.174      0.171      0.172      0.180
-top_max_v             1.15      1.012      1.010     1.015      1.013      1.013      1.012
-ron_max_ohm           2000      326        161       79         51         1921       41
-recovery_ok           1 min     1          1         1          1          1          1
-gain_int              20-40     20.4       27.4      24.0       33.2       24.9       26.0
-eq_width_ns           4-12      8.40       7.62      5.61       5.23       6.69       7.38
-i_low_ua              4         1.25       1.09      1.74       1.40       0.91       1.59
-i_off_na (preamp)     10        1.91       1.16      **23.6**   1.58       1.08       **27.2**
-decide_ok             1 min     1          1         1          1          1          1
-regen_ns              5         1.85       2.10      1.23       1.51       2.86       1.15
-settle_ns             400       139.7      104.8     124.5      110.4      130.4      124.0
-vn_uv                 260       failed     87.2      127.5      78.5       failed     failed
-vos_mv                3         0.0004     -0.0002   -0.0002    -0.0003    0.0003     -0.0002
-====================  ========  =========  ========  =========  =========  =========  =========
+====================  ========  ========  ========  =========  =========  =========  =========
+Figure                Budget    ss_hot    ss_cold   ff_hot     ff_cold    ss_cold    ff_hot
+                                1.08 V    1.32 V    1.08 V     1.32 V     bcs        wcs
+====================  ========  ========  ========  =========  =========  =========  =========
+charge_lost_lsb_low   0.1       **0.23**  0.031     **0.257**  **0.128**  **0.119**  **0.246**
+charge_lost_lsb_high  0.1       0.0341    0.0061    0.0581     0.0181     0.0248     0.0053
+sample_err_lsb        0.25      0.0856    0.0941    0.133      0.105      0.116      0.0673
+top_min_v             0.15 min  0.181     0.178     0.174      0.171      0.172      0.18
+top_max_v             1.15      1.01      1.01      1.02       1.01       1.01       1.01
+vcm_droop_mv          80        46.1      47        47         47.4       46.2       47.1
+vcm_wake_mv           5         **7.9**   **7.65**  3.31       3.29       3.39       **7.67**
+iref_conv_ua          10        8.76      8.93      **10.2**   **10.4**   **10.4**   8.79
+iref_pd_ua            0.1       0.0578    0.0437    0.0989     0.0739     0.0739     0.0578
+ron_max_ohm           2000      326       161       79         50.7       1921       41
+gain_int              20-40     21.9      29.8      25.4       35.4       27.1       27.5
+recovery_ok           1 min     1         1         1          1          1          1
+i_low_ua              4         1.25      1.09      1.74       1.4        0.907      1.59
+i_off_na (preamp)     10        1.94      1.21      **23.4**   1.58       1.09       **27**
+eq_width_ns           4-12      8.4       7.62      5.61       5.23       6.69       7.38
+regen_ns              5         1.87      2.19      1.22       1.52       3.01       1.14
+decide_ok             1 min     1         1         1          1          1          1
+settle_ns             400       140       105       124        110        130        124
+vn_uv                 260       169       86.4      126        78.3       146        120
+vos_mv                3         0.0004    -0.0002   -0.0002    0.0003     0.0003     -0.0002
+====================  ========  ========  ========  =========  =========  =========  =========
 
 The bias generator draws 1.14 to 1.99 uA and 0.07 to 10.6 nA with en low
 at the crossings. The boosted pre-amplifier current, whose budget holds at
 tt, is 45.1 uA at ff_hot_1v08 and 45.8 uA at ff_hot_wcs.
 
-Charge lost at 0.05 V misses at both hot crossings, where the reset PMOS
+Charge lost at 0.05 V misses at every 85 C crossing, where the reset PMOS
 leaks as in 1.11, and also at -40 C with bcs capacitors (ss_cold_bcs and
 ff_cold_1v32), where leakage is small. With wcs capacitors at -40 C
 (ss_cold_1v32) it is 0.031 LSB, so a charge that does not scale with the
@@ -571,8 +570,8 @@ further. The vcm wake figure misses wherever the resistors are wcs, and
 the reference current wherever they are bcs, as at the corners of 3.1. The
 pre-amplifier's off current misses at ff and 85 C with either supply.
 
-The noise bench stopped at ss_hot_1v08, ss_cold_bcs and ff_hot_wcs, because
-its separate latch (Xlat) decided the 1 mV test step low at both strobes,
-which the post script rejects. The first bias generator gives the same
-result at ss_hot_1v08 and ff_hot_wcs, and Xlat does not use nbias. The
-latch bench, at 5 mV, decides right at every crossing.
+An earlier run, with the noise bench's separate latch (Xlat) tested at
+1 mV, stopped at ss_hot_1v08, ss_cold_bcs and ff_hot_wcs, where Xlat
+decided the step low at both strobes. The first bias generator gave the
+same at ss_hot_1v08 and ff_hot_wcs, and Xlat does not use nbias. With the
+present 5 mV step the bench runs at every crossing.
