@@ -40,5 +40,5 @@ layout:
 
 # Block benches at the crossing corners, outside CI
 .PHONY: crossings
-crossings: build/python.stamp
+crossings: layout build/python.stamp
 	$(PYTHON) crossings/run.py
