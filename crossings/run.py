@@ -139,30 +139,31 @@ def summarize(results, corners, benches, rows, command):
         bounds = {}
         for figure, low, high, row in rows:
             name = figure.split(".", 1)[1]
-            if figure.startswith(bench + ".") and name not in bounds:
-                bounds[name] = (low, high, row)
+            if figure.startswith(bench + "."):
+                bounds.setdefault(name, []).append((low, high, row))
                 if name not in names:
                     names.append(name)
         header = ["figure", "budget"] + corners
         table = [header]
         for name in names:
-            low, high, row = bounds.get(name, (None, None, None))
-            cells = [name, bound_text(low, high) if row else ""]
+            limits = bounds.get(name, [])
+            cells = [name, "; ".join(bound_text(low, high) for low, high, row in limits)]
             for corner in corners:
                 figures = results[bench, corner]
                 if not isinstance(figures, dict):
                     cells.append("failed")
-                elif name not in figures:
+                    continue
+                if name not in figures:
                     cells.append("none")
-                    if row:
+                    if limits:
                         failures.append(f"{bench} at {corner}: {name} not printed")
-                else:
-                    value = figures[name]
-                    mark = "*" if row and missed(value, low, high) else ""
-                    cells.append(f"{value:.4g}{mark}")
-                    if mark:
-                        misses.append(f"{bench}.{name} = {value:.4g} at {corner}, "
-                                      f"budget {bound_text(low, high)} ({row})")
+                    continue
+                value = figures[name]
+                broken = [(low, high, row) for low, high, row in limits if missed(value, low, high)]
+                cells.append(f"{value:.4g}{'*' if broken else ''}")
+                for low, high, row in broken:
+                    misses.append(f"{bench}.{name} = {value:.4g} at {corner}, "
+                                  f"budget {bound_text(low, high)} ({row})")
             table.append(cells)
         widths = [max(len(row[i]) for row in table) for i in range(len(header))]
         lines.append(bench)

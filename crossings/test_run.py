@@ -113,6 +113,16 @@ def test_met_budget_unmarked():
     assert "*" not in text.split("Budgets missed")[0]
 
 
+def test_every_bound_on_a_figure_is_judged():
+    rows = [("startup.settle_ns", None, 340, "margin"), ("startup.settle_ns", None, 400, "row")]
+    results = {("startup", "a"): {"settle_ns": 350.0}, ("startup", "b"): {"settle_ns": 410.0}}
+    text, misses, failures = run.summarize(results, ["a", "b"], ["startup"], rows, "cmd")
+    assert misses == ["startup.settle_ns = 350 at a, budget <= 340 (margin)",
+                      "startup.settle_ns = 410 at b, budget <= 340 (margin)",
+                      "startup.settle_ns = 410 at b, budget <= 400 (row)"]
+    assert "<= 340; <= 400" in text
+
+
 def test_failed_run_and_missing_figure_are_failures():
     results = {("preamp", "a"): "exit status 1", ("preamp", "b"): {"gain_int": 30.0}}
     text, misses, failures = run.summarize(results, ["a", "b"], ["preamp"], ROWS, "cmd")

@@ -57,30 +57,33 @@ its cause and fix.
   longer set its time constant. The kick is held ready in power-down
   (1.15).
 
-  The table below gives the startup bench on the schematic (signoff sim,
-  one corner at a time) with the pre-amplifier's 25 tail units on nbias.
-  The rows for the tail give the time for the pre-amplifier's low-bias tail
-  current to reach 2% of its final value after en rises, from the same deck
-  with a meter on XMT1 in a local copy of the pre-amplifier, once with its
-  own 25 units and once with 38 units (twice the 19 units of the first
-  pre-amplifier).
+  The table below gives the startup bench (signoff sim, one corner at a
+  time) with the pre-amplifier's 25 tail units on nbias. The first row has
+  the drawn comparator core extracted, as sign-off runs it, and the others
+  are on the schematic. The rows for 38 units (twice the 19 units of the
+  first pre-amplifier) and for the tail come from the same deck with a
+  local copy of the pre-amplifier, which has a meter on XMT1. The tail
+  rows give the time for its low-bias tail current to reach 2% of its
+  final value after en rises.
 
   ========================  ======  =======  ======
   Figure                    tt      ss_cold  ff_hot
   ========================  ======  =======  ======
-  settle_ns                 127.7   154.5    116.5
+  settle_ns                 130.9   158.7    118.1
+  settle_ns, schematic      127.7   154.5    116.5
   settle_ns, 38 units       141.8   170.1    128.8
   tail settling, 25 units   197     223      190
   tail settling, 38 units   218     242      211
   i_bias_ua                 1.57    0.93     2.31
   i_off_na                  0.45    0.066    10.6
-  ripple_pct                2e-7    1e-7     1e-7
+  ripple_pct                8e-7    1e-6     1e-7
   ========================  ======  =======  ======
 
-  At 1.08 V, settle_ns is 131 ns at tt and 125 ns at ff_hot. Over 16
-  mismatch seeds at tt (the kit's mos_tt_mismatch, same local deck) the
-  tail current spreads by 10.2% (one sigma) against 10.9% with the first
-  generator, and the slowest seed settles in 144 ns (tail 228 ns).
+  At 1.08 V, settle_ns is 137 ns at tt and 128 ns at ff_hot with the drawn
+  core. Over 16 mismatch seeds at tt (the kit's mos_tt_mismatch, same local
+  deck) the tail current spreads by 10.2% (one sigma) against 10.9% with
+  the first generator, and the slowest seed settles in 144 ns (tail
+  228 ns).
 
   Switching the boost off pulls nbias down by about 27 mV in the preamp
   bench at tt. It is back within 1 mV 75 ns later, where the first
@@ -502,9 +505,10 @@ BENCH --corner CORNER`` for each bench and corner, two at a time and each in
 its own folder under build/crossings, and writes every printed figure to
 build/crossings/summary.txt. The configuration lies outside signoff/, so CI
 does not run it. It uses the decks and post scripts of the sign-off
-configuration, takes its budgets from the rows there and gives the offset
-bench one nominal run without mismatch. The sleep bench is a converter bench
-and is not run.
+configuration and its drawn comparator core (make layout runs first),
+takes its budgets from the rows there and gives the offset bench one
+nominal run without mismatch. The sleep bench is a converter bench and is
+not run.
 
 The corners are given in the table below. The supply and temperature
 crossings keep the passives of their transistor corner, as ss_cold and
@@ -527,9 +531,11 @@ ff_hot_wcs    ff   85 C    1.32 V  wcs
 A budget applies at every crossing, including those set at ss_cold alone
 (sample_switch_ron, latch_regeneration). Rows held at tt alone
 (preamp_boost_current) and rows over mismatch samples (offset_sigma) are
-left out. The table below gives the figures that carry a budget, from one
-run of the target on the schematics, with the bias generator of 1.6.
-Figures in bold miss their budget. Every run completed.
+left out. Where a figure has a stretch budget and a locked row, the table
+gives the tighter bound. The table below gives the figures that carry a
+budget, from one run of the target with the bias generator of 1.6 and the
+extracted comparator core. Figures in bold miss their budget, and "failed"
+marks a run whose post script stopped.
 
 ====================  ========  ========  ========  =========  =========  =========  =========
 Figure                Budget    ss_hot    ss_cold   ff_hot     ff_cold    ss_cold    ff_hot
@@ -545,21 +551,21 @@ vcm_wake_mv           5         **7.9**   **7.65**  3.31       3.29       3.39  
 iref_conv_ua          10        8.76      8.93      **10.2**   **10.4**   **10.4**   8.79
 iref_pd_ua            0.1       0.0578    0.0437    0.0989     0.0739     0.0739     0.0578
 ron_max_ohm           2000      326       161       79         50.7       1921       41
-gain_int              20-40     21.9      29.8      25.4       35.4       27.1       27.5
-recovery_ok           1 min     1         1         1          1          1          1
-i_low_ua              4         1.25      1.09      1.74       1.4        0.907      1.59
-i_off_na (preamp)     10        1.94      1.21      **23.4**   1.58       1.09       **27**
-eq_width_ns           4-12      8.4       7.62      5.61       5.23       6.69       7.38
-regen_ns              5         1.87      2.19      1.22       1.52       3.01       1.14
-decide_ok             1 min     1         1         1          1          1          1
-settle_ns             400       140       105       124        110        130        124
-vn_uv                 260       169       86.4      126        78.3       146        120
-vos_mv                3         0.0004    -0.0002   -0.0002    0.0003     0.0003     -0.0002
+gain_int              20-40     **17.5**  24.8      23.1       31.7       22.6       23.9
+recovery_ok           1 min     **0**     1         **0**      1          **0**      **0**
+i_low_ua              4         1.23      1.08      1.69       1.37       0.883      1.56
+i_off_na (preamp)     10        4.9       2.93      **26**     3.42       2.93       **30.4**
+eq_width_ns           4-12      10.8      9.48      7.11       6.51       9.31       8.69
+regen_ns              5         **7.26**  **8.78**  4.52       **5.26**   failed     4.26
+decide_ok             1 min     1         1         1          1          failed     1
+settle_ns             340       149       107       128        111        137        125
+vn_uv                 150       140       82.4      109        71.8       97.1       114
+vos_mv                3         -0.174    -0.0377   -0.143     -0.0706    failed     -0.147
 ====================  ========  ========  ========  =========  =========  =========  =========
 
 The bias generator draws 1.14 to 1.99 uA and 0.07 to 10.6 nA with en low
 at the crossings. The boosted pre-amplifier current, whose budget holds at
-tt, is 45.1 uA at ff_hot_1v08 and 45.8 uA at ff_hot_wcs.
+tt, is 46.4 uA at ff_hot_1v08 and 47.8 uA at ff_hot_wcs.
 
 Charge lost at 0.05 V misses at every 85 C crossing, where the reset PMOS
 leaks as in 1.11, and also at -40 C with bcs capacitors (ss_cold_bcs and
@@ -567,11 +573,25 @@ ff_cold_1v32), where leakage is small. With wcs capacitors at -40 C
 (ss_cold_1v32) it is 0.031 LSB, so a charge that does not scale with the
 array is the likely cause at the cold crossings. This was not examined
 further. The vcm wake figure misses wherever the resistors are wcs, and
-the reference current wherever they are bcs, as at the corners of 3.1. The
-pre-amplifier's off current misses at ff and 85 C with either supply.
+the reference current wherever they are bcs, as at the corners of 3.1.
 
-An earlier run, with the noise bench's separate latch (Xlat) tested at
-1 mV, stopped at ss_hot_1v08, ss_cold_bcs and ff_hot_wcs, where Xlat
-decided the step low at both strobes. The first bias generator gave the
-same at ss_hot_1v08 and ff_hot_wcs, and Xlat does not use nbias. With the
-present 5 mV step the bench runs at every crossing.
+The extracted comparator core misses most at the low supply and at
+ss_cold_bcs. The pre-amplifier's first decision after the +0.5 V overdrive
+is wrong at ss_hot_1v08, ff_hot_1v08, ss_cold_bcs and ff_hot_wcs, its gain
+is 17.5 at ss_hot_1v08, and its equalize pulse is 10.8 ns there against
+8.4 ns on the schematic. The latch takes 7.3 ns at ss_hot_1v08, 8.8 ns at
+ss_cold_1v32 and 5.3 ns at ff_cold_1v32 against 5 ns. At ss_cold_bcs the
+latch bench's q did not switch after the strobe at 94.75 ns, and the
+offset bench's two decisions disagreed by 34.3 uV, as 4.2 reports for
+ss_cold. The pre-amplifier's off current misses at ff and 85 C with either
+supply. The same pre-amplifier and latch runs with the first bias
+generator give the same misses (recovery_ok 0 and gain_int 17.6 at
+ss_hot_1v08, regen_ns 9.3 at ss_cold_1v32). On the schematics an earlier
+run of the target met every pre-amplifier and latch budget except the off
+current.
+
+With the noise bench's separate latch (Xlat) tested at 1 mV, as before the
+present 5 mV, a schematic run stopped at ss_hot_1v08, ss_cold_bcs and
+ff_hot_wcs, where Xlat decided the step low at both strobes. The first
+bias generator gave the same at ss_hot_1v08 and ff_hot_wcs, and Xlat does
+not use nbias.
