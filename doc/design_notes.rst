@@ -194,7 +194,9 @@ its cause and fix.
   first starved PMOS (0.3u by 30u) put 9 um2 of gate on ncore and slowed the
   core. With its gate at vss, kick stayed at 0.36 V and XMS1 fed the core,
   which raised the tail current at ss_cold from 0.45 to 0.67 uA. XMS3 is now
-  0.15u by 15u with its gate on ncore.
+  0.15u by 15u with its gate on ncore, and draws 0.19 uA at tt. With its
+  gate on shift it drew 0.05 uA, but settle_ns rose to 207 ns at tt with
+  38 units, so it stays on ncore.
 
 2 Simulation cost
 -----------------

@@ -42,7 +42,7 @@ XMS1 pgate kick  ksrc  vss  sg13_lv_nmos w=0.3u  l=1u    ng=1
 XMS6 ksrc  ena   ncore vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMS2 kick  ncore ksnk  vss  sg13_lv_nmos w=1u    l=0.5u  ng=1     $ at 0.13u it never let go
 XMS7 ksnk  ena   vss   vss  sg13_lv_nmos w=1u    l=0.13u ng=1     $ power-down stack
-XMS3 kick  ncore vdda  vdda sg13_lv_pmos w=0.15u l=15u   ng=1     $ tens of nA, small gate
+XMS3 kick  ncore vdda  vdda sg13_lv_pmos w=0.15u l=15u   ng=1     $ 0.19 uA at tt, small gate
 
 * power-down clamps
 XMD1 nbias enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
