@@ -1,12 +1,12 @@
 # ==========================================================================
-# test_run.py    Crossing log parsing, budgets and summary
+# test_crossings.py    Crossing log parsing, budgets and summary
 # ==========================================================================
 import pathlib
 import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "crossings"))
 import run  # noqa: E402
 
 GOOD = """signoff sim crossings/stillo_crossings.toml preamp --corner ff_hot_1v08 --out x -j 1
