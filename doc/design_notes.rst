@@ -198,6 +198,87 @@ its cause and fix.
   gate on shift it drew 0.05 uA, but settle_ns rose to 207 ns at tt with
   38 units, so it stays on ncore.
 
+1.17 Comparator noise against the SNDR budget
+  The first cut's comparator gave 216 uV at ff_hot (noise bench, schematic),
+  which the top-plate gain of 0.487 turns into 444 uV at the converter input,
+  more than the quantization noise. A .noise run with per-device
+  contributions at ff_hot showed the output noise spread over every device
+  of both stages, with the first stage's loads (2u by 0.5u, and the
+  cross-coupled pair) as large as the input pair, and a Miller capacitor of
+  only 6 fF, so the noise bandwidth was about 30 MHz. A sixth of the noise
+  power lay below 1 MHz, which is flicker noise of the 4 um2 input pair. The
+  pre-amplifier was resized as follows: input pair 12u by 1u, first-stage
+  loads and the second-stage PMOS at L = 1u, Miller capacitors 3u by 3u
+  (14 fF), and 24 boost tail units in place of 18. The pre-amplifier term
+  fell from 199 to 110 uV at ff_hot, the offset sigma from 3.13 to 1.99 mV
+  over 30 samples at tt, and the boosted current rose from 26.9 to 35.0 uA at
+  tt, inside its 40 uA budget. A 4u by 4u Miller capacitor gained 6 uV more
+  and lost the recovery figure at ss_cold, so it was not kept.
+
+1.18 Latch balanced point at ss_cold
+  With the latch term taken from .noise at the latch's balanced point (1.13),
+  the resized pre-amplifier raised its output level at ss_cold from 0.417 to
+  0.430 V, and the latch term went from 91 to 143 uV (171 uV in all). At that
+  level and 1.08 V the latch's input pair sits in triode at the balanced
+  point, with xm at 18 mV. The second stage's diode loads set the level. The
+  table below gives the three sizes tried (noise, preamp and latch benches,
+  signoff sim, schematic).
+
+  ==========================  ==========  ==========  ==========
+  Second-stage loads          1u, 0.7u    1.2u, 0.9u  2u, 1.4u
+  ==========================  ==========  ==========  ==========
+  out_cm_v, ss_cold           0.430       0.418       0.393
+  out_cm_v, ff_hot            0.324       0.307       not run
+  gain_int, ss_cold           23.0        24.8        17.9
+  vn_uv, ss_cold              171         126         109
+  regen_ns, ss_cold           3.26        3.90        6.37
+  ==========================  ==========  ==========  ==========
+
+  The widest loads missed the gain budget of 20 and the latch's 5 ns, so
+  1.2u and 0.9u are kept. A fourth try, 1.4u and 1.1u, gave 107 uV and
+  4.6 ns at ss_cold, too close to the latch budget.
+
+1.19 Latch noise test input at ff_hot
+  With the output level near 0.30 V at ff_hot, the noise bench's second latch
+  decided a 1 mV test input low, and the post script rightly refused the
+  record. The latch's SR stage loads lm and lp unequally in each of its two
+  states, which is worth more than 1 mV there. The test input of that latch
+  is now 5 mV, as in the latch bench. It only times the integration, so the
+  estimate is unchanged at tt (104.7 against 104.8 uV).
+
+1.20 Pre-amplifier current with en low
+  With en low and clk running, the pre-amplifier drew 43 to 96 nA, which the
+  first cut put down to the equalize generator's first gate. The clock now
+  enters a NOR with enb and the inverted boost, whose output is held at vss
+  while either is low, so clock edges are returned to vss. The bench's off
+  window, 90 to 120 ns after en fell, still read 60 to 98 nA, and a longer
+  run showed the same figure with clk stopped, falling as 1/t. It is the
+  discharge of the larger pre-amplifier's nodes after en falls, not the
+  clock. The window is now 750 ns after en falls, where the bench gives 1.7
+  nA at tt and 1.3 nA at ss_cold. At ff_hot it gives 28 nA, the leakage of
+  the 0.13u logic devices at 85 C, against the 10 nA budget. This stays
+  listed.
+
+1.21 Junction areas of the kit's MOS lines
+  The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they
+  are left out, and take given values as they are. The first cut gave one
+  finger's area to multi-finger devices (the 40u ten-finger sampling switch
+  had a seventh of its junction). Every MOS line now leaves them out, and
+  scripts/make_cdac.py writes none.
+
+1.22 Reset leak at ff, 85 C and 1.08 V
+  The reset PMOS still loses 0.26 LSB of top-plate charge at this crossing
+  (1.11). To see whether the converter cares, dc and convert were run there
+  on the schematic with the resized pre-amplifier, outside CI:
+
+      signoff sim signoff/stillo.toml dc --corner ff_hot --at vdd=1.08 --samples 0
+      signoff sim signoff/stillo.toml convert --corner ff_hot --at vdd=1.08
+
+  dc gave max_err_lsb 0.744 (limit 1) and convert 0 failures with max_err_lsb
+  0.675 and the top plate between 0.208 and 0.978 V. The loss lands inside
+  the codes' 1 LSB, so the block row cdac_charge_lost_low_1v08 stays a
+  printed stretch row and is listed.
+
 2 Simulation cost
 -----------------
 
