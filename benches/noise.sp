@@ -18,19 +18,20 @@
 * because the pre-amplifier settles well inside its window. The kit's rppd
 * gives 4kTR in .noise, so the bias resistor's noise is included.
 *
-* Latch. A second latch (Xlat) is held in evaluation with its strobe high
-* and both inputs at the pre-amplifier's output common mode from the
-* operating point of this run, where the symmetric latch sits at its
-* balanced point. Its input-referred density from .noise is integrated from
-* 1 kHz through the sinc^2 response of a boxcar of length T, whose noise
-* bandwidth is 1/(2T), and divided by the same integrated gain. T is taken
-* from the transient of Xlat. It opens when the mean of xm and xp has
-* fallen 50 mV below vdda, once the tail conducts, and closes when the mean
-* of lm and lp has fallen 0.2 V, which is under the PMOS threshold at every
-* corner, so regeneration has not yet taken over from the input pair. At
-* the balanced point the regenerative pairs conduct and add noise, and the
-* input pair can be in triode (ss_cold), although neither holds for most of
-* the window, so the latch term errs high.
+* Latch. A second latch (Xln) is held at its state at the strobe edge:
+* strobe high, both inputs at the pre-amplifier's output common mode from
+* the operating point of this run, and xm, xp, lm and lp held near vdda
+* through noiseless 1 kOhm resistors, so that its input pair is on and
+* saturated and its regenerative pairs are off, as when integration begins.
+* Its input-referred density from .noise is integrated from 1 kHz through
+* the sinc^2 response of a boxcar of length T, whose noise bandwidth is
+* 1/(2T), and divided by the same integrated gain. T is taken from the
+* transient of a free-running third latch (Xlat). It opens when the mean of
+* xm and xp has fallen 50 mV below vdda, once the tail conducts, and closes
+* when the mean of lm and lp has fallen 0.2 V, which is under the PMOS
+* threshold at every corner, so regeneration has not yet taken over from
+* the input pair. The input pair's gm falls as xm and xp drop during
+* integration, which the estimate leaves out.
 
 Vdda  vdda 0 {vdd}
 Ven   en   0 {vdd}
@@ -54,15 +55,24 @@ Xbias vdda 0 en nbias bias
 Xcmp  vdda 0 inp cm nbias boost en clk strobe q comparator
 Cq    q 0 5f
 
-* latch in evaluation
-* The strobe's DC value holds Xlat in evaluation at the operating point,
-* and its pulse gives the transient two decisions. Vlcm is set to the
-* pre-amplifier's output common mode before .noise. The inputs have no
-* source resistor, because the pre-amplifier's output noise is already in
-* the first term. Vlin steps to 5 mV, the latch bench's input, so that
-* every decision resolves. 1 mV was too little at ff_hot with the inputs
-* near 0.3 V, where the SR stage's state left the latch deciding low.
-Vlstb lstb_src 0 DC {vdd} PULSE(0 {vdd} 51.75n 1n 1n 29.25n 62.5n)
+* latch at the strobe edge
+* Xln's strobe is held high. Vlcm is set to the pre-amplifier's output
+* common mode before .noise. The inputs have no source resistor, because
+* the pre-amplifier's output noise is already in the first term. The hold
+* resistors reach the latch's labelled inner nets by their flattened names.
+Vlnstb lnstb 0 {vdd}
+Xln   vdda 0 linp lcm lnstb lnq latch
+Clnq  lnq 0 3f
+Rhxm  xln.xm vdda 1k noisy=0
+Rhxp  xln.xp vdda 1k noisy=0
+Rhlm  xln.lm vdda 1k noisy=0
+Rhlp  xln.lp vdda 1k noisy=0
+
+* latch integration time
+* Xlat runs free from reset. Vlin steps to 5 mV, the latch bench's input,
+* so that every decision resolves. 1 mV was too little at ff_hot with the
+* inputs near 0.3 V, where the SR stage's state left the latch deciding low.
+Vlstb lstb_src 0 PULSE(0 {vdd} 51.75n 1n 1n 29.25n 62.5n)
 Rlstb lstb_src lstb 50
 Vlcm  lcm  0 DC {vcm}
 Vlin  linp lcm DC 0 AC 1 PWL(0 0 5n 0 6n {latch_test})
@@ -80,16 +90,15 @@ let pre_cm = (v(xcmp.outp) + v(xcmp.outm)) / 2
 set pre_cm = "$&pre_cm"
 alter vlcm dc = $pre_cm
 
-* balanced point
-* A failed operating point would silently become a transient one and leave
-* Xlat decided, so the post script checks that lm and lp (and xm and xp)
-* agree.
+* strobe-edge point
+* A failed operating point would silently become a transient one, so the
+* post script checks that Xln's inner nets sit where they are held.
 op
 let lcm = v(lcm)
-let lm = v(xlat.lm)
-let lp = v(xlat.lp)
-let xm = v(xlat.xm)
-let xp = v(xlat.xp)
+let lm = v(xln.lm)
+let lp = v(xln.lp)
+let xm = v(xln.xm)
+let xp = v(xln.xp)
 set lcm = "$&lcm"
 set lm = "$&lm"
 set lp = "$&lp"
@@ -102,9 +111,9 @@ setplot previous
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 
 * latch noise
-* The balanced levels go into the record as constant columns, because an
+* The held levels go into the record as constant columns, because an
 * operating point has no scale for wrdata.
-noise v(xlat.lm,xlat.lp) vlin dec 20 1k 100g
+noise v(xln.xm,xln.xp) vlin dec 20 1k 100g
 setplot previous
 let pre_cm = $pre_cm + 0 * frequency
 let lcm = $lcm + 0 * frequency

@@ -18,9 +18,11 @@ PERIOD_S = 62.5e-9
 LOW_HZ = 1e3
 HIGH_HZ = 10e9
 
-# latch balance and integration window, V
+# latch hold and integration window, V
 BALANCE_V = 5e-3
 LEVEL_V = 1e-3
+CURRENT_V = 1e-3
+HOLD_V = 0.25
 OPEN_V = 0.05
 CLOSE_V = 0.2
 
@@ -54,7 +56,7 @@ def window(record, step):
 # --------------------------------------------------------------------------
 
 def balance(spectrum):
-    """Checks that the latch under .noise sat at its balanced point."""
+    """Checks that the latch under .noise sat at its strobe-edge point."""
     level = {name: float(np.median(spectrum[name])) for name in LATCH_SPECTRUM[1:]}
     if abs(level["lcm"] - level["pre_cm"]) > LEVEL_V:
         raise adc.RecordError(f"latch inputs at {level['lcm']:.4f} V, pre-amplifier "
@@ -63,9 +65,15 @@ def balance(spectrum):
         if abs(level[left] - level[right]) > BALANCE_V:
             raise adc.RecordError(f"latch not balanced: {left} {level[left]:.4f} V, "
                                   f"{right} {level[right]:.4f} V")
-    # in reset every node sits at vdda, which is balanced too
-    if not level["xm"] < level["lm"] - OPEN_V:
-        raise adc.RecordError(f"latch not evaluating: xm {level['xm']:.4f} V, lm {level['lm']:.4f} V")
+
+    # lm carries no current, so the drop from lm to xm is the input pair's
+    # current through its hold resistor
+    drop = level["lm"] - level["xm"]
+    if drop < CURRENT_V:
+        raise adc.RecordError(f"latch input pair off: xm {level['xm']:.4f} V, lm {level['lm']:.4f} V")
+    if drop > HOLD_V:
+        raise adc.RecordError(f"latch not held at the strobe edge: xm {level['xm']:.4f} V, "
+                              f"lm {level['lm']:.4f} V")
     return level
 
 

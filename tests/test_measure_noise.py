@@ -40,8 +40,8 @@ def window_record(name, sign=1):
                   "v(xcmp.xpre.eq)": equalize, "v(strobe)": strobe})
 
 
-def latch_spectrum_record(name, top_hz=100e9, lm=0.67, lp=0.67, xm=0.15, xp=0.15, lcm=LEVEL):
-    """Flat input density with the balanced point in constant columns."""
+def latch_spectrum_record(name, top_hz=100e9, lm=VDD, lp=VDD, xm=VDD - 0.05, xp=VDD - 0.05, lcm=LEVEL):
+    """Flat input density with the held strobe-edge levels in constant columns."""
     frequency = np.logspace(3, math.log10(top_hz), 1 + 100 * round(math.log10(top_hz) - 3))
     levels = {"pre_cm": LEVEL, "lcm": lcm, "lm": lm, "lp": lp, "xm": xm, "xp": xp}
     columns = {"inoise_spectrum": np.full_like(frequency, LATCH_DENSITY)}
@@ -112,11 +112,13 @@ def test_unresolved_or_swapped_latch_fails():
     assert run_noise(latch_window=reset)[1] != 0
 
 
-@pytest.mark.parametrize("levels", [{"lm": 0.60, "lp": 0.67}, {"lm": 0.67, "lp": 0.60},
-                                    {"xm": 0.15, "xp": 0.10}, {"xm": 0.10, "xp": 0.15},
-                                    {"lm": VDD, "lp": VDD, "xm": VDD, "xp": VDD},
+@pytest.mark.parametrize("levels", [{"lm": VDD - 0.01, "lp": VDD}, {"lm": VDD, "lp": VDD - 0.01},
+                                    {"xm": VDD - 0.05, "xp": VDD - 0.06},
+                                    {"xm": VDD - 0.06, "xp": VDD - 0.05},
+                                    {"xm": VDD, "xp": VDD},
+                                    {"xm": 0.15, "xp": 0.15},
                                     {"lcm": 0.42}])
-def test_unbalanced_latch_fails(levels):
+def test_latch_off_its_hold_fails(levels):
     spectrum = latch_spectrum_record("latch_spectrum_unbalanced.txt", **levels)
     figures, code = run_noise(latch_spectrum=spectrum)
     assert code != 0
