@@ -279,6 +279,22 @@ its cause and fix.
   the codes' 1 LSB, so the block row cdac_charge_lost_low_1v08 stays a
   printed stretch row and is listed.
 
+1.23 Latch noise at the strobe edge
+  The balanced point of 1.13 is no bias that the latch passes through while
+  it integrates. At ss_cold its input pair sat in triode there (xm at 18 mV),
+  so the latch term grew with every change that sped the latch up: 143 uV
+  with the pre-amplifier of 1.17, and 1.2 mV at the latch input pair's
+  input with a stronger latch tried on the extracted core. The noise bench
+  now holds a third latch (Xln) at its state at the strobe edge. Its strobe
+  is high, its inputs sit at the pre-amplifier's output level, and xm, xp,
+  lm and lp are held near vdda through noiseless 1 kOhm resistors, so the
+  input pair is on and saturated and the regenerative pairs are off. The
+  post script checks that the input pair carries current and that xm and
+  xp sit within 0.25 V of vdda. The free-running latch still gives T. With
+  the extracted core of 4.2 (noise, signoff sim), the latch term is 9.9 uV
+  at tt, 6.9 uV at ss_cold and 12.9 uV at ff_hot, and vn_uv is 95.6, 91.8
+  and 101.7 uV.
+
 2 Simulation cost
 -----------------
 
