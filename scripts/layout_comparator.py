@@ -32,6 +32,11 @@ CROSS_W     = 2.4     # cross-coupled loads XM3X and XM4X
 LOAD_L      = 1.0
 LOAD_UNITS  = 2
 
+LATCH_W     = 12.0     # latch XM1 and XM2, total um each
+LATCH_L     = 0.35
+LATCH_UNITS = 2       # units per device, one pair of units in each half
+LATCH_TAIL  = 8.0     # XMT, one unit in each half
+
 # --------------------------------------------------------------------------
 # Layers and rules
 # --------------------------------------------------------------------------
@@ -86,10 +91,10 @@ PREAMP = {
     "XMT1":  ("n", 2.0, 2.0,  1, "tl",   "nbias", "vss"),
     "XMS1":  ("n", 2.0, 0.13, 1, "tail", "ena",   "tl"),
     "XMS2":  ("n", 4.0, 0.13, 1, "tail", "bsta",  "tb"),
-    "XM7":   ("n", 1.2, 0.5,  1, "outp", "outp",  "vss"),
-    "XM8":   ("n", 1.2, 0.5,  1, "outm", "outm",  "vss"),
-    "XM7X":  ("n", 0.9, 0.5,  1, "outp", "outm",  "vss"),
-    "XM8X":  ("n", 0.9, 0.5,  1, "outm", "outp",  "vss"),
+    "XM7":   ("n", 0.6, 1.0,  1, "outp", "outp",  "vss"),
+    "XM8":   ("n", 0.6, 1.0,  1, "outm", "outm",  "vss"),
+    "XM7X":  ("n", 0.4, 1.0,  1, "outp", "outm",  "vss"),
+    "XM8X":  ("n", 0.4, 1.0,  1, "outm", "outp",  "vss"),
     "XME1":  ("n", 2.0, 0.13, 1, "o1m",  "eq",    "o1p"),
     "XME1P": ("p", 2.0, 0.13, 1, "o1m",  "eqn",   "o1p"),
     "XME2":  ("n", 2.0, 0.13, 1, "outp", "eq",    "outm"),
@@ -113,24 +118,21 @@ for index in range(LOAD_UNITS):
     PREAMP[f"XM3X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1m", "o1p", "vdda")
     PREAMP[f"XM4X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1p", "o1m", "vdda")
 
-# Second-stage PMOS in two units each, because an n-well taller than 3 um
-# grows a buried layer that meets the n-taps' own in slivers (NBL.a).
+# Second-stage PMOS and the wide equalize PMOS in two units each, because an
+# n-well taller than 3 um grows a buried layer that meets the n-taps' own in
+# slivers (NBL.a).
 for index in range(2):
     PREAMP[f"XM5_{index}"] = ("p", 1.5, 1.0, 1, "outp", "o1m", "vdda")
     PREAMP[f"XM6_{index}"] = ("p", 1.5, 1.0, 1, "outm", "o1p", "vdda")
 
 PREAMP_PASSIVES = {
-    "XRD":  ("rppd", 0.5, 100.0, "ck",   "ckrc"),
+    "XRD":  ("rppd", 0.5, 62.0,  "ck",   "ckrc"),
     "XCD":  ("cmim", 10.0, 10.0, "ckrc", "vss"),
     "XCC1": ("cmim", 3.0, 3.0,   "o1m",  "outp"),
     "XCC2": ("cmim", 3.0, 3.0,   "o1p",  "outm"),
 }
 
 LATCH = {
-    "XMB1": ("n", 0.5, 0.13, 1, "stb",  "strobe", "vss"),
-    "XMB2": ("p", 1.0, 0.13, 1, "stb",  "strobe", "vdda"),
-    "XMB3": ("n", 1.0, 0.13, 1, "clkl", "stb",    "vss"),
-    "XMB4": ("p", 2.0, 0.13, 1, "clkl", "stb",    "vdda"),
     "XM3":  ("n", 1.0, 0.13, 1, "lm",   "lp",     "xm"),
     "XM4":  ("n", 1.0, 0.13, 1, "lp",   "lm",     "xp"),
     "XM5":  ("p", 1.0, 0.13, 1, "lm",   "lp",     "vdda"),
@@ -139,22 +141,26 @@ LATCH = {
     "XMR2": ("p", 0.5, 0.13, 1, "lp",   "clkl",   "vdda"),
     "XMR3": ("p", 0.5, 0.13, 1, "xm",   "clkl",   "vdda"),
     "XMR4": ("p", 0.5, 0.13, 1, "xp",   "clkl",   "vdda"),
-    "XMS1": ("p", 0.5, 0.13, 1, "q",    "lm",     "vdda"),
-    "XMS2": ("p", 0.5, 0.13, 1, "q",    "qb",     "vdda"),
-    "XMS3": ("n", 0.5, 0.13, 1, "q",    "lm",     "ns1"),
-    "XMS4": ("n", 0.5, 0.13, 1, "ns1",  "qb",     "vss"),
-    "XMS5": ("p", 0.5, 0.13, 1, "qb",   "lp",     "vdda"),
-    "XMS6": ("p", 0.5, 0.13, 1, "qb",   "q",      "vdda"),
-    "XMS7": ("n", 0.5, 0.13, 1, "qb",   "lp",     "ns2"),
-    "XMS8": ("n", 0.5, 0.13, 1, "ns2",  "q",      "vss"),
+    "XMS1": ("p", 2.0, 0.13, 1, "q",    "lm",     "vdda"),
+    "XMS2": ("p", 1.0, 0.13, 1, "q",    "qb",     "vdda"),
+    "XMS3": ("n", 2.0, 0.13, 1, "q",    "lm",     "ns1"),
+    "XMS4": ("n", 2.0, 0.13, 1, "ns1",  "qb",     "vss"),
+    "XMS5": ("p", 2.0, 0.13, 1, "qb",   "lp",     "vdda"),
+    "XMS6": ("p", 1.0, 0.13, 1, "qb",   "q",      "vdda"),
+    "XMS7": ("n", 2.0, 0.13, 1, "qb",   "lp",     "ns2"),
+    "XMS8": ("n", 2.0, 0.13, 1, "ns2",  "q",      "vss"),
 }
+# Strobe buffers and tail in one unit for each half, so the halves carry the same tracks.
 for index in range(2):
-    LATCH[f"XMT_{index}"] = ("n", 2.0, 0.13, 1, "tail", "clkl", "vss")
+    LATCH[f"XMB1_{index}"] = ("n", 0.5, 0.13, 1, "stb",  "strobe", "vss")
+    LATCH[f"XMB2_{index}"] = ("p", 1.0, 0.13, 1, "stb",  "strobe", "vdda")
+    LATCH[f"XMB3_{index}"] = ("n", 1.0, 0.13, 1, "clkl", "stb",    "vss")
+    LATCH[f"XMB4_{index}"] = ("p", 2.0, 0.13, 1, "clkl", "stb",    "vdda")
+    LATCH[f"XMT_{index}"]  = ("n", LATCH_TAIL / 2, 0.13, 1, "tail", "clkl", "vss")
 
-LATCH_UNITS = 2
 for index in range(LATCH_UNITS):
-    LATCH[f"XM1_{index}"] = ("n", 4.0 / LATCH_UNITS, 0.25, 1, "xm", "inp", "tail")
-    LATCH[f"XM2_{index}"] = ("n", 4.0 / LATCH_UNITS, 0.25, 1, "xp", "inm", "tail")
+    LATCH[f"XM1_{index}"] = ("n", LATCH_W / LATCH_UNITS, LATCH_L, 1, "xm", "inp", "tail")
+    LATCH[f"XM2_{index}"] = ("n", LATCH_W / LATCH_UNITS, LATCH_L, 1, "xp", "inm", "tail")
 
 
 def dummy(kind, w, l):
@@ -351,6 +357,10 @@ class Block:
                     trunks[net] = x
                     break
 
+        partner = {}
+        for first, second in pairs:
+            partner[first], partner[second] = second, first
+
         # tracks shared by nets whose spans do not meet
         y, levels = 0.0, {}
         for row in self.rows:
@@ -381,8 +391,11 @@ class Block:
                     ends[index] = spans[net][1]
                     tracks[net] = [snap(base + index * TRACK)]
 
+            # In a row of fixed tracks, a pair's risers all reach the higher of
+            # its two tracks, so both nets carry the same Metal2.
             for x, pin_y, net in row["pins"]:
-                self.box("Metal2", x - WIRE / 2, y + pin_y, x + WIRE / 2, max(tracks[net]))
+                reach = tracks[net] + (tracks.get(partner.get(net), []) if row["order"] else [])
+                self.box("Metal2", x - WIRE / 2, y + pin_y, x + WIRE / 2, max(reach))
                 for track in tracks[net]:
                     self.stack(x, track, 2, 3)
             for net, levels_here in tracks.items():
@@ -498,17 +511,17 @@ def draw_latch():
     # difference between lm and lp or xm and xp is an offset at its input.
     block = Block("latch")
     block.row(mirrored(
-        [("tap", "n")] + mos_items(LATCH, ["XMB1", "XMT_0", "XMS4", "XMS3", "XM3", "XM1_0", "XM2_0"]),
-        [("tap", "n")] + mos_items(LATCH, ["XMB3", "XMT_1", "XMS8", "XMS7", "XM4", "XM2_1", "XM1_1"])),
+        [("tap", "n")] + mos_items(LATCH, ["XMB1_0", "XMB3_0", "XMT_0", "XMS4", "XMS3", "XM3", "XM1_0", "XM2_0"]),
+        [("tap", "n")] + mos_items(LATCH, ["XMB1_1", "XMB3_1", "XMT_1", "XMS8", "XMS7", "XM4", "XM2_1", "XM1_1"])),
         order=["vss", "xm", "xp", "vss", "lm", "lp", "vss", "tail", "clkl", "vss", "inp", "inm", "vss",
-               "q", "qb", "ns1", "ns2", "stb", "strobe"])
+               "q", "qb", "vss", "ns1", "ns2", "vss", "stb", "strobe"])
     block.row(mirrored(
-        [("tap", "p")] + mos_items(LATCH, ["XMB2", "XMS2", "XMR3", "XMS1", "XMR1", "XM5"]),
-        [("tap", "p")] + mos_items(LATCH, ["XMB4", "XMS6", "XMR4", "XMS5", "XMR2", "XM6"])),
+        [("tap", "p")] + mos_items(LATCH, ["XMB2_0", "XMB4_0", "XMS2", "XMR3", "XMS1", "XMR1", "XM5"]),
+        [("tap", "p")] + mos_items(LATCH, ["XMB2_1", "XMB4_1", "XMS6", "XMR4", "XMS5", "XMR2", "XM6"])),
         wells=True, order=["vdda", "lm", "lp", "vdda", "xm", "xp", "vdda", "clkl", "vdda",
-                           "q", "qb", "stb", "strobe"])
+                           "q", "qb", "vdda", "stb", "strobe"])
     block.finish(["vdda", "vss", "inp", "inm", "strobe", "q", "xm", "xp", "lm", "lp"],
-                 pairs=[("lm", "lp"), ("xm", "xp"), ("q", "qb")], centred=["clkl"])
+                 pairs=[("lm", "lp"), ("xm", "xp"), ("q", "qb"), ("ns1", "ns2")], centred=["clkl"])
     return block
 
 

@@ -4,15 +4,15 @@
 .subckt latch vdda vss inp inm strobe q
 
 * strobe buffers
-XMB1 stb   strobe vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMB2 stb   strobe vdda vdda sg13_lv_pmos w=1u   l=0.13u
-XMB3 clkl  stb    vss  vss  sg13_lv_nmos w=1u   l=0.13u
-XMB4 clkl  stb    vdda vdda sg13_lv_pmos w=2u   l=0.13u
+XMB1 stb   strobe vss  vss  sg13_lv_nmos w=1u   l=0.13u
+XMB2 stb   strobe vdda vdda sg13_lv_pmos w=2u   l=0.13u
+XMB3 clkl  stb    vss  vss  sg13_lv_nmos w=2u   l=0.13u
+XMB4 clkl  stb    vdda vdda sg13_lv_pmos w=4u   l=0.13u
 
 * input pair and tail
-XMT  tail  clkl   vss  vss  sg13_lv_nmos w=4u   l=0.13u
-XM1  xm    inp    tail vss  sg13_lv_nmos w=4u   l=0.25u   $ 1 um2, 11 mV sigma; 4u for 4 ns at ss_cold
-XM2  xp    inm    tail vss  sg13_lv_nmos w=4u   l=0.25u
+XMT  tail  clkl   vss  vss  sg13_lv_nmos w=8u   l=0.13u
+XM1  xm    inp    tail vss  sg13_lv_nmos w=12u  l=0.35u
+XM2  xp    inm    tail vss  sg13_lv_nmos w=12u  l=0.35u
 
 * regenerative pair
 XM3  lm    lp     xm   vss  sg13_lv_nmos w=1u   l=0.13u
@@ -28,13 +28,13 @@ XMR4 xp    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * SR hold, NAND pair
 * lm falls when inp is above inm, which sets q
-XMS1 q     lm     vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMS2 q     qb     vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMS3 q     lm     ns1  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMS4 ns1   qb     vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMS5 qb    lp     vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMS6 qb    q      vdda vdda sg13_lv_pmos w=0.5u l=0.13u
-XMS7 qb    lp     ns2  vss  sg13_lv_nmos w=0.5u l=0.13u
-XMS8 ns2   q      vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+XMS1 q     lm     vdda vdda sg13_lv_pmos w=2u   l=0.13u
+XMS2 q     qb     vdda vdda sg13_lv_pmos w=1u   l=0.13u
+XMS3 q     lm     ns1  vss  sg13_lv_nmos w=2u   l=0.13u
+XMS4 ns1   qb     vss  vss  sg13_lv_nmos w=2u   l=0.13u
+XMS5 qb    lp     vdda vdda sg13_lv_pmos w=2u   l=0.13u
+XMS6 qb    q      vdda vdda sg13_lv_pmos w=1u   l=0.13u
+XMS7 qb    lp     ns2  vss  sg13_lv_nmos w=2u   l=0.13u
+XMS8 ns2   q      vss  vss  sg13_lv_nmos w=2u   l=0.13u
 
 .ends latch

@@ -26,7 +26,7 @@ XMG4  gp2  bstb  gp1  vdda sg13_lv_pmos w=1.5u l=0.13u
 XMG3  ckx  clk   gp2  vdda sg13_lv_pmos w=1.5u l=0.13u
 XMG5 ck    ckx   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 XMG6 ck    ckx   vdda vdda sg13_lv_pmos w=1u   l=0.13u
-XRD  ck    ckrc  vss  rppd w=0.5u l=100u b=0                $ 52 kOhm delay
+XRD  ck    ckrc  vss  rppd w=0.5u l=62u b=0                 $ 32 kOhm delay
 XCD  ckrc  vss   cap_cmim w=10u l=10u                       $ 150 fF delay
 XMG7 ckd   ckrc  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XMG8 ckd   ckrc  vdda vdda sg13_lv_pmos w=0.6u l=0.13u
@@ -54,10 +54,10 @@ XM4X o1p   o1m   vdda vdda sg13_lv_pmos w=2.4u l=1u
 * second stage
 XM5  outp  o1m   vdda vdda sg13_lv_pmos w=3u l=1u
 XM6  outm  o1p   vdda vdda sg13_lv_pmos w=3u l=1u
-XM7  outp  outp  vss  vss  sg13_lv_nmos w=1.2u l=0.5u       $ output level for the latch
-XM8  outm  outm  vss  vss  sg13_lv_nmos w=1.2u l=0.5u
-XM7X outp  outm  vss  vss  sg13_lv_nmos w=0.9u l=0.5u       $ 0.75 of diode, gain
-XM8X outm  outp  vss  vss  sg13_lv_nmos w=0.9u l=0.5u
+XM7  outp  outp  vss  vss  sg13_lv_nmos w=0.6u l=1u         $ output level for the latch
+XM8  outm  outm  vss  vss  sg13_lv_nmos w=0.6u l=1u  
+XM7X outp  outm  vss  vss  sg13_lv_nmos w=0.4u l=1u        $ 2/3 of diode, gain
+XM8X outm  outp  vss  vss  sg13_lv_nmos w=0.4u l=1u 
 
 * Miller capacitors
 XCC1 o1m   outp  cap_cmim w=3u l=3u                          $ 14 fF, sets the noise bandwidth
