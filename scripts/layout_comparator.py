@@ -32,8 +32,8 @@ CROSS_W     = 2.4     # cross-coupled loads XM3X and XM4X
 LOAD_L      = 1.0
 LOAD_UNITS  = 2
 
-LATCH_W     = 12.0     # latch XM1 and XM2, total um each
-LATCH_L     = 0.35
+LATCH_W     = 8.0     # latch XM1 and XM2, total um each
+LATCH_L     = 0.25
 LATCH_UNITS = 2       # units per device, one pair of units in each half
 LATCH_TAIL  = 8.0     # XMT, one unit in each half
 
@@ -133,10 +133,10 @@ PREAMP_PASSIVES = {
 }
 
 LATCH = {
-    "XM3":  ("n", 1.0, 0.13, 1, "lm",   "lp",     "xm"),
-    "XM4":  ("n", 1.0, 0.13, 1, "lp",   "lm",     "xp"),
-    "XM5":  ("p", 1.0, 0.13, 1, "lm",   "lp",     "vdda"),
-    "XM6":  ("p", 1.0, 0.13, 1, "lp",   "lm",     "vdda"),
+    "XM3":  ("n", 4.0, 0.13, 1, "lm",   "lp",     "xm"),
+    "XM4":  ("n", 4.0, 0.13, 1, "lp",   "lm",     "xp"),
+    "XM5":  ("p", 2.0, 0.13, 1, "lm",   "lp",     "vdda"),
+    "XM6":  ("p", 2.0, 0.13, 1, "lp",   "lm",     "vdda"),
     "XMR1": ("p", 0.5, 0.13, 1, "lm",   "clkl",   "vdda"),
     "XMR2": ("p", 0.5, 0.13, 1, "lp",   "clkl",   "vdda"),
     "XMR3": ("p", 0.5, 0.13, 1, "xm",   "clkl",   "vdda"),

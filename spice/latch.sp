@@ -11,14 +11,14 @@ XMB4 clkl  stb    vdda vdda sg13_lv_pmos w=4u   l=0.13u
 
 * input pair and tail
 XMT  tail  clkl   vss  vss  sg13_lv_nmos w=8u   l=0.13u
-XM1  xm    inp    tail vss  sg13_lv_nmos w=12u  l=0.35u
-XM2  xp    inm    tail vss  sg13_lv_nmos w=12u  l=0.35u
+XM1  xm    inp    tail vss  sg13_lv_nmos w=8u   l=0.25u
+XM2  xp    inm    tail vss  sg13_lv_nmos w=8u   l=0.25u
 
 * regenerative pair
-XM3  lm    lp     xm   vss  sg13_lv_nmos w=1u   l=0.13u
-XM4  lp    lm     xp   vss  sg13_lv_nmos w=1u   l=0.13u
-XM5  lm    lp     vdda vdda sg13_lv_pmos w=1u   l=0.13u
-XM6  lp    lm     vdda vdda sg13_lv_pmos w=1u   l=0.13u
+XM3  lm    lp     xm   vss  sg13_lv_nmos w=4u   l=0.13u
+XM4  lp    lm     xp   vss  sg13_lv_nmos w=4u   l=0.13u
+XM5  lm    lp     vdda vdda sg13_lv_pmos w=2u   l=0.13u
+XM6  lp    lm     vdda vdda sg13_lv_pmos w=2u   l=0.13u
 
 * reset while strobe is low
 XMR1 lm    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
