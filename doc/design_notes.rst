@@ -124,6 +124,58 @@ its cause and fix.
   integrates. At ss_cold the input pair is also in triode there (xm at
   18 mV), so the term stays close to the old bound at that corner.
 
+1.14 Comparator core at ss_cold once extracted
+  With the drawn core extracted, the latch bench at ss_cold first decided
+  the -5 mV strobes right and every +5 mV strobe low, with q never
+  switching after the strobe at 94.75 ns. The inputs sat at 0.415 V, and xm
+  took about 25 ns to fall to where XM3 conducts. A shorter input pair did
+  not help, because the kit's NMOS has a higher threshold at L = 0.13u and
+  0.18u than at 0.25u or 0.35u. With the widths of the extracted netlist
+  edited by hand and run in ngspice, a 12u pair gave 5.9 ns at 0.18u and
+  3.9 ns at 0.35u.
+
+  The pre-amplifier's output level was raised instead. XM7 and XM8 are now
+  0.6u by 1u and XM7X and XM8X 0.4u by 1u (2/3 of the diode), which moves
+  out_cm_v at ss_cold from 0.417 to 0.460 V and keeps gain_int within 20
+  to 40 at every corner. XRD is 62 um, which gives an 8.5 ns equalize pulse
+  at ss_cold and 4.3 ns at ff_hot on the extracted cell.
+
+  The first latch for the new level had a 12u by 0.35u input pair and
+  decided in 4.0 ns at ss_cold, but the noise bench then gave 246, 1207 and
+  146 uV at tt, ss_cold and ff_hot. Its latch term grows with the input
+  pair's W/L, because the pair sits deeper in triode at the balanced point,
+  and falls as the regenerative pair is made stronger. The table below gives
+  the extracted runs at ss_cold that set the present sizes.
+
+  ==========  =========  =======  ===========  ========
+  Input pair  XM3, XM4   XM5, XM6  noise.vn_uv  regen_ns
+  ==========  =========  =======  ===========  ========
+  12u/0.35u   1u         1u        1207         3.98
+  8u/0.25u    1u         1u        484          4.63
+  4u/0.25u    1u         1u        182          6.57
+  4u/0.25u    2u         2u        98.9         6.40
+  6u/0.25u    4u         2u        99.7         5.12
+  8u/0.25u    4u         2u        121.3        4.35
+  ==========  =========  =======  ===========  ========
+
+  The latch now has an 8u by 0.25u input pair, an 8u tail, XM3 and XM4 at
+  4u, XM5 and XM6 at 2u, a strobe buffer twice as wide, and 2u SR devices
+  except the two holding PMOS (1u).
+
+  The pre-amplifier still misses recovery_ok at ss_cold. After the +0.5 V
+  overdrive the first stage is left about 15 mV apart when the 2u
+  transmission gate opens, and its settling decides the strobe. An earlier
+  extracted netlist was edited by hand and run in ngspice. With the
+  first-stage switch at 8u and the couplings of eq and eqn to o1m, o1p,
+  outp and outm made equal, it passed both overdrives at ss_cold with
+  gain_int 23.1, and equal eqn couplings alone were nearly enough. With the
+  8u switch and the drawn couplings, both decisions were offset by about
+  -4.5 mV at the output. In the present drawing eq couples 0.64 fF to o1m
+  against 0.02 fF to o1p and 0.77 fF to outp against 0.36 fF to outm, and
+  eqn 0.61 fF to o1m against 0.23 fF to o1p. Every placement tried so far
+  that balanced them changed the tracks of o1m and o1p enough to lower
+  gain_int to between 2 and 14 (4.3).
+
 2 Simulation cost
 -----------------
 
@@ -294,10 +346,13 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   In the pre-amplifier the tracks of a channel are shared by nets whose
   spans do not meet. The latch is mirrored about its axis instead. Each
   device of the right half is the flipped image of one on the left, with lm
-  and lp, xm and xp, and q and qb exchanged, and only the strobe buffers
-  differ between the halves. Every latch channel has a fixed track order in
-  which each pair lies on neighbouring tracks between vss or vdda shield
-  tracks, and the clkl trunk is on the axis.
+  and lp, xm and xp, q and qb, and ns1 and ns2 exchanged. The strobe
+  buffers and the tail are split into one unit for each half, so both
+  halves carry the same tracks. Every latch channel has a fixed track order
+  in which each pair lies on neighbouring tracks between vss or vdda shield
+  tracks, and the clkl trunk is on the axis. In these channels every Metal2
+  riser of a pair reaches the higher of the pair's two tracks, so lm and lp
+  (and the other pairs) carry the same length of Metal2.
 
   Substrate taps (ptap1) and n-well taps (ntap1, 1 um square) are placed at
   the ends of every row and between groups of devices, never inside a
@@ -317,54 +372,58 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   preamp XM3, XM4, XM3X, XM4X   2 each, l = 1u       D ABCD DCBA D
   preamp XM5, XM6               2 of 1.5u x 1u each  ABBA
   preamp XMT2 (m=24), XMT1      24 + 1 of 2u x 2u    XMT1 in the middle
-  latch XM1, XM2                2 of 2u x 0.25u      ABAB, right half flipped
-  latch XMT                     2 of 2u x 0.13u      one in each half
+  latch XM1, XM2                2 of 4u x 0.25u      ABAB, right half flipped
+  latch XMT                     2 of 4u x 0.13u      one in each half
+  latch XMB1 to XMB4            2 each, half width   one in each half
   ============================  ===================  ==============================
 
-  The delay resistor XRD (rppd, 100 um, no bends) is a row of its own, and
+  The delay resistor XRD (rppd, 62 um, no bends) is a row of its own, and
   the three MIM capacitors are placed in the top row. A capacitor's top
   plate is brought out on TopMetal1 to a Metal5 island beside it, and its
   bottom plate is contacted in the Metal5 margin.
 
 4.2 Results
   The results below were taken with ``signoff run signoff/comparator.toml
-  --only drc,lvs,pex`` and ``signoff sim signoff/comparator.toml noise
-  --corner C`` on the extracted cells, with the pre-amplifier as resized
-  and its second-stage NMOS widened. Density and antenna rules were not run.
+  --only drc,lvs,pex,faults`` on the cells of 1.14. Density and antenna
+  rules were not run. Devices are counted by netgen before parallel units
+  are merged.
 
   ======================  ============  ==========
   Figure                  preamp        latch
   ======================  ============  ==========
   DRC violations          0             0
-  LVS devices and ports   50 and 10     23 and 6
-  Area                    5388 um2      820 um2
-  Wiring capacitance      482 fF        171 fF
+  LVS devices and ports   60 and 10     29 and 6
+  Area                    5446 um2      1060 um2
+  Wiring capacitance      487 fF        234 fF
   ======================  ============  ==========
 
-  The noise row on the extracted core gives the figures of the next table
-  against its limit of 260 uV rms. The same bench on the schematic
-  (--schematic) gave 106.9 uV at tt.
+  The block benches of signoff/stillo.toml simulate these extracted cells.
+  The table below gives their figures, each from ``signoff sim
+  signoff/stillo.toml BENCH --corner C`` (offset with --samples 0). The
+  i_boost_ua budget holds at tt only.
 
-  ========  ==============
-  Corner    noise.vn_uv
-  ========  ==============
-  tt        98.3
-  ss_cold   101.8
-  ff_hot    104.2
-  ========  ==============
+  ==================  ==========  ========  ========  ========
+  Figure              Budget      tt        ss_cold   ff_hot
+  ==================  ==========  ========  ========  ========
+  latch.decide_ok     1           1         1         1
+  latch.regen_ns      5           2.24      4.35      1.49
+  preamp.recovery_ok  1           1         **0**     1
+  preamp.gain_int     20 to 40    31.0      26.5      36.4
+  preamp.eq_width_ns  4 to 12     5.64      8.50      4.34
+  preamp.i_boost_ua   40          36.3      22.6      54.5
+  preamp.i_low_ua     4           0.93      0.56      1.48
+  preamp.i_off_na     10          2.86      2.34      **27.4**
+  preamp.out_cm_v                 0.430     0.460     0.414
+  noise.vn_uv         150         90.2      121.3     87.1
+  offset.vos_mv       3           -0.037    -0.068    -0.006
+  ==================  ==========  ========  ========  ========
 
-  The extracted latch has 18.9 fF of wiring on lm against 19.7 fF on lp and
-  12.0 fF on xm against 12.7 fF on xp, and clkl couples 0.8 to 0.9 fF to
-  each of them. The pre-amplifier is not mirrored, and has 67.7 fF on o1m
-  against 59.8 fF on o1p and 32.7 fF on outp against 38.6 fF on outm, most
-  of the difference being coupling to ena, bsta and vss from neighbouring
-  tracks.
-
-  The offset bench was run once at each corner on the extracted cells
-  through a temporary configuration that is not committed. It gave
-  -0.125 mV at tt and -0.145 mV at ff_hot, against 0.0002 mV on the
-  schematic. At ss_cold its post script stopped because two decisions
-  disagreed by 32.5 uV, which the schematic does not show.
+  The extracted latch has 19.2 fF of wiring on lm against 19.5 fF on lp,
+  13.4 fF on xm against 13.6 fF on xp and 31.5 fF on q against 31.7 fF on
+  qb, and clkl (45.3 fF) couples 0.8 to 0.9 fF to each of lm, lp, xm and
+  xp. The pre-amplifier is not mirrored, and has 67.5 fF on o1m against
+  59.8 fF on o1p and 34.4 fF on outp against 37.7 fF on outm, most of the
+  difference being coupling to ena, bsta and vss from neighbouring tracks.
 
   The planted fault tests/faults/comparator_gate_swap.patch wires the gate of
   one input unit to inm. ``signoff run signoff/comparator.toml --only
@@ -415,6 +474,32 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   by 11 and 13 fF against 2.7 and 0.9 fF to o1m. The noise bench then gave
   an integrated gain of 9.4 at tt and of the wrong sign at ff_hot, so that
   placement was dropped.
+
+  The latch of the first extraction at ss_cold (latch bench, 5 mV) needed
+  about -3 mV to decide low. Only the strobe buffers differed between its
+  halves, so the clkl track ran from the right end to the axis over the lp
+  and xp risers, and the lp and xp risers were longer than the lm and xm
+  ones because their tracks sit one place higher. That left 21.1 fF on lp
+  against 20.3 fF on lm. The strobe buffers are now split between the
+  halves and a pair's risers all reach the higher track, which brought the
+  two within 0.3 fF. The qb track also lay next to stb in the PMOS channel
+  (4.6 fF), and a vdda shield and a vss shield now separate q and qb from
+  stb, ns1 and ns2.
+
+  Shield tracks between lm and lp and between q and qb were tried. With the
+  risers of each pair reaching the higher track they still crossed each
+  other, so lm rose to 23.9 fF and regen_ns at ss_cold from 5.00 to 5.20 ns,
+  and the shields were dropped.
+
+  The 8u first-stage switch of 1.14 was drawn as one two-finger NMOS and four
+  PMOS units. The longer rows changed the shared tracks so that ckrc
+  coupled 5.7 fF to outm and o1m to o1p 27 fF, and gain_int at ss_cold fell
+  to 2.2. A fixed track order for o1m, o1p, outp and outm in the preamp
+  rows gave 9.2, and o1m, eqn and o1p on fixed tracks in the PMOS row gave
+  13.7 with eqn balanced within 0.1 fF. Three other orders of the
+  equalize switches within their groups gave 13.5, 17.1 and 21.7, and none
+  passed recovery. The 2u switch and the shared tracks were kept, and
+  recovery at ss_cold is open.
 
 4.4 Extraction notes
   Magic extracts the body of XRD as a net of its own, which carries 13 fF

@@ -118,9 +118,8 @@ for index in range(LOAD_UNITS):
     PREAMP[f"XM3X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1m", "o1p", "vdda")
     PREAMP[f"XM4X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1p", "o1m", "vdda")
 
-# Second-stage PMOS and the wide equalize PMOS in two units each, because an
-# n-well taller than 3 um grows a buried layer that meets the n-taps' own in
-# slivers (NBL.a).
+# Second-stage PMOS in two units each, because an n-well taller than 3 um
+# grows a buried layer that meets the n-taps' own in slivers (NBL.a).
 for index in range(2):
     PREAMP[f"XM5_{index}"] = ("p", 1.5, 1.0, 1, "outp", "o1m", "vdda")
     PREAMP[f"XM6_{index}"] = ("p", 1.5, 1.0, 1, "outm", "o1p", "vdda")

@@ -11,7 +11,7 @@ XMB4 clkl  stb    vdda vdda sg13_lv_pmos w=4u   l=0.13u
 
 * input pair and tail
 XMT  tail  clkl   vss  vss  sg13_lv_nmos w=8u   l=0.13u
-XM1  xm    inp    tail vss  sg13_lv_nmos w=8u   l=0.25u
+XM1  xm    inp    tail vss  sg13_lv_nmos w=8u   l=0.25u   $ 2 um2, about 8 mV sigma
 XM2  xp    inm    tail vss  sg13_lv_nmos w=8u   l=0.25u
 
 * regenerative pair
