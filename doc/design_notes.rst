@@ -418,6 +418,14 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   offset.vos_mv       3           -0.037    -0.068    -0.006
   ==================  ==========  ========  ========  ========
 
+  The offset bench with 30 samples at tt (--samples 30) gave a sigma of
+  1.77 mV against 3 mV, and no sample stopped on disagreeing decisions. The
+  off current at ff_hot was already 22.5 nA with the pre-amplifier as it was
+  before 1.14. The convert bench at ss_cold gave one failure in nine
+  conversions (conversion 7, the fallback at 0.450 V after the full-scale
+  input, +1.12 LSB), which is the open recovery of 1.14. Crossings of the
+  supply were not run.
+
   The extracted latch has 19.2 fF of wiring on lm against 19.5 fF on lp,
   13.4 fF on xm against 13.6 fF on xp and 31.5 fF on q against 31.7 fF on
   qb, and clkl (45.3 fF) couples 0.8 to 0.9 fF to each of lm, lp, xm and
