@@ -350,6 +350,19 @@ its cause and fix.
   The noise figures of this item were made with the balanced-point latch
   term of 1.13, which 1.23 replaced.
 
+1.25 Latch memory in the SR stage
+  With the SR stage at 2u (1.24), the schematic latch held its previous
+  decision against a 5 mV input at tt and ff_hot (latch, signoff sim
+  --schematic), and needed 20 mV to change state. In each NAND the input
+  device sat above the device driven by the other output, so in one state
+  its channel was formed down to vss and in the other its source floated.
+  lm and lp then carried unequal gate capacitance that followed the stored
+  state. The input devices (XMS3, XMS7) now sit at vss, below XMS4 and
+  XMS8, so each of lm and lp sees the same load in either state. The
+  schematic latch then decides 5 mV at every corner (regen_ns 1.17, 2.13
+  and 0.79 ns at tt, ss_cold and ff_hot), and the extracted one too (2.24,
+  4.34 and 1.48 ns).
+
 2 Simulation cost
 -----------------
 

@@ -142,12 +142,12 @@ LATCH = {
     "XMR4": ("p", 0.5, 0.13, 1, "xp",   "clkl",   "vdda"),
     "XMS1": ("p", 2.0, 0.13, 1, "q",    "lm",     "vdda"),
     "XMS2": ("p", 1.0, 0.13, 1, "q",    "qb",     "vdda"),
-    "XMS3": ("n", 2.0, 0.13, 1, "q",    "lm",     "ns1"),
-    "XMS4": ("n", 2.0, 0.13, 1, "ns1",  "qb",     "vss"),
+    "XMS3": ("n", 2.0, 0.13, 1, "ns1",  "lm",     "vss"),
+    "XMS4": ("n", 2.0, 0.13, 1, "q",    "qb",     "ns1"),
     "XMS5": ("p", 2.0, 0.13, 1, "qb",   "lp",     "vdda"),
     "XMS6": ("p", 1.0, 0.13, 1, "qb",   "q",      "vdda"),
-    "XMS7": ("n", 2.0, 0.13, 1, "qb",   "lp",     "ns2"),
-    "XMS8": ("n", 2.0, 0.13, 1, "ns2",  "q",      "vss"),
+    "XMS7": ("n", 2.0, 0.13, 1, "ns2",  "lp",     "vss"),
+    "XMS8": ("n", 2.0, 0.13, 1, "qb",   "q",      "ns2"),
 }
 # Strobe buffers and tail in one unit for each half, so the halves carry the same tracks.
 for index in range(2):

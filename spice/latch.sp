@@ -30,11 +30,11 @@ XMR4 xp    clkl   vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 * lm falls when inp is above inm, which sets q
 XMS1 q     lm     vdda vdda sg13_lv_pmos w=2u   l=0.13u
 XMS2 q     qb     vdda vdda sg13_lv_pmos w=1u   l=0.13u
-XMS3 q     lm     ns1  vss  sg13_lv_nmos w=2u   l=0.13u
-XMS4 ns1   qb     vss  vss  sg13_lv_nmos w=2u   l=0.13u
+XMS3 ns1   lm     vss  vss  sg13_lv_nmos w=2u   l=0.13u
+XMS4 q     qb     ns1  vss  sg13_lv_nmos w=2u   l=0.13u
 XMS5 qb    lp     vdda vdda sg13_lv_pmos w=2u   l=0.13u
 XMS6 qb    q      vdda vdda sg13_lv_pmos w=1u   l=0.13u
-XMS7 qb    lp     ns2  vss  sg13_lv_nmos w=2u   l=0.13u
-XMS8 ns2   q      vss  vss  sg13_lv_nmos w=2u   l=0.13u
+XMS7 ns2   lp     vss  vss  sg13_lv_nmos w=2u   l=0.13u
+XMS8 qb    q      ns2  vss  sg13_lv_nmos w=2u   l=0.13u
 
 .ends latch
