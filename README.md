@@ -16,8 +16,11 @@ MSB, LSB and window sections. An attenuation capacitor keeps the top plate
 between 0.17 and 1.02 V on every path, so the transmission-gate reset to vcm
 (0.60 V) never conducts in a window test. The comparator is a two-stage
 Miller pre-amplifier, equalized after each clock edge and boosted only while
-deciding, followed by a StrongARM latch. A SystemVerilog controller runs the
-search and is co-simulated in ngspice through d_cosim.
+deciding, followed by a StrongARM latch. The pre-amplifier and latch are
+drawn by one KLayout script with the kit's PCells, with a common-centroid
+input pair, and every converter bench simulates their extracted netlists.
+A SystemVerilog controller runs the search and is co-simulated in ngspice
+through d_cosim.
 
 ```
             vref ---------------------------+
@@ -43,10 +46,13 @@ The sources are laid out as follows.
 |---|---|
 | spice/ | leaf blocks sample_switch, cdac, preamp, latch, bias; comparator and stillo above them |
 | scripts/make_cdac.py | generator of spice/cdac.sp, which is committed |
+| scripts/layout_comparator.py | drawing of the comparator core (build/gds) and its pictures in doc/ |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice decks, one for each [[bench]] of signoff/stillo.toml |
+| benches/ | ngspice decks, one for each [[bench]] of signoff/stillo.toml and signoff/comparator.toml |
+| signoff/ | the converter's configuration (kind models) and the drawn core's (kind analog), with the locked limits |
+| crossings/ | block benches at the supply, temperature and passive crossings, outside CI |
 | measure/ | post scripts that make the figures from the bench records |
-| tests/ | pytest tests of the scripts, the controller testbench, the planted fault |
+| tests/ | pytest tests of the scripts, the controller testbench, the planted faults |
 | doc/ | design notes and the design review |
 
 ## 2 Results
@@ -90,18 +96,23 @@ decisions can go below it.
 ## 3 Tools
 
 The project needs the installed sign-off command `signoff`, with ngspice 45,
-Icarus Verilog, Verilator and Yosys on the path, and the IHP SG13G2 PDK
-under PDK_ROOT. Python 3 with NumPy and pytest runs the post scripts and
-tests.
+Icarus Verilog, Verilator, Yosys, Magic, netgen and KLayout on the path, and
+the IHP SG13G2 PDK under PDK_ROOT. `signoff` is the project's sign-off, and
+only a last line of SIGNOFF PASS from it is signed off. The Python packages
+of the post scripts and tests are pinned in requirements.txt, which `make`
+installs before its first simulation or test. The layout script runs under
+$PYTHON_EXE, which has the klayout module, or python3 where it is unset.
 
 The first command runs the converter on the convert sequence at tt and
-prints each code and its path. The second runs the tests and the whole
-sign-off, as CI does (.ci/run).
+prints each code and its path. The second builds the layout, runs the tests
+and signs off every configuration in signoff/, as CI does (.ci/run).
 
     make sim BENCH=convert CORNER=tt
     make test
 
-The block budgets of the architecture are stretch rows of the project's own
-configuration, printed at every corner. The design notes keep each failure
-met on the way, the block figures at the supply crossings and the simulation
-cost.
+`make layout` draws the comparator core alone, and `make crossings` runs
+every block bench at the six crossing corners and writes
+build/crossings/summary.txt. The block budgets of the architecture are
+stretch rows of the project's own configuration, printed at every corner.
+The design notes keep each failure met on the way, the SNDR budget, the
+crossing results and the simulation cost.
