@@ -30,7 +30,7 @@ INPUT_UNITS = 4       # units per device, placed ABBA ABBA
 LOAD_W      = 3.0     # diode loads XM3 and XM4
 CROSS_W     = 2.4     # cross-coupled loads XM3X and XM4X
 LOAD_L      = 1.0
-LOAD_UNITS  = 2
+LOAD_UNITS  = 4       # units per device, ABBA CDDC in each half
 
 LATCH_W     = 8.0     # latch XM1 and XM2, total um each
 LATCH_L     = 0.25
@@ -89,16 +89,10 @@ PREAMP = {
     "XMG13": ("n", 1.0, 0.13, 1, "eq",   "eqn",   "vss"),
     "XMG14": ("p", 2.0, 0.13, 1, "eq",   "eqn",   "vdda"),
     "XMT1":  ("n", 2.0, 2.0,  1, "tl",   "nbias", "vss"),
-    "XMS1":  ("n", 2.0, 0.13, 1, "tail", "ena",   "tl"),
-    "XMS2":  ("n", 4.0, 0.13, 1, "tail", "bsta",  "tb"),
     "XM7":   ("n", 0.6, 1.0,  1, "outp", "outp",  "vss"),
     "XM8":   ("n", 0.6, 1.0,  1, "outm", "outm",  "vss"),
     "XM7X":  ("n", 0.4, 1.0,  1, "outp", "outm",  "vss"),
     "XM8X":  ("n", 0.4, 1.0,  1, "outm", "outp",  "vss"),
-    "XME1":  ("n", 2.0, 0.13, 1, "o1m",  "eq",    "o1p"),
-    "XME1P": ("p", 2.0, 0.13, 1, "o1m",  "eqn",   "o1p"),
-    "XME2":  ("n", 2.0, 0.13, 1, "outp", "eq",    "outm"),
-    "XME2P": ("p", 2.0, 0.13, 1, "outp", "eqn",   "outm"),
     "XMO1":  ("p", 0.3, 0.13, 1, "o1m",  "ena",   "vdda"),
     "XMO2":  ("p", 0.3, 0.13, 1, "o1p",  "ena",   "vdda"),
 }
@@ -117,6 +111,20 @@ for index in range(LOAD_UNITS):
     PREAMP[f"XM4_{index}"]  = ("p", LOAD_W / LOAD_UNITS,  LOAD_L, 1, "o1p", "o1p", "vdda")
     PREAMP[f"XM3X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1m", "o1p", "vdda")
     PREAMP[f"XM4X_{index}"] = ("p", CROSS_W / LOAD_UNITS, LOAD_L, 1, "o1p", "o1m", "vdda")
+
+# Tail and equalize switches split between the mirrored halves. A unit on
+# the right carries the nets of its left twin exchanged.
+SWITCH_UNITS = 2      # first-stage equalize NMOS units in each half
+for half, (first, second) in enumerate((("o1m", "o1p"), ("o1p", "o1m"))):
+    PREAMP[f"XMS1_{half}"] = ("n", 1.0, 0.13, 1, "tail", "ena", "tl")
+    PREAMP[f"XMS2_{half}"] = ("n", 2.0, 0.13, 1, "tail", "bsta", "tb")
+    for unit in range(SWITCH_UNITS):
+        index = half * SWITCH_UNITS + unit
+        PREAMP[f"XME1_{index}"]  = ("n", 1.5, 0.13, 1, first, "eq", second)
+    PREAMP[f"XME1P_{half}"] = ("p", 2.0, 0.13, 1, first, "eqn", second)
+for half, (first, second) in enumerate((("outp", "outm"), ("outm", "outp"))):
+    PREAMP[f"XME2_{half}"]  = ("n", 1.0, 0.13, 1, first, "eq", second)
+    PREAMP[f"XME2P_{half}"] = ("p", 1.0, 0.13, 1, first, "eqn", second)
 
 # Second-stage PMOS in two units each, because an n-well taller than 3 um
 # grows a buried layer that meets the n-taps' own in slivers (NBL.a).
@@ -271,11 +279,11 @@ class Block:
         return x + l + 1.22, y + 0.9, pins
 
     # ---- MIM capacitor, top plate first -----------------------------------
-    def cmim(self, x, y, spec):
+    def cmim(self, x, y, spec, flip=False):
         _, w, l, top_net, bottom_net = spec
         x0, y0 = x + 0.6, y + 0.6
         self.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x0, y0)
-        bottom = (x0 - 0.3, y0 + l + 0.3)
+        bottom = (x0 + w + 0.3 if flip else x0 - 0.3, y0 + l + 0.3)
         self.stack(*bottom, 2, 5, pad=0.4)
         self.blocked.append(bottom[0])
 
@@ -297,6 +305,8 @@ class Block:
         for kind, spec in items:
             if kind == "flip":
                 right, height, found = self.mos(x, 0.0, spec, flip=True)
+            elif kind == "flipcmim":
+                right, height, found = self.cmim(x, 0.0, spec, flip=True)
             else:
                 draw = {"mos": self.mos, "tap": self.tap, "rppd": self.rppd, "cmim": self.cmim}[kind]
                 right, height, found = draw(x, 0.0, spec)
@@ -312,11 +322,11 @@ class Block:
         self.target = self.cell
 
     # ---- channels, trunks and labels ---------------------------------------
-    def finish(self, labels, pairs=(), centred=()):
+    def finish(self, labels, pairs=(), centred=(), beside=None):
         width = max(row["width"] for row in self.rows)
         rows_of, xs_of, blocked = {}, {}, []
         for number, row in enumerate(self.rows):
-            row["shift"] = snap((width - row["width"]) / 2) if centred else 0.0
+            row["shift"] = snap((width - row["width"]) / 2) if centred or beside else 0.0
             row["pins"] = [(x + row["shift"], y, net) for x, y, net in row["pins"]]
             blocked += [x + row["shift"] for x in row["blocked"]]
             for x, _, net in row["pins"]:
@@ -332,6 +342,8 @@ class Block:
         # a self-symmetric net takes the axis of a centred block
         for net in centred:
             trunks[net] = snap(width / 2)
+        for net, offset in (beside or {}).items():
+            trunks[net] = snap(width / 2 + offset)
 
         for first, second in pairs:
             if len(rows_of.get(first, ())) < 2:
@@ -456,15 +468,45 @@ def with_taps(kind, groups):
 
 
 def draw_preamp():
+    # The analog rows are mirrored about the axis like the latch, and the
+    # equalize generator has rows of its own below the tail, so ck, ckrc, ckd
+    # and ckx never share a channel with o1m, o1p, outp or outm.
     block = Block("preamp")
-    if INPUT_UNITS % 2:
-        raise ValueError("INPUT_UNITS must be even for the ABBA order")
-    pair = []
-    for index in range(0, INPUT_UNITS, 2):
-        pair += [f"XM1_{index}", f"XM2_{index}", f"XM2_{index + 1}", f"XM1_{index + 1}"]
-    loads = ["XM3_0", "XM4_0", "XM3X_0", "XM4X_0", "XM4X_1", "XM3X_1", "XM4_1", "XM3_1"]
+    if INPUT_UNITS % 4 or LOAD_UNITS % 4:
+        raise ValueError("INPUT_UNITS and LOAD_UNITS must be multiples of 4")
     input_dummy = ("mos", dummy("n", INPUT_W / INPUT_UNITS, INPUT_L))
     load_dummy = ("mos", dummy("p", LOAD_W / LOAD_UNITS, LOAD_L))
+
+    # common-centroid groups, ABBA on the left and BAAB on the right
+    quarter, load_quarter = INPUT_UNITS // 4, LOAD_UNITS // 4
+    pair_left, pair_right, loads_left, loads_right = [], [], [], []
+    for index in range(quarter):
+        low, high = 2 * index, 2 * index + 1
+        right_low, right_high = low + INPUT_UNITS // 2, high + INPUT_UNITS // 2
+        pair_left += [f"XM1_{low}", f"XM2_{low}", f"XM2_{high}", f"XM1_{high}"]
+        pair_right += [f"XM2_{right_low}", f"XM1_{right_low}", f"XM1_{right_high}", f"XM2_{right_high}"]
+    for first, second in (("XM3", "XM4"), ("XM3X", "XM4X")):
+        for index in range(load_quarter):
+            low, high = 2 * index, 2 * index + 1
+            right_low, right_high = low + LOAD_UNITS // 2, high + LOAD_UNITS // 2
+            loads_left += [f"{first}_{low}", f"{second}_{low}", f"{second}_{high}", f"{first}_{high}"]
+            loads_right += [f"{second}_{right_low}", f"{first}_{right_low}",
+                            f"{first}_{right_high}", f"{second}_{right_high}"]
+    switches_left = [f"XME1_{unit}" for unit in range(SWITCH_UNITS)]
+    switches_right = [f"XME1_{SWITCH_UNITS + unit}" for unit in range(SWITCH_UNITS)]
+
+    # delay resistor and capacitor
+    block.row([("rppd", PREAMP_PASSIVES["XRD"]), ("cmim", PREAMP_PASSIVES["XCD"])])
+
+    # equalize generator and logic buffers
+    block.row(with_taps("p", [
+        mos_items(PREAMP, ["XMI2", "XMI4", "XMI6", "XMI8"]),
+        mos_items(PREAMP, ["XMG4E", "XMG4", "XMG3", "XMG6"]),
+        mos_items(PREAMP, ["XMG8", "XMG11", "XMG12", "XMG14"])]), wells=True)
+    block.row(with_taps("n", [
+        mos_items(PREAMP, ["XMI1", "XMI3", "XMI5", "XMI7"]),
+        mos_items(PREAMP, ["XMG1", "XMG2", "XMG2E", "XMG5"]),
+        mos_items(PREAMP, ["XMG7", "XMG9", "XMG10", "XMG13"])]))
 
     # tail mirror, XMT1 in the middle
     tails = [f"XMT2_{index}" for index in range(TAIL_UNITS)]
@@ -474,34 +516,39 @@ def draw_preamp():
     groups += [tails[index:index + 4] for index in range(half, TAIL_UNITS, 4)]
     block.row(with_taps("n", [mos_items(PREAMP, group) for group in groups]))
 
-    # Taps go between groups only, so every matched row keeps its unit pitch.
-    block.row(with_taps("n", [
-        mos_items(PREAMP, ["XMS1", "XMS2"]),
-        [input_dummy] + mos_items(PREAMP, pair) + [input_dummy],
-        mos_items(PREAMP, ["XME1", "XME2", "XM7", "XM7X", "XM8X", "XM8"]),
-        mos_items(PREAMP, ["XMI1", "XMI3", "XMI5", "XMI7"]),
-        mos_items(PREAMP, ["XMG1", "XMG2", "XMG2E", "XMG5"]),
-        mos_items(PREAMP, ["XMG7", "XMG9", "XMG10", "XMG13"])]))
+    # first stage and second-stage loads
+    block.row(mirrored(
+        [("tap", "n")] + mos_items(PREAMP, ["XMS1_0", "XMS2_0"]) + [("tap", "n"), input_dummy]
+        + mos_items(PREAMP, pair_left + switches_left) + [("tap", "n")]
+        + mos_items(PREAMP, ["XM7", "XM7X", "XME2_0"]),
+        [("tap", "n")] + mos_items(PREAMP, ["XMS1_1", "XMS2_1"]) + [("tap", "n"), input_dummy]
+        + mos_items(PREAMP, pair_right + switches_right) + [("tap", "n")]
+        + mos_items(PREAMP, ["XM8", "XM8X", "XME2_1"]),
+        [("tap", "n"), ("tap", "n")]),
+        order=["vss", "o1m", "vss", "o1p", "vss", "outp", "vss", "outm", "vss", "inp", "inm", "vss",
+               "tail", "vss", "eq", "vss", "ena", "bsta", "tl", "tb"])
 
-    block.row(with_taps("p", [
-        mos_items(PREAMP, ["XMI2", "XMI4"]),
-        [load_dummy] + mos_items(PREAMP, loads) + [load_dummy],
-        mos_items(PREAMP, ["XM5_0", "XM6_0", "XM6_1", "XM5_1"]),
-        mos_items(PREAMP, ["XME1P", "XME2P", "XMO1", "XMO2"]),
-        mos_items(PREAMP, ["XMI6", "XMI8", "XMG4E", "XMG4"]),
-        mos_items(PREAMP, ["XMG3", "XMG6", "XMG8"]),
-        mos_items(PREAMP, ["XMG11", "XMG12", "XMG14"])]), wells=True)
+    # first-stage loads and second stage
+    block.row(mirrored(
+        [("tap", "p")] + mos_items(PREAMP, ["XMO1"]) + [("tap", "p"), load_dummy]
+        + mos_items(PREAMP, loads_left + ["XME1P_0"]) + [("tap", "p")]
+        + mos_items(PREAMP, ["XM5_0", "XM6_0", "XME2P_0"]),
+        [("tap", "p")] + mos_items(PREAMP, ["XMO2"]) + [("tap", "p"), load_dummy]
+        + mos_items(PREAMP, loads_right + ["XME1P_1"])
+        + [("tap", "p")] + mos_items(PREAMP, ["XM6_1", "XM5_1", "XME2P_1"]),
+        [("tap", "p")]),
+        wells=True,
+        order=["vdda", "o1m", "vdda", "o1p", "vdda", "outp", "vdda", "outm", "vdda", "eqn", "vdda", "ena"])
 
-    block.row([("rppd", PREAMP_PASSIVES["XRD"])])
-    block.row([("cmim", PREAMP_PASSIVES[name]) for name in ["XCC1", "XCC2", "XCD"]])
+    block.row(mirrored([("cmim", PREAMP_PASSIVES["XCC1"])], [("cmim", PREAMP_PASSIVES["XCC2"])]))
     block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "en", "clk", "eq"],
-                 pairs=[("o1m", "o1p"), ("outp", "outm")])
+                 pairs=[("o1m", "o1p"), ("outp", "outm")], beside={"eq": -TRUNK / 2, "eqn": TRUNK / 2})
     return block
 
 
 def mirrored(left, right, middle=()):
     # right[i] is placed flipped at the mirror image of left[i]
-    flipped = [("flip", spec) if kind == "mos" else (kind, spec) for kind, spec in right]
+    flipped = [({"mos": "flip", "cmim": "flipcmim"}.get(kind, kind), spec) for kind, spec in right]
     return left + list(middle) + flipped[::-1]
 
 

@@ -66,8 +66,8 @@ XCC2 o1p   outm  cap_cmim w=3u l=3u
 * equalize switches
 * Transmission gates, because an NMOS alone is near threshold at the 0.55 V of the
 * first stage at ss_cold and left 12 mV after a 0.5 V overdrive.
-XME1  o1m  eq    o1p  vss  sg13_lv_nmos w=2u l=0.13u
-XME1P o1m  eqn   o1p  vdda sg13_lv_pmos w=2u l=0.13u
+XME1  o1m  eq    o1p  vss  sg13_lv_nmos w=6u l=0.13u
+XME1P o1m  eqn   o1p  vdda sg13_lv_pmos w=4u l=0.13u
 XME2  outp eq    outm vss  sg13_lv_nmos w=2u l=0.13u
 XME2P outp eqn   outm vdda sg13_lv_pmos w=2u l=0.13u
 
