@@ -517,16 +517,26 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   cell. The inner labels keep their names in the extracted netlists and do
   not become ports.
 
-  In the pre-amplifier the tracks of a channel are shared by nets whose
-  spans do not meet. The latch is mirrored about its axis instead. Each
-  device of the right half is the flipped image of one on the left, with lm
-  and lp, xm and xp, q and qb, and ns1 and ns2 exchanged. The strobe
-  buffers and the tail are split into one unit for each half, so both
-  halves carry the same tracks. Every latch channel has a fixed track order
-  in which each pair lies on neighbouring tracks between vss or vdda shield
-  tracks, and the clkl trunk is on the axis. In these channels every Metal2
-  riser of a pair reaches the higher of the pair's two tracks, so lm and lp
-  (and the other pairs) carry the same length of Metal2.
+  The analog rows of both cells are mirrored about the cell axis. Each
+  device of the right half is the flipped image of one on the left, with
+  the nets of each differential pair exchanged (o1m and o1p, outp and outm,
+  inp and inm in the pre-amplifier, and lm and lp, xm and xp, q and qb, ns1
+  and ns2 in the latch). Switches and buffers that serve both halves (the
+  pre-amplifier's tail and equalize switches, the latch's strobe buffers
+  and tail) are split into one unit or group of units for each half, so
+  both halves carry the same tracks. The Miller capacitors are mirrored
+  too, with the bottom-plate contact of XCC2 on its right.
+
+  Every analog channel has a fixed track order in which the members of each
+  pair lie next to each other or with one vss or vdda shield track between
+  them. In these channels every Metal2 riser of a pair reaches the higher of
+  the pair's two tracks, so both nets carry the same length of Metal2. The
+  trunk of a self-symmetric net (clkl in the latch) is on the axis. The eq
+  and eqn trunks of the pre-amplifier both cross its NMOS row, so they are
+  placed 0.3 um to the left and right of the axis. The equalize generator,
+  the logic buffers, XRD and XCD are placed in rows of their own below the
+  tail mirror, and the other channels share their tracks among nets whose
+  spans do not meet.
 
   Substrate taps (ptap1) and n-well taps (ntap1, 1 um square) are placed at
   the ends of every row and between groups of devices, never inside a
@@ -542,17 +552,18 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   ============================  ===================  ==============================
   Devices                       Units                Order in the row
   ============================  ===================  ==============================
-  preamp XM1, XM2               4 of 3u x 1u each    D ABBA ABBA D
-  preamp XM3, XM4, XM3X, XM4X   2 each, l = 1u       D ABCD DCBA D
-  preamp XM5, XM6               2 of 1.5u x 1u each  ABBA
+  preamp XM1, XM2               4 of 3u x 1u each    D ABBA BAAB D
+  preamp XM3, XM4, XM3X, XM4X   4 each, l = 1u       D ABBA CDDC DCCD BAAB D
+  preamp XM5, XM6               2 of 1.5u x 1u each  ABAB
+  preamp XME1, XME1P            4 of 1.5u, 2 of 2u   two and one in each half
   preamp XMT2 (m=24), XMT1      24 + 1 of 2u x 2u    XMT1 in the middle
   latch XM1, XM2                2 of 4u x 0.25u      ABAB, right half flipped
   latch XMT                     2 of 4u x 0.13u      one in each half
   latch XMB1 to XMB4            2 each, half width   one in each half
   ============================  ===================  ==============================
 
-  The delay resistor XRD (rppd, 62 um, no bends) is a row of its own, and
-  the three MIM capacitors are placed in the top row. A capacitor's top
+  The delay resistor XRD (rppd, 62 um, no bends) and XCD share the bottom
+  row, and the Miller capacitors are placed in the top row. A capacitor's top
   plate is brought out on TopMetal1 to a Metal5 island beside it, and its
   bottom plate is contacted in the Metal5 margin.
 

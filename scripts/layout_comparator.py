@@ -25,7 +25,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # --------------------------------------------------------------------------
 INPUT_W     = 12.0    # pre-amplifier XM1 and XM2, total um each
 INPUT_L     = 1.0
-INPUT_UNITS = 4       # units per device, placed ABBA ABBA
+INPUT_UNITS = 4       # units per device, placed ABBA BAAB
 
 LOAD_W      = 3.0     # diode loads XM3 and XM4
 CROSS_W     = 2.4     # cross-coupled loads XM3X and XM4X
@@ -342,6 +342,7 @@ class Block:
         # a self-symmetric net takes the axis of a centred block
         for net in centred:
             trunks[net] = snap(width / 2)
+        # nets held at a fixed offset from the axis
         for net, offset in (beside or {}).items():
             trunks[net] = snap(width / 2 + offset)
 
@@ -541,6 +542,8 @@ def draw_preamp():
         order=["vdda", "o1m", "vdda", "o1p", "vdda", "outp", "vdda", "outm", "vdda", "eqn", "vdda", "ena"])
 
     block.row(mirrored([("cmim", PREAMP_PASSIVES["XCC1"])], [("cmim", PREAMP_PASSIVES["XCC2"])]))
+    # The eq and eqn trunks both cross the NMOS row, so neither can take the
+    # axis. They sit half a trunk pitch to either side of it.
     block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "en", "clk", "eq"],
                  pairs=[("o1m", "o1p"), ("outp", "outm")], beside={"eq": -TRUNK / 2, "eqn": TRUNK / 2})
     return block
