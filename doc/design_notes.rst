@@ -569,17 +569,17 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
 
 4.2 Results
   The results below were taken with ``signoff run signoff/comparator.toml
-  --only drc,lvs,pex,faults`` on the cells of 1.14. Density and antenna
-  rules were not run. Devices are counted by netgen before parallel units
-  are merged.
+  --only drc,lvs,pex,faults`` on the latch of 1.24 and the mirrored
+  pre-amplifier of 4.3. Density and antenna rules were not run. Devices are
+  counted by netgen before parallel units are merged.
 
   ======================  ============  ==========
   Figure                  preamp        latch
   ======================  ============  ==========
   DRC violations          0             0
   LVS devices and ports   60 and 10     29 and 6
-  Area                    5446 um2      1060 um2
-  Wiring capacitance      487 fF        234 fF
+  Area                    8237 um2      1060 um2
+  Wiring capacitance      673 fF        234 fF
   ======================  ============  ==========
 
   The block benches of signoff/stillo.toml simulate these extracted cells.
@@ -591,32 +591,48 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   Figure              Budget      tt        ss_cold   ff_hot
   ==================  ==========  ========  ========  ========
   latch.decide_ok     1           1         1         1
-  latch.regen_ns      5           2.24      4.35      1.49
-  preamp.recovery_ok  1           1         **0**     1
-  preamp.gain_int     20 to 40    31.0      26.5      36.4
-  preamp.eq_width_ns  4 to 12     5.64      8.50      4.34
-  preamp.i_boost_ua   40          36.3      22.6      54.5
-  preamp.i_low_ua     4           0.93      0.56      1.48
-  preamp.i_off_na     10          2.86      2.34      **27.4**
-  preamp.out_cm_v                 0.430     0.460     0.414
-  noise.vn_uv         150         90.2      121.3     87.1
-  offset.vos_mv       3           -0.037    -0.068    -0.006
+  latch.regen_ns      5           2.32      4.46      1.56
+  preamp.recovery_ok  1           1         1         1
+  preamp.gain_int     20 to 40    27.1      20.6      32.7
+  preamp.eq_width_ns  4 to 12     5.28      7.87      4.05
+  preamp.i_boost_ua   40          36.5      23.5      52.8
+  preamp.i_low_ua     4           1.21      0.71      1.80
+  preamp.i_off_na     10          1.54      1.03      **24.2**
+  preamp.out_cm_v                 0.423     0.459     0.398
+  noise.vn_uv         150         98.7      102.9     98.3
+  offset.vos_mv       3           -0.001    0.000     -0.001
   ==================  ==========  ========  ========  ========
 
-  The offset bench with 30 samples at tt (--samples 30) gave a sigma of
-  1.77 mV against 3 mV, and no sample stopped on disagreeing decisions. The
-  off current at ff_hot was already 22.5 nA with the pre-amplifier as it was
-  before 1.14. The convert bench at ss_cold gave one failure in nine
-  conversions (conversion 7, the fallback at 0.450 V after the full-scale
-  input, +1.12 LSB), which is the open recovery of 1.14. Crossings of the
-  supply were not run.
+  The offset bench was not run with samples on this layout. With the
+  previous pre-amplifier, 30 samples at tt gave a sigma of 1.77 mV against
+  3 mV. The off current at ff_hot was already 22.5 nA with the pre-amplifier
+  as it was before 1.24. The convert bench (``signoff sim
+  signoff/stillo.toml convert --corner C``) gave no failure in nine
+  conversions at ss_cold, with a largest error of 0.81 LSB (conversion 7,
+  the fallback at 0.450 V after the full-scale input), CONV_TT Crossings of
+  the supply were not run.
 
   The extracted latch has 19.2 fF of wiring on lm against 19.5 fF on lp,
   13.4 fF on xm against 13.6 fF on xp and 31.5 fF on q against 31.7 fF on
   qb, and clkl (45.3 fF) couples 0.8 to 0.9 fF to each of lm, lp, xm and
-  xp. The pre-amplifier is not mirrored, and has 67.5 fF on o1m against
-  59.8 fF on o1p and 34.4 fF on outp against 37.7 fF on outm, most of the
-  difference being coupling to ena, bsta and vss from neighbouring tracks.
+  xp. The pre-amplifier has 92.1 fF of wiring on o1m against 92.6 fF on
+  o1p and 34.0 fF on outp against 35.4 fF on outm. Its couplings to the
+  differential nets are given in the table below, in fF. The equalize
+  generator (ck, ckrc, ckd and ckx) couples to none of them.
+
+  ======  ======  ======  ======  ======
+  Net     o1m     o1p     outp    outm
+  ======  ======  ======  ======  ======
+  eq      1.74    1.77    1.36    1.15
+  eqn     0.59    0.62    1.40    1.04
+  ena     0.88    0.88    0.13    0.11
+  o1m             13.4    3.90    0.35
+  o1p     13.4            0.37    3.89
+  ======  ======  ======  ======  ======
+
+  The eq and eqn trunks sit 0.3 um either side of the axis next to XME2,
+  which is the likely source of the remaining difference on outp and outm.
+  It was not traced further.
 
   The planted fault tests/faults/comparator_gate_swap.patch wires the gate of
   one input unit to inm. ``signoff run signoff/comparator.toml --only
@@ -684,15 +700,43 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   other, so lm rose to 23.9 fF and regen_ns at ss_cold from 5.00 to 5.20 ns,
   and the shields were dropped.
 
-  The 8u first-stage switch of 1.14 was drawn as one two-finger NMOS and four
+  The 8u first-stage switch of 1.24 was drawn as one two-finger NMOS and four
   PMOS units. The longer rows changed the shared tracks so that ckrc
   coupled 5.7 fF to outm and o1m to o1p 27 fF, and gain_int at ss_cold fell
   to 2.2. A fixed track order for o1m, o1p, outp and outm in the preamp
   rows gave 9.2, and o1m, eqn and o1p on fixed tracks in the PMOS row gave
   13.7 with eqn balanced within 0.1 fF. Three other orders of the
   equalize switches within their groups gave 13.5, 17.1 and 21.7, and none
-  passed recovery. The 2u switch and the shared tracks were kept, and
-  recovery at ss_cold is open.
+  passed recovery. The 2u switch and the shared tracks were kept at that
+  stage.
+
+  The pre-amplifier was then mirrored like the latch, with the equalize
+  generator, the logic buffers, XRD and XCD moved to rows of their own below
+  the tail mirror, and an 8u transmission gate in the first stage. In the
+  first build the second-stage NMOS sat at the outer ends of the NMOS row,
+  so outp and outm ran the whole row and carried 89 fF each. The eqn trunk
+  was one pitch right of the axis and coupled 2.41 fF to o1p against 1.50 fF
+  to o1m, and XCC2 had its bottom-plate contact on the same side as XCC1.
+  The preamp bench gave recovery_ok 0 at tt and ss_cold and gain_int 20.2 at
+  ss_cold. XM7, XM7X and XME2 were moved next to the axis, XCC2 was flipped,
+  and eq and eqn were placed 0.3 um either side of the axis.
+
+  Two n-well taps side by side on the axis of the PMOS row were 0.12 um
+  apart in their buried layer (NBL.b). The PMOS row has one tap on its axis.
+
+  Rows were centred only in a block with a net on the axis, so after the
+  change above the analog rows were left-aligned and their own axis was
+  12 um from the trunks of eq and eqn and from the axis of the o1m and o1p
+  trunks. o1m coupled 14.0 fF to outp against 7.7 fF from o1p to outm, and
+  ss_cold gave recovery_ok 0 and gain_int 17.2. Rows are now centred in a
+  block with nets beside the axis too.
+
+  With the rows centred and the 8u gate, the preamp bench recovered at tt
+  and ss_cold, but gain_int at ss_cold was 19.7 against 20 because of the
+  wider mirrored rows (o1m carries 92 fF against 67.5 fF before). XME1P was
+  reduced to 4u, which gave 19.9, and XME1 to 6u, which gave 20.6 with
+  recovery kept. At the 0.55 V of the first stage at ss_cold the PMOS half
+  of the gate carries little current, so the NMOS sets the on resistance.
 
 4.4 Extraction notes
   Magic extracts the body of XRD as a net of its own, which carries 13 fF
