@@ -4,10 +4,11 @@ Stillo design review
 1 Findings
 ----------
 
-The architecture was reviewed before any circuit work, and a second review
-of the plan added four cases. The table below holds each finding with its
-failing case, severity, fix and the run that covers it. Figures are from the
-schematic. "CI" is the whole ``signoff run`` of the project at tt, ss_cold
+The architecture was reviewed before any circuit work, a second review of
+the plan added four cases, and the review of the first cut added D1 to D6. The table below holds each finding with its
+failing case, severity, fix and the run that covers it. Figures of R1 to S4
+are from the schematic, and those of D1 to D6 from the extracted comparator
+core with the rest on the schematic. "CI" is the whole ``signoff run`` of the project at tt, ss_cold
 and ff_hot, whose report is build/signoff/stillo/report.json. A run marked
 pending is listed in signoff/pending.
 
@@ -92,6 +93,51 @@ pending is listed in signoff/pending.
      - medium
      - The kept MSBs and their valid flag change on the same edge as dout
      - tests/rtl/tb_sar_ctrl.sv one-reading bursts (pytest)
+   * - D1
+     - Comparator noise of 216 uV at ff_hot, through the top-plate gain of
+       0.487, leaves the SNDR row under 55 dB before mismatch
+     - high
+     - Pre-amplifier resized (12u by 1u input pair, loads at L = 1u, 14 fF
+       Miller capacitors, 24 tail units); noise target of 150 uV kept as
+       the stretch row noise_budget; SNDR budget in the design notes
+     - noise at every corner on the extracted core, @NOISE@ (CI); SNDR
+       budget table in the design notes; the model's sndr row is pending
+   * - D2
+     - Start-up has 5% margin at ss_cold, and a larger tail loads the bias
+       loop
+     - medium
+     - nbias is driven by a follower and diode outside the beta-multiplier
+       loop, and the start-up kick is held ready in power-down
+     - startup at every corner, @STARTUP@ (CI), stretch row startup_margin
+       of 340 ns
+   * - D3
+     - Junction areas of multi-finger devices are one finger's
+     - medium
+     - as, ad, ps and pd are left out of every kit MOS line, so the kit
+       computes them from w and ng
+     - every bench (CI)
+   * - D4
+     - The reset PMOS still leaks at ff, 85 C and 1.08 V
+     - medium
+     - Shown harmless at that crossing, not mended; the block row stays
+       printed and listed
+     - dc 0.74 LSB and convert 0 failures at ff, 85 C, 1.08 V, outside CI
+       and recorded in the design notes; cdac_charge_lost_low_1v08 (CI),
+       still 0.26 LSB and listed
+   * - D5
+     - The pre-amplifier draws sleep current from the running clock
+     - low
+     - The clock enters a NOR with en and boost, held at vss while either
+       is low; the off current is read 750 ns after en falls
+     - preamp i_off_na at every corner, @IOFF@ (CI), ff_hot over its
+       10 nA budget from logic leakage and listed; sleep_corners (CI)
+   * - D6
+     - Half of the noise estimate is a hand bound for the latch
+     - medium
+     - The latch term comes from .noise of a latch held at its strobe-edge
+       bias, integrated over its measured integration time
+     - noise at every corner on the extracted core, latch term @LATCH@
+       (CI)
 
 2 Second review, by case
 ------------------------
