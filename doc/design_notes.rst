@@ -609,7 +609,8 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   as it was before 1.24. The convert bench (``signoff sim
   signoff/stillo.toml convert --corner C``) gave no failure in nine
   conversions at ss_cold, with a largest error of 0.81 LSB (conversion 7,
-  the fallback at 0.450 V after the full-scale input), CONV_TT Crossings of
+  the fallback at 0.450 V after the full-scale input), and none at tt
+  (largest error 0.42 LSB). It was not run at ff_hot. Crossings of
   the supply were not run.
 
   The extracted latch has 19.2 fF of wiring on lm against 19.5 fF on lp,
