@@ -348,7 +348,12 @@ its cause and fix.
   gain_int to between 2 and 14 (4.3).
 
   The noise figures of this item were made with the balanced-point latch
-  term of 1.13, which 1.23 replaced.
+  term of 1.13, which 1.23 replaced. The pre-amplifier's recovery at
+  ss_cold was then mended in the layout, by mirroring the pre-amplifier
+  about its axis and widening the first-stage equalize switch to 6u NMOS
+  and 4u PMOS (4.3). The preamp bench then gives recovery_ok 1 at every
+  corner and convert at ss_cold gives 0 failures with the largest error
+  0.81 LSB (signoff sim, extracted core).
 
 1.25 Latch memory in the SR stage
   With the SR stage at 2u (1.24), the schematic latch held its previous
