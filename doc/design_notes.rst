@@ -802,39 +802,39 @@ A budget applies at every crossing, including those set at ss_cold alone
 (preamp_boost_current) and rows over mismatch samples (offset_sigma) are
 left out. Where a figure has a stretch budget and a locked row, the table
 gives the tighter bound. The table below gives the figures that carry a
-budget, from one run of the target with the bias generator of 1.6 and the
-extracted comparator core. Figures in bold miss their budget, and "failed"
-marks a run whose post script stopped.
+budget, from the run of ``make crossings`` on the final circuits (the bias
+generator of 1.6, the latch of 1.25 and the mirrored pre-amplifier of 4.3,
+extracted), 13 minutes of wall time. Figures in bold miss their budget.
 
 ====================  ========  ========  ========  =========  =========  =========  =========
 Figure                Budget    ss_hot    ss_cold   ff_hot     ff_cold    ss_cold    ff_hot
                                 1.08 V    1.32 V    1.08 V     1.32 V     bcs        wcs
 ====================  ========  ========  ========  =========  =========  =========  =========
-charge_lost_lsb_low   0.1       **0.23**  0.031     **0.257**  **0.128**  **0.119**  **0.246**
+charge_lost_lsb_low   0.1       **0.230** 0.031     **0.257**  **0.128**  **0.119**  **0.246**
 charge_lost_lsb_high  0.1       0.0341    0.0061    0.0581     0.0181     0.0248     0.0053
-sample_err_lsb        0.25      0.0856    0.0941    0.133      0.105      0.116      0.0673
-top_min_v             0.15 min  0.181     0.178     0.174      0.171      0.172      0.18
+sample_err_lsb        0.25      0.0856    0.0941    0.133      0.106      0.116      0.0674
+top_min_v             0.15 min  0.181     0.178     0.174      0.171      0.172      0.180
 top_max_v             1.15      1.01      1.01      1.02       1.01       1.01       1.01
-vcm_droop_mv          80        46.1      47        47         47.4       46.2       47.1
-vcm_wake_mv           5         **7.9**   **7.65**  3.31       3.29       3.39       **7.67**
-iref_conv_ua          10        8.76      8.93      **10.2**   **10.4**   **10.4**   8.79
+vcm_droop_mv          80        46.1      47.0      47.0       47.5       46.3       47.1
+vcm_wake_mv           5         **7.90**  **7.65**  3.31       3.29       3.39       **7.67**
+iref_conv_ua          10        8.76      8.93      **10.23**  **10.42**  **10.37**  8.79
 iref_pd_ua            0.1       0.0578    0.0437    0.0989     0.0739     0.0739     0.0578
 ron_max_ohm           2000      326       161       79         50.7       1921       41
-gain_int              20-40     **17.5**  24.8      23.1       31.7       22.6       23.9
-recovery_ok           1 min     **0**     1         **0**      1          **0**      **0**
-i_low_ua              4         1.23      1.08      1.69       1.37       0.883      1.56
-i_off_na (preamp)     10        4.9       2.93      **26**     3.42       2.93       **30.4**
-eq_width_ns           4-12      10.8      9.48      7.11       6.51       9.31       8.69
-regen_ns              5         **7.26**  **8.78**  4.52       **5.26**   failed     4.26
-decide_ok             1 min     1         1         1          1          failed     1
-settle_ns             340       149       107       128        111        137        125
-vn_uv                 150       140       82.4      109        71.8       97.1       114
-vos_mv                3         -0.174    -0.0377   -0.143     -0.0706    failed     -0.147
+gain_int              20-40     **19.8**  27.7      28.8       38.5       24.8       28.1
+recovery_ok           1 min     1         1         1          1          **0**      1
+i_low_ua              4         1.21      1.04      1.61       1.28       0.875      1.47
+i_off_na (preamp)     10        2.06      0.33      **21.2**   1.00       1.63       **23.3**
+eq_width_ns           4-12      7.18      6.21      4.41       4.00       5.83       5.62
+regen_ns              5         2.62      2.94      1.82       2.26       3.94       1.66
+decide_ok             1 min     1         1         1          1          1          1
+settle_ns             340       149       107       128        111        135        125
+vn_uv                 150       134.5     83.3      102.9      68.5       87.3       112.6
+vos_mv                3         0.0001    -0.0053   -0.0011    0.0012     -0.0086    -0.0001
 ====================  ========  ========  ========  =========  =========  =========  =========
 
 The bias generator draws 1.14 to 1.99 uA and 0.07 to 10.6 nA with en low
 at the crossings. The boosted pre-amplifier current, whose budget holds at
-tt, is 46.4 uA at ff_hot_1v08 and 47.8 uA at ff_hot_wcs.
+tt, is 45.8 uA at ff_hot_1v08 and 46.5 uA at ff_hot_wcs.
 
 Charge lost at 0.05 V misses at every 85 C crossing, where the reset PMOS
 leaks as in 1.11, and also at -40 C with bcs capacitors (ss_cold_bcs and
@@ -844,23 +844,44 @@ array is the likely cause at the cold crossings. This was not examined
 further. The vcm wake figure misses wherever the resistors are wcs, and
 the reference current wherever they are bcs, as at the corners of 3.1.
 
-The extracted comparator core misses most at the low supply and at
-ss_cold_bcs. The pre-amplifier's first decision after the +0.5 V overdrive
-is wrong at ss_hot_1v08, ff_hot_1v08, ss_cold_bcs and ff_hot_wcs, its gain
-is 17.5 at ss_hot_1v08, and its equalize pulse is 10.8 ns there against
-8.4 ns on the schematic. The latch takes 7.3 ns at ss_hot_1v08, 8.8 ns at
-ss_cold_1v32 and 5.3 ns at ff_cold_1v32 against 5 ns. At ss_cold_bcs the
-latch bench's q did not switch after the strobe at 94.75 ns, and the
-offset bench's two decisions disagreed by 34.3 uV, as 4.2 reports for
-ss_cold. The pre-amplifier's off current misses at ff and 85 C with either
-supply. The same pre-amplifier and latch runs with the first bias
-generator give the same misses (recovery_ok 0 and gain_int 17.6 at
-ss_hot_1v08, regen_ns 9.3 at ss_cold_1v32). On the schematics an earlier
-run of the target met every pre-amplifier and latch budget except the off
-current.
+The extracted comparator core meets its budgets at the crossings but for
+three cases, which are listed in signoff/pending. The pre-amplifier's
+first decision after the +0.5 V overdrive is wrong at ss_cold_bcs, where
+the gain is 24.8 and the equalize pulse 5.8 ns, and its gain is 19.8 at
+ss_hot_1v08 against 20. Its off current misses at ff and 85 C with either
+supply, as at ff_hot (1.20). An earlier run of the target on the first
+drawn core missed recovery at four crossings and the latch's 5 ns at
+three, before the changes of 1.24, 1.25 and 4.3.
 
-With the noise bench's separate latch (Xlat) tested at 1 mV, as before the
-present 5 mV, a schematic run stopped at ss_hot_1v08, ss_cold_bcs and
-ff_hot_wcs, where Xlat decided the step low at both strobes. The first
-bias generator gave the same at ss_hot_1v08 and ff_hot_wcs, and Xlat does
-not use nbias.
+6 SNDR budget
+-------------
+
+Until the model exists, the SNDR row is checked against a budget of noise
+terms referred to the converter input and added in power. The signal is a
+-1 dBFS sine, 0.401 V peak or 284 mV rms, so 55 dB allows 506 uV rms in
+all. The table below gives each term in uV rms at each corner and the SNDR
+that their sum leaves.
+
+=========================  =====  =======  ======  ==========================================
+Term                       tt     ss_cold  ff_hot  Source
+=========================  =====  =======  ======  ==========================================
+Quantization               254    254      254     LSB/sqrt(12), LSB = 879 uV
+Comparator noise           203    212      202     noise.vn_uv on the extracted core divided
+                                                   by cdac.gain_top (0.486, 0.485, 0.487)
+kT/C                       96     85       105     top plate sqrt(kT/(a C)) with C = 2.81 pF
+                                                   of sampling units, and the 2.8 pF ref hold
+                                                   sqrt(kT/Cref)/a
+Capacitor mismatch         108    108      108     0.77% unit sigma (the kit's 1% over
+                                                   sqrt(1.69 um2)) times sqrt(1023)/2 LSB
+Track error                71     86       70      sample_switch.track_err_lsb_slow as a
+                                                   sine amplitude, an upper bound
+Sum                        363    368      364
+SNDR                       57.9   57.7     57.8    dB
+=========================  =====  =======  ======  ==========================================
+
+The comparator noise and gain_top are from the CI run of section 2, and
+the track error from the sample_switch bench of the same run. kT/C and the
+mismatch term are worked from the netlist's capacitors and the kit's
+mismatch figure, with no run of their own, and the model's mismatch seeds
+will replace the latter. The comparator term is now below the quantization
+noise, where the first cut's 444 uV at ff_hot was above it.
