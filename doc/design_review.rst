@@ -5,12 +5,15 @@ Stillo design review
 ----------
 
 The architecture was reviewed before any circuit work, a second review of
-the plan added four cases, and the review of the first cut added D1 to D6. The table below holds each finding with its
-failing case, severity, fix and the run that covers it. Figures of R1 to S4
-are from the schematic, and those of D1 to D6 from the extracted comparator
-core with the rest on the schematic. "CI" is the whole ``signoff run`` of the project at tt, ss_cold
-and ff_hot, whose report is build/signoff/stillo/report.json. A run marked
-pending is listed in signoff/pending.
+the plan added four cases, and the review of the first cut added D1 to D6.
+The table below holds each finding with its failing case, severity, fix and
+the run that covers it. Figures of R1 to S4 are from the first cut's CI run
+on the schematic, and those of D1 to D6 from the CI run of 2026-12-23 with
+the comparator core extracted and the rest on the schematic. "CI" is the
+whole ``signoff run`` of each configuration at tt, ss_cold and ff_hot, whose
+reports are build/signoff/stillo/report.json and
+build/signoff/comparator/report.json. A run marked pending is listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
