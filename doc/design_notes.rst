@@ -385,6 +385,15 @@ while other simulations shared the machine. The converter benches simulated
 planted fault's convert run of 12.45 us). The 30 samples of the offset bench and the five dc samples
 are the largest shares after the converter benches.
 
+With the comparator core extracted, the convert bench at tt took 6 min 44 s
+for 12.45 us (signoff sim, 2026-12-23), about 32 s per simulated
+microsecond. The CI run of 2026-12-23 on a clean clone took 25 min 7 s of
+wall time and 168 CPU minutes on 8 cores, with ``make crossings`` running
+two simulations beside it for its first 13 minutes. The DAC fault's patch
+did not apply in that run, so its convert run at tt is not in these
+figures. The comparator configuration (DRC, LVS, extraction, the noise
+bench at three corners and the layout fault) takes under a minute of it.
+
 3 Block benches at corners
 --------------------------
 

@@ -103,7 +103,7 @@ signoff/pending.
      - Pre-amplifier resized (12u by 1u input pair, loads at L = 1u, 14 fF
        Miller capacitors, 24 tail units); noise target of 150 uV kept as
        the stretch row noise_budget; SNDR budget in the design notes
-     - noise at every corner on the extracted core, @NOISE@ (CI); SNDR
+     - noise at every corner on the extracted core, 98.3 to 102.8 uV (CI); SNDR
        budget table in the design notes; the model's sndr row is pending
    * - D2
      - Start-up has 5% margin at ss_cold, and a larger tail loads the bias
@@ -111,7 +111,7 @@ signoff/pending.
      - medium
      - nbias is driven by a follower and diode outside the beta-multiplier
        loop, and the start-up kick is held ready in power-down
-     - startup at every corner, @STARTUP@ (CI), stretch row startup_margin
+     - startup at every corner, 118 to 157 ns (CI), stretch row startup_margin
        of 340 ns
    * - D3
      - Junction areas of multi-finger devices are one finger's
@@ -132,14 +132,14 @@ signoff/pending.
      - low
      - The clock enters a NOR with en and boost, held at vss while either
        is low; the off current is read 750 ns after en falls
-     - preamp i_off_na at every corner, @IOFF@ (CI), ff_hot over its
+     - preamp i_off_na at every corner, 1.1 to 24.3 nA (CI), ff_hot over its
        10 nA budget from logic leakage and listed; sleep_corners (CI)
    * - D6
      - Half of the noise estimate is a hand bound for the latch
      - medium
      - The latch term comes from .noise of a latch held at its strobe-edge
        bias, integrated over its measured integration time
-     - noise at every corner on the extracted core, latch term @LATCH@
+     - noise at every corner on the extracted core, latch term 7.7 to 9.8 uV
        (CI)
 
 2 Second review, by case

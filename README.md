@@ -57,41 +57,51 @@ The sources are laid out as follows.
 
 ## 2 Results
 
-The converter is not signed off. The last line of `signoff run` is SIGNOFF
-OPEN, and signoff/pending lists every open row and every part not built yet:
-the model, the controller's own bench and flow, the drawn comparator core and
-three of the planted faults. Only a last line of SIGNOFF PASS is signed off.
+The converter is not signed off. The last line of `signoff run
+signoff/stillo.toml` is SIGNOFF OPEN, and signoff/pending lists every open
+row and every part not built yet: the model, the controller's own bench and
+flow, and the model and logic faults. The drawn comparator core is signed
+off in its own configuration: `signoff run signoff/comparator.toml` ends in
+SIGNOFF PASS, with DRC and LVS clean on both cells, the noise row met on
+the extracted netlists at every corner, and the planted layout fault caught
+by LVS. Only a last line of SIGNOFF PASS is signed off.
 
-The table below gives each row of the specification as the last CI run of
-2026-12-22 measured it (`signoff run signoff/stillo.toml`, report in
-build/signoff/stillo/report.json). Every figure is from the schematic, with
-estimated wire loads and no extracted layout. Where a row holds at every
-corner, the worst of tt, ss_cold and ff_hot is given.
+The table below gives each row of the specification as the CI run of
+2026-12-23 measured it (report in build/signoff/stillo/report.json). The
+pre-amplifier and latch are the extracted netlists of the drawn core, and
+the sampling switch, DAC and bias generator are schematics with estimated
+wire loads. Where a row holds at every corner, the worst of tt, ss_cold and
+ff_hot is given.
 
 | Row | Figure | Limit | Worst value | Corners |
 |---|---|---|---|---|
-| function_typical | convert.failures | 0 | 0 of 9 conversions | tt |
-| function | convert.failures | 0 | 0 of 9 (max_err 0.73 LSB) | all |
-| linearity | dc.max_err_lsb | 1 LSB | 0.75 LSB | all |
-| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.63 LSB, 5 samples | tt |
+| function_typical | convert.failures | 0 | 0 of 9 conversions (max_err 0.42 LSB) | tt |
+| function | convert.failures | 0 | 0 of 9 (max_err 0.81 LSB, ss_cold) | all |
+| linearity | dc.max_err_lsb | 1 LSB | 0.61 LSB | all |
+| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.47 LSB, 5 samples | tt |
 | delta_match | delta.max_diff_lsb | 1 LSB | 1 LSB | all |
 | delta_path | delta.fallbacks | 0 | 0 | all |
 | wake | wake.max_diff_lsb | 1 LSB | 0 LSB | all |
-| noise | noise.vn_uv | 260 uV | 216 uV, estimate on the schematic | all |
+| noise | noise.vn_uv | 260 uV | 102.8 uV, .noise estimate on the extracted core | all |
 | sndr | model.sndr_db | 55 dB | not built | |
-| power | power.full_uw | 150 uW | 27.6 uW | tt |
-| sleep | sleep.i_ua | 0.5 uA | 0.085 uA | tt |
+| power | power.full_uw | 150 uW | 38.6 uW | tt |
+| sleep | sleep.i_ua | 0.5 uA | 0.088 uA | tt |
 | model_match | model.max_diff_lsb | 1 LSB | not built | |
-| startup | startup.settle_ns | 400 ns | 380 ns | all |
+| startup | startup.settle_ns | 400 ns | 157 ns | all |
 | logic_bench, logic_reset | rtl | 0 | not built | |
 | flow rows | flow | 0 | not built | |
-| delta_energy (stretch) | power.delta_ratio | 0.70 | 0.787, missed | all |
-| offset_sigma (stretch) | offset.vos_mv | 3 mV | 3.13 mV, missed | tt, 30 samples |
+| noise_budget (stretch) | noise.vn_uv | 150 uV | 102.8 uV | all |
+| delta_energy (stretch) | power.delta_ratio | 0.70 | 0.764, missed | all |
+| offset_sigma (stretch) | offset.vos_mv | 3 mV | 2.23 mV | tt, 30 samples |
 
 The delta-energy ratio has a floor. When every decision costs the same
 energy, seven decisions and a fixed share F per conversion give
 (7a + F)/(10a + F), which is above 0.70 for any F. Only cheaper window
 decisions can go below it.
+
+The SNDR row waits for the model. Until then the design notes keep a budget
+of its noise terms from the same run, which leaves 57.7 dB at the worst
+corner.
 
 ## 3 Tools
 
