@@ -387,12 +387,17 @@ are the largest shares after the converter benches.
 
 With the comparator core extracted, the convert bench at tt took 6 min 44 s
 for 12.45 us (signoff sim, 2026-12-23), about 32 s per simulated
-microsecond. The CI run of 2026-12-23 on a clean clone took 25 min 7 s of
-wall time and 168 CPU minutes on 8 cores, with ``make crossings`` running
-two simulations beside it for its first 13 minutes. The DAC fault's patch
-did not apply in that run, so its convert run at tt is not in these
-figures. The comparator configuration (DRC, LVS, extraction, the noise
-bench at three corners and the layout fault) takes under a minute of it.
+microsecond. The CI run of 2026-12-23 on a clean clone (.ci/run, commit
+ebf43ff, empty HOME) took 32 min 5 s of wall time and 185 CPU minutes on 8
+cores, and gave SIGNOFF PASS for comparator and SIGNOFF OPEN for stillo.
+Its spec check took 24 minutes and the DAC fault's convert run at tt
+8 minutes after it, alone. The comparator configuration (DRC, LVS,
+extraction, the noise bench at three corners and the layout fault) takes
+under a minute. An earlier run of the same circuits, whose DAC fault patch
+did not apply, took 25 min 7 s and 168 CPU minutes with ``make crossings``
+beside it, and gave the same figures. The model bench still to come will
+add about 25 CPU minutes, which puts CI near 35 minutes unless the fault is
+moved to a shorter bench.
 
 3 Block benches at corners
 --------------------------
