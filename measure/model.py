@@ -1,0 +1,305 @@
+# ==========================================================================
+# model.py    Model bench: block runs, model runs, figures
+# ==========================================================================
+"""Runs at one corner. The block runs give the model its parameters: the DAC's
+bit weights, gain and capacitances (model/dac.sp), the comparator's noise
+(noise bench) and offset (offset bench), the sampling switch's resistance
+(sample_switch bench) and the bias settling time (startup bench). Capacitor
+and MOS mismatch come from the kit's mismatch sections with fixed seeds. The
+model then converts a coherent sine and a ramp for each seed, and the delta
+ramp with the nominal parameters against the same ramp on the transistors."""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+import adc
+import blockrun
+import spectrum
+
+ROOT = blockrun.ROOT
+SOURCES = ["rtl/sar_ctrl.sv", "model/stillo_model.sv", "model/model_bench.sv"]
+DAC_NAMES = [f"weight_{bit}" for bit in range(10)] + [
+    "weight_window", "gain_top", "c_top", "c_ref", "c_bus", "vs_held", "top_held"]
+RON_POINTS = np.arange(10) * 0.1
+RAMP_NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
+SINE_BIN = 13
+NYQUIST_BIN = 499
+POINTS = 1024
+RAMP_CONVERSIONS = 6
+
+
+class ModelError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Block results
+# --------------------------------------------------------------------------
+
+def read_pairs(path, names):
+    """name value lines, as the DAC deck echoes them."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such result")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 2:
+                raise ModelError(f"{path}: unparsed line {line.strip()!r}")
+            try:
+                found[words[0]] = float(words[1])
+            except ValueError:
+                raise ModelError(f"{path}: unparsed line {line.strip()!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"{path}: missing {' '.join(missing)}")
+    return found
+
+
+def dac_parameters(dac, vref):
+    """Weights and gain as measured; the pedestal is what is left of top
+    minus ref at mid-scale once the DAC and the held input are taken off."""
+    weights = [dac[f"weight_{bit}"] for bit in range(10)]
+    if min(weights) <= 0 or dac["gain_top"] <= 0 or min(dac["c_top"], dac["c_ref"], dac["c_bus"]) <= 0:
+        raise ModelError("a DAC weight, gain or capacitance is not positive")
+    ideal = dac["weight_9"] * vref - dac["gain_top"] * dac["vs_held"]
+    parameters = {f"weight_{bit}": weights[bit] for bit in range(10)}
+    parameters.update({name: dac[name] for name in ("weight_window", "gain_top", "c_top", "c_ref", "c_bus")})
+    parameters["pedestal"] = dac["top_held"] - ideal
+    return parameters
+
+
+def switch_resistance(record):
+    """Switch resistance at 0, 0.1 ... 0.9 V on the bus."""
+    bus = record["v(dc_vs)"]
+    resistance = (record["v(dc_in)"] - bus) / 1e-6
+    if np.any(np.diff(bus) <= 0):
+        raise ModelError("the bus voltage does not rise along the sweep")
+    if bus[0] > RON_POINTS[0] + 0.02 or bus[-1] < RON_POINTS[-1] - 0.02:
+        raise ModelError(f"sweep covers {bus[0]:.3f} to {bus[-1]:.3f} V only")
+    table = np.interp(RON_POINTS, bus, resistance)
+    if np.any(table <= 0):
+        raise ModelError("switch resistance is not positive")
+    return {f"r_on_{index}": float(value) for index, value in enumerate(table)}
+
+
+# --------------------------------------------------------------------------
+# Model runs
+# --------------------------------------------------------------------------
+
+def write_parameters(path, parameters):
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.9g}\n")
+
+
+def compile_model(folder):
+    target = os.path.join(folder, "model.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-s", "model_bench", "-o", target,
+                             *[os.path.join(ROOT, source) for source in SOURCES]],
+                            capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog: {result.stderr.strip()}")
+    return target
+
+
+def run_model(vvp, folder, name, parameters, mode, extra=()):
+    """Codes of one model run, as (time_ns, code, delta) rows."""
+    params = os.path.join(folder, f"{name}.params")
+    out = os.path.join(folder, f"{name}.codes")
+    write_parameters(params, parameters)
+    result = subprocess.run(["vvp", "-n", vvp, f"+stillo_params={params}", f"+mode={mode}",
+                             f"+out={out}", *extra], capture_output=True, text=True, timeout=1800)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout or "ERROR" in result.stdout:
+        raise ModelError(f"model run {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return read_codes(out)
+
+
+def read_codes(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no codes written")
+    rows = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            try:
+                time_ns, code, delta = float(words[0]), int(words[1]), int(words[2])
+            except (ValueError, IndexError):
+                raise ModelError(f"{path}: unparsed line {line.strip()!r}") from None
+            if len(words) != 3 or not 0 <= code <= 1023 or delta not in (0, 1):
+                raise ModelError(f"{path}: unparsed line {line.strip()!r}")
+            rows.append((time_ns, code, delta))
+    if not rows:
+        raise ModelError(f"{path}: no codes")
+    return rows
+
+
+def last_codes(rows, count):
+    if len(rows) < count:
+        raise ModelError(f"{len(rows)} codes, {count} expected")
+    return [code for _, code, _ in rows[-count:]]
+
+
+def ramp_codes(rows, start_ns=5000.0):
+    """Codes of the histogram ramp, which starts after the first codes."""
+    return [code for time_ns, code, _ in rows if time_ns > start_ns]
+
+
+def compare(transistor, model, count=RAMP_CONVERSIONS):
+    """Largest code difference over the first conversions, in order, and the
+    number of conversions whose path differs."""
+    if len(transistor) != count:
+        raise ModelError(f"transistor ramp has {len(transistor)} conversions, {count} expected")
+    if len(model) < count:
+        raise ModelError(f"model ramp has {len(model)} conversions, {count} expected")
+    worst = max(abs(a["code"] - b[1]) for a, b in zip(transistor, model))
+    paths = sum((a["path"] == "delta") != bool(b[2]) for a, b in zip(transistor, model))
+    return worst, paths
+
+
+# --------------------------------------------------------------------------
+# Bench
+# --------------------------------------------------------------------------
+
+def block_run(bench_name, header, netlist, folder, wanted):
+    deck, command = blockrun.bench(bench_name)
+    blockrun.simulate(blockrun.assemble(deck, header, netlist), folder, bench_name)
+    return blockrun.post(command, folder, wanted)
+
+
+def dac_run(header, netlist, folder):
+    deck = os.path.join(ROOT, "model", "dac.sp")
+    blockrun.simulate(blockrun.assemble(deck, header, netlist), folder, "dac")
+    return read_pairs(os.path.join(folder, "dac.txt"), DAC_NAMES)
+
+
+def seeded_header(header, seed, folder):
+    with open(header) as handle:
+        text = blockrun.mismatch_header(handle.read(), seed)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "header.spice")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=int, default=5)
+    args = parser.parse_args()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not header or not netlist or not folder:
+        adc.fail("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    vref = adc.vref_value()
+    temp = adc.environment_value("SIGNOFF_TEMP")
+    if args.seeds < 5:
+        adc.fail("at least five seeds")
+
+    try:
+        # the transistor ramp is the longest run and goes beside the blocks
+        ramp_folder = os.path.join(folder, "ramp")
+        ramp = blockrun.start(blockrun.assemble(os.path.join(ROOT, "model", "ramp.sp"), header, netlist),
+                              ramp_folder, "ramp")
+
+        # nominal blocks
+        nominal = dac_parameters(dac_run(header, netlist, os.path.join(folder, "dac")), vref)
+        switch_folder = os.path.join(folder, "sample_switch")
+        block_run("sample_switch", header, netlist, switch_folder, ["ron_max_ohm"])
+        nominal.update(switch_resistance(adc.read_record(
+            os.path.join(switch_folder, "sample_switch_ron.txt"),
+            ["v(dc_in)", "v(dc_vs)"], scale="v-sweep")))
+        noise = block_run("noise", header, netlist, os.path.join(folder, "noise"), ["vn_uv"])
+        startup = block_run("startup", header, netlist, os.path.join(folder, "startup"), ["settle_ns"])
+        offset = block_run("offset", header, netlist, os.path.join(folder, "offset"), ["vos_mv"])
+        nominal.update({"vref": vref, "temp_c": temp, "noise_rms": noise["vn_uv"] * 1e-6,
+                        "offset": offset["vos_mv"] * 1e-3, "wake_ns": startup["settle_ns"]})
+
+        # mismatch, the same seeds for capacitors and transistors
+        seeded = []
+        for seed in range(1, args.seeds + 1):
+            seed_folder = os.path.join(folder, f"seed_{seed}")
+            seed_header = seeded_header(header, seed, seed_folder)
+            parameters = dict(nominal)
+            parameters.update(dac_parameters(dac_run(seed_header, netlist,
+                                                     os.path.join(seed_folder, "dac")), vref))
+            trip = block_run("offset", seed_header, netlist, os.path.join(seed_folder, "offset"),
+                             ["vos_mv"])
+            parameters["offset"] = trip["vos_mv"] * 1e-3
+            seeded.append((seed, parameters))
+
+        blockrun.finish(ramp, ramp_folder)
+        record = adc.read_record(os.path.join(ramp_folder, "ramp.txt"), RAMP_NAMES)
+        transistor, abandoned = adc.conversions(record)
+        if abandoned:
+            raise ModelError(f"{len(abandoned)} abandoned conversions on the transistor ramp")
+
+        # model against transistors, nominal and silent as the transistors are
+        model_folder = os.path.join(folder, "model")
+        os.makedirs(model_folder, exist_ok=True)
+        vvp = compile_model(model_folder)
+        quiet = dict(nominal, noise_on=0, step_ns=1.0)
+        model_ramp = run_model(vvp, model_folder, "delta", quiet, "delta")
+        max_diff, path_diffs = compare(transistor, model_ramp)
+
+        # sine and ramp for each seed, with noise
+        results = []
+        for seed, parameters in seeded:
+            noisy = dict(parameters, noise_on=1, seed=seed, step_ns=2.0)
+            sine = last_codes(run_model(vvp, model_folder, f"sine_{seed}", noisy, "sine",
+                                        [f"+bin={SINE_BIN}", f"+points={POINTS}"]), POINTS)
+            fast = last_codes(run_model(vvp, model_folder, f"nyquist_{seed}", dict(noisy, step_ns=1.0),
+                                        "sine", [f"+bin={NYQUIST_BIN}", f"+points={POINTS}"]), POINTS)
+            # the ramp moves 1 LSB in 16 us, so its track error is nil at any step
+            ramp_rows = run_model(vvp, model_folder, f"ramp_{seed}", dict(noisy, step_ns=20.0), "ramp",
+                                  ["+per_code=16"])
+            dnl, inl, missing = spectrum.linearity(ramp_codes(ramp_rows))
+            results.append({"seed": seed, "sndr_db": spectrum.sndr_db(sine, SINE_BIN),
+                            "sndr_nyquist_db": spectrum.sndr_db(fast, NYQUIST_BIN),
+                            "dnl_max_lsb": float(np.max(np.abs(dnl))),
+                            "inl_max_lsb": float(np.max(np.abs(inl))),
+                            "missing_codes": missing, "sine": sine, "dnl": dnl.tolist(),
+                            "inl": inl.tolist(), "offset_mv": parameters["offset"] * 1e3,
+                            "gain_top": parameters["gain_top"]})
+    except (blockrun.RunError, ModelError, adc.RecordError, spectrum.SpectrumError) as error:
+        adc.fail(str(error))
+
+    worst = min(results, key=lambda result: result["sndr_db"])
+    with open(os.path.join(folder, "model_records.json"), "w") as handle:
+        json.dump({"corner": os.environ.get("SIGNOFF_CORNER"), "nominal": nominal,
+                   "transistor_ramp": [c["code"] for c in transistor],
+                   "model_ramp": [row[1] for row in model_ramp[:RAMP_CONVERSIONS]],
+                   "worst_seed": worst["seed"], "seeds": results}, handle)
+
+    for conversion, row in zip(transistor, model_ramp):
+        print(f"ramp input {conversion['vin']:.5f} V: transistors {conversion['code']} "
+              f"({conversion['path']}), model {row[1]} ({'delta' if row[2] else 'full'})")
+    for result in results:
+        print(f"seed {result['seed']}: sndr {result['sndr_db']:.2f} dB, nyquist "
+              f"{result['sndr_nyquist_db']:.2f} dB, dnl {result['dnl_max_lsb']:.3f}, inl "
+              f"{result['inl_max_lsb']:.3f} LSB, offset {result['offset_mv']:.3f} mV")
+    adc.report("sndr_db", worst["sndr_db"])
+    adc.report("sndr_nyquist_db", min(result["sndr_nyquist_db"] for result in results))
+    adc.report("max_diff_lsb", max_diff)
+    adc.report("path_diffs", path_diffs)
+    adc.report("dnl_max_lsb", max(result["dnl_max_lsb"] for result in results))
+    adc.report("inl_max_lsb", max(result["inl_max_lsb"] for result in results))
+    adc.report("missing_codes", max(result["missing_codes"] for result in results))
+    adc.report("gain_top", nominal["gain_top"])
+    adc.report("pedestal_mv", nominal["pedestal"] * 1e3)
+    adc.report("vn_uv", nominal["noise_rms"] * 1e6)
+    adc.report("wake_ns", nominal["wake_ns"])
+
+
+if __name__ == "__main__":
+    main()

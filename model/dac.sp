@@ -1,0 +1,132 @@
+* Stillo DAC block run for the model
+* ==========================================================================
+* dac.sp    Bit weights, capacitances and sampling pedestal
+* ==========================================================================
+.include ../spice/sample_switch.sp
+.include ../spice/cdac.sp
+.include ../spice/preamp.sp
+.include ../spice/latch.sp
+.include ../spice/bias.sp
+.include ../spice/comparator.sp
+.param T = 62.5n
+
+Vdd  vdda 0 {vdd}
+Vref vref 0 dc {vref} ac 0
+
+* controls
+* Each is a DC level, altered for the small-signal runs, in series with the
+* sampling sequence of the transient, which is zero at the operating point.
+Ven      en         0 {vdd}
+Vsmp_sw  smp_sw_dc  0 0
+Vsmp     smp_dc     0 0
+Vrst     rst_dc     0 0
+Vwin     win        0 0
+Vb9      b9_dc      0 0
+Vb8      b8         0 0
+Vb7      b7         0 0
+Vb6      b6         0 0
+Vb5      b5         0 0
+Vb4      b4         0 0
+Vb3      b3         0 0
+Vb2      b2         0 0
+Vb1      b1         0 0
+Vb0      b0         0 0
+
+* sampling sequence: track, top plate opens at 2.5 T, sample falls and b9 rises at 3 T
+Vsmp_seq smp_sw     smp_sw_dc pwl(0 0 1n {vdd} {3*T} {vdd} {3*T+1n} 0)
+Vsmp_dac sample     smp_dc  pwl(0 0 1n {vdd} {3*T} {vdd} {3*T+1n} 0)
+Vrst_seq rst_top    rst_dc  pwl(0 0 1n {vdd} {2.5*T} {vdd} {2.5*T+1n} 0)
+Vb9_seq  b9         b9_dc   pwl(0 0 {3*T} 0 {3*T+1n} {vdd})
+
+* input through 1 kOhm, mid-scale
+Vin  vin_src 0 dc 0.45 ac 0
+Rin  vin_src vin 1k
+
+* small-signal probes
+Itop 0 top dc 0 ac 0
+Iref 0 ref dc 0 ac 0
+Ibus 0 vs  dc 0 ac 0
+
+* blocks, the comparator boosted as while deciding
+Vboost boost 0 {vdd}
+Vclk   clk   0 0
+Vstb   strobe 0 0
+Xsw   vdda 0 smp_sw vin vs sample_switch
+Xdut  vdda 0 vref vs top ref en sample rst_top win b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
+Xbias vdda 0 en nbias bias
+Xcmp  vdda 0 top ref nbias boost en clk strobe q comparator
+Cq    q 0 5f
+
+.control
+set num_threads=1
+let omega = 2*pi*1e6
+* vectors do not outlive their analysis, so levels are kept as variables
+op
+let high = v(vdda)
+set high = "$&high"
+echo "# dac block run" > dac.txt
+
+* hold, every bit low, vref driven: coupling left over when no bit is on
+alter @vref[acmag] = 1
+ac lin 1 1meg 1meg
+let leak = real(v(top) - v(ref))
+set leak = "$&leak"
+echo "leak $leak" >> dac.txt
+
+* one bit at a time
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  alter vb$bit dc = $high
+  ac lin 1 1meg 1meg
+  let w = real(v(top) - v(ref)) - $leak
+  echo "weight_$bit $&w" >> dac.txt
+  alter vb$bit dc = 0
+end
+alter vwin dc = $high
+ac lin 1 1meg 1meg
+let w = real(v(top) - v(ref)) - $leak
+echo "weight_window $&w" >> dac.txt
+alter vwin dc = 0
+alter @vref[acmag] = 0
+
+* top-plate and hold capacitances in hold
+alter @itop[acmag] = 1
+ac lin 1 1meg 1meg
+let c = -1/(omega*imag(v(top)))
+echo "c_top $&c" >> dac.txt
+alter @itop[acmag] = 0
+alter @iref[acmag] = 1
+ac lin 1 1meg 1meg
+let c = -1/(omega*imag(v(ref)))
+echo "c_ref $&c" >> dac.txt
+alter @iref[acmag] = 0
+
+* tracking with the top plate open: share of the sampled array
+alter vsmp dc = $high
+alter vsmp_sw dc = $high
+alter @vin[acmag] = 1
+ac lin 1 1meg 1meg
+let g = real((v(top) - v(ref))/v(vs))
+echo "gain_top $&g" >> dac.txt
+alter @vin[acmag] = 0
+
+* bus capacitance while tracking, top plate at vcm and the switch open
+alter vsmp_sw dc = 0
+alter vrst dc = $high
+alter @ibus[acmag] = 1
+ac lin 1 1meg 1meg
+let c = -1/(omega*imag(v(vs)))
+echo "c_bus $&c" >> dac.txt
+alter @ibus[acmag] = 0
+alter vsmp dc = 0
+alter vrst dc = 0
+
+* sampling pedestal, top minus ref after the top plate opens at mid-scale
+tran 0.5n 250n
+meas tran vs_held find v(vs) at=150n
+meas tran top_at find v(top) at=245n
+meas tran ref_at find v(ref) at=245n
+let held = top_at - ref_at
+echo "vs_held $&vs_held" >> dac.txt
+echo "top_held $&held" >> dac.txt
+.endc
+.end

@@ -1,0 +1,131 @@
+// ==========================================================================
+// model_bench.sv    Stimuli of the model runs, codes to a file
+// ==========================================================================
+`timescale 1ns/1ps
+
+// +mode=sine     coherent sine in full mode (+bin, +points, +level_dbfs)
+// +mode=ramp     slow full-scale ramp in full mode for the code histogram
+//                (+per_code conversions a code)
+// +mode=delta    the delta bench's ramp, one full and five delta conversions,
+//                then the same ramp in full_only mode
+// Each valid code is written to +out as "time_ns code delta".
+module model_bench;
+
+  localparam real PERIOD_NS = 62.5;
+
+  logic clk       = 1'b0;
+  logic rst_n     = 1'b0;
+  logic en        = 1'b0;
+  logic start     = 1'b0;
+  logic full_only = 1'b0;
+  real  vin       = 0.0;
+  logic [9:0] dout;
+  logic valid, delta;
+
+  stillo_model dut (.*);
+
+  localparam int SINE = 0, RAMP = 1, DELTA = 2;
+
+  string mode, out_path;
+  int    kind = DELTA;
+  int    bin, points, per_code, out;
+  real   level_dbfs, vref, stop_ns, lsb;
+
+  // clock as in the transistor benches: 1 ns edges, mid-swing 0.5 ns in
+  initial begin
+    #0.5;
+    forever begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2.0);
+      clk = 1'b0;
+      #(PERIOD_NS / 2.0);
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Inputs
+  // ------------------------------------------------------------------------
+
+  // delta bench ramp, in LSB, piecewise linear
+  function automatic real delta_ramp(input real t);
+    if (t < 3375.0) return 581.0;
+    if (t < 8875.0) return 581.0 + (602.45 - 581.0) * (t - 3375.0) / 5500.0;
+    if (t < 8876.0) return 602.45 + (579.054 - 602.45) * (t - 8875.0);
+    if (t < 9375.0) return 579.054 + (581.0 - 579.054) * (t - 8876.0) / 499.0;
+    if (t < 14875.0) return 581.0 + (602.45 - 581.0) * (t - 9375.0) / 5500.0;
+    return 602.45;
+  endfunction
+
+  function automatic real input_at(input real t);
+    real amplitude, start_ns, span;
+    case (kind)
+      SINE: begin
+        amplitude = 0.5 * vref * 10.0 ** (level_dbfs / 20.0);
+        return 0.5 * vref + amplitude * $sin(6.283185307179586 * bin / (points * 1000.0) * t);
+      end
+      RAMP: begin
+        // two codes below zero to two above full scale, after the first code
+        start_ns = 4000.0;
+        span     = 1028.0 * per_code * 1000.0;
+        if (t < start_ns) return -2.0 * lsb;
+        return -2.0 * lsb + 1028.0 * lsb * (t - start_ns) / span;
+      end
+      default: return delta_ramp(t) * lsb;
+    endcase
+  endfunction
+
+  // vin steps with the model's tracking step
+  initial begin : drive
+    #0;
+    forever begin
+      vin = input_at($realtime);
+      #(dut.step_ns);
+    end
+  end
+
+  // ------------------------------------------------------------------------
+  // Sequence
+  // ------------------------------------------------------------------------
+
+  initial begin
+    if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_bench: no +mode");
+    if (!$value$plusargs("out=%s", out_path)) $fatal(1, "model_bench: no +out");
+    if (!$value$plusargs("bin=%d", bin)) bin = 13;
+    if (!$value$plusargs("points=%d", points)) points = 1024;
+    if (!$value$plusargs("per_code=%d", per_code)) per_code = 16;
+    if (!$value$plusargs("level_dbfs=%f", level_dbfs)) level_dbfs = -1.0;
+    #0 vref = dut.vref;
+    lsb = vref / 1024.0;
+    out = $fopen(out_path, "w");
+    if (out == 0) $fatal(1, "model_bench: cannot write %s", out_path);
+
+    if (mode == "sine") begin
+      kind      = SINE;
+      full_only = 1'b1;
+      stop_ns   = 4000.0 + (points + 3) * 1000.0;
+    end else if (mode == "ramp") begin
+      kind      = RAMP;
+      full_only = 1'b1;
+      stop_ns   = 4000.0 + (1028.0 * per_code + 2) * 1000.0;
+    end else if (mode == "delta") begin
+      stop_ns   = 15100.0;
+    end else begin
+      $fatal(1, "model_bench: unknown mode %s", mode);
+    end
+
+    // power-up and reset as in the converter benches
+    #50.0    en = 1'b1;
+    #3050.5  rst_n = 1'b1;
+    #50.0    start = 1'b1;
+    if (kind == DELTA) begin
+      #5750.0 full_only = 1'b1;
+    end
+    #(stop_ns - $realtime);
+    $fclose(out);
+    $finish;
+  end
+
+  always @(posedge clk)
+    if (valid) $fdisplay(out, "%0.3f %0d %0d", $realtime, dout, delta);
+
+endmodule
