@@ -9,7 +9,7 @@
 .param ts    = 300n
 .param fslow = 12.7k
 .param ffast = 487k
-.param cdac  = 2.81p
+.param c_array = 2.81p
 
 Vdd vdda 0 {vdd}
 
@@ -20,7 +20,7 @@ Vdc  dc_src 0 0.45
 Rdc  dc_src dc_in 1k
 Xdc  vdda 0 on dc_in dc_vs sample_switch
 Idc  dc_vs 0 1u
-Cdc  dc_vs 0 {cdac}
+Cdc  dc_vs 0 {c_array}
 
 * track, both sines cross mid-scale rising at ts
 * The DAC top plate opens half a cycle before sample falls, so the charge on
@@ -30,11 +30,11 @@ Rsmp smp_src smp 50
 Vslow slow_src 0 sin(0.45 {amp} {fslow} 0 0 {-360*fslow*ts})
 Rslow slow_src slow_in 1k
 Xslow vdda 0 smp slow_in slow_vs sample_switch
-Cslow slow_vs 0 {cdac}
+Cslow slow_vs 0 {c_array}
 Vfast fast_src 0 sin(0.45 {amp} {ffast} 0 0 {-360*ffast*ts})
 Rfast fast_src fast_in 1k
 Xfast vdda 0 smp fast_in fast_vs sample_switch
-Cfast fast_vs 0 {cdac}
+Cfast fast_vs 0 {c_array}
 
 .control
 set num_threads=1

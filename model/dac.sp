@@ -42,6 +42,14 @@ Vb9_seq  b9         b9_dc   pwl(0 0 {3*T} 0 {3*T+1n} {vdd})
 Vin  vin_src 0 dc 0.45 ac 0
 Rin  vin_src vin 1k
 
+* operating point ties
+* The top plate and ref float in hold, and the operating point does not
+* converge with them floating (tt). 1 GOhm to their reset level moves a
+* weight at 1 MHz, where the top plate is 25 kOhm, by under 1e-4.
+Vtie     tie 0 0.6
+Rtie_top top tie 1g
+Rtie_ref ref tie 1g
+
 * small-signal probes
 Itop 0 top dc 0 ac 0
 Iref 0 ref dc 0 ac 0

@@ -64,11 +64,11 @@ module model_bench;
         return 0.5 * vref + amplitude * $sin(6.283185307179586 * bin / (points * 1000.0) * t);
       end
       RAMP: begin
-        // two codes below zero to two above full scale, after the first code
+        // 16 codes of over-range at each end take up any offset
         start_ns = 4000.0;
-        span     = 1028.0 * per_code * 1000.0;
-        if (t < start_ns) return -2.0 * lsb;
-        return -2.0 * lsb + 1028.0 * lsb * (t - start_ns) / span;
+        span     = 1056.0 * per_code * 1000.0;
+        if (t < start_ns) return -16.0 * lsb;
+        return -16.0 * lsb + 1056.0 * lsb * (t - start_ns) / span;
       end
       default: return delta_ramp(t) * lsb;
     endcase
@@ -106,7 +106,7 @@ module model_bench;
     end else if (mode == "ramp") begin
       kind      = RAMP;
       full_only = 1'b1;
-      stop_ns   = 4000.0 + (1028.0 * per_code + 2) * 1000.0;
+      stop_ns   = 4000.0 + (1056.0 * per_code + 2) * 1000.0;
     end else if (mode == "delta") begin
       stop_ns   = 15100.0;
     end else begin

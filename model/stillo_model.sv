@@ -91,15 +91,17 @@ module stillo_model (
   // Parameter file
   // ------------------------------------------------------------------------
 
+  function automatic int digit(input string name, input int position);
+    if (name[position] < "0" || name[position] > "9")
+      $fatal(1, "stillo_model: unknown parameter %s", name);
+    return name[position] - "0";
+  endfunction
+
   function automatic void set_parameter(input string name, input real value);
-    string suffix;
-    if (name.substr(0, 6) == "weight_" && name != "weight_window") begin
-      suffix = name.substr(7, name.len() - 1);
-      weight[suffix.atoi()] = value;
-    end else if (name.substr(0, 4) == "r_on_") begin
-      suffix = name.substr(5, name.len() - 1);
-      r_on[suffix.atoi()] = value;
-    end
+    if (name.len() == 8 && name.substr(0, 6) == "weight_")
+      weight[digit(name, 7)] = value;
+    else if (name.len() == 6 && name.substr(0, 4) == "r_on_")
+      r_on[digit(name, 5)] = value;
     else if (name == "vref")          vref = value;
     else if (name == "gain_top")      gain_top = value;
     else if (name == "weight_window") weight_window = value;

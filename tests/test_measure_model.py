@@ -1,0 +1,115 @@
+# ==========================================================================
+# test_measure_model.py    Model bench parameters and comparisons
+# ==========================================================================
+import sys
+
+import numpy as np
+import pytest
+
+import records
+
+sys.path.insert(0, str(records.MEASURE))
+import model  # noqa: E402
+
+CASES = records.ROOT / "tests" / "cases" / "model"
+
+
+# --------------------------------------------------------------------------
+# Block results
+# --------------------------------------------------------------------------
+
+def test_dac_results():
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    parameters = model.dac_parameters(dac, 0.9)
+    # 0.24 * 0.9 - 0.48 * 0.45 is zero, so all of top_held is pedestal
+    assert parameters["pedestal"] == pytest.approx(1.2e-3, abs=1e-9)
+    assert parameters["weight_0"] == pytest.approx(0.00046875)
+    assert parameters["gain_top"] == pytest.approx(0.48)
+
+
+def test_pedestal_sign():
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    dac["vs_held"] = 0.46
+    # the held input is 10 mV above mid-scale, so the ideal top is 4.8 mV low
+    assert model.dac_parameters(dac, 0.9)["pedestal"] == pytest.approx(1.2e-3 + 4.8e-3, abs=1e-9)
+
+
+def test_bad_dac_results_fail():
+    with pytest.raises(model.ModelError):
+        model.read_pairs(CASES / "dac_garbled.txt", model.DAC_NAMES)
+    with pytest.raises(model.ModelError):
+        model.read_pairs(CASES / "no_such_file.txt", model.DAC_NAMES)
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    with pytest.raises(model.ModelError):
+        model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES + ["weight_10"])
+    with pytest.raises(model.ModelError):
+        model.dac_parameters(dict(dac, weight_3=-0.00375), 0.9)
+
+
+def sweep(resistance, top=0.9):
+    bus = np.linspace(0, top, 91)
+    return {"v(dc_vs)": bus, "v(dc_in)": bus + resistance(bus) * 1e-6}
+
+
+def test_switch_resistance():
+    table = model.switch_resistance(sweep(lambda v: 500 + 1000 * v))
+    assert table["r_on_0"] == pytest.approx(500)
+    assert table["r_on_4"] == pytest.approx(900)
+    assert table["r_on_9"] == pytest.approx(1400)
+
+
+def test_switch_resistance_fails_on_short_sweep():
+    with pytest.raises(model.ModelError):
+        model.switch_resistance(sweep(lambda v: 500 + 0 * v, top=0.6))
+    falling = sweep(lambda v: 500 + 0 * v)
+    falling["v(dc_vs)"] = falling["v(dc_vs)"][::-1]
+    with pytest.raises(model.ModelError):
+        model.switch_resistance(falling)
+
+
+# --------------------------------------------------------------------------
+# Codes
+# --------------------------------------------------------------------------
+
+def conversions(codes, paths):
+    return [{"code": code, "path": path} for code, path in zip(codes, paths)]
+
+
+PATHS = ["full"] + ["delta"] * 5
+
+
+@pytest.mark.parametrize("transistor,modelled,worst", [
+    ([580, 584, 588, 592, 596, 600], [580, 584, 589, 592, 596, 600], 1),
+    ([580, 584, 589, 592, 596, 600], [580, 584, 588, 592, 596, 598], 2),
+    ([580, 584, 588, 592, 596, 598], [580, 584, 589, 592, 596, 600], 2),
+])
+def test_compare_codes(transistor, modelled, worst):
+    rows = [(1000.0 * index, code, int(path == "delta")) for index, (code, path)
+            in enumerate(zip(modelled, PATHS))]
+    assert model.compare(conversions(transistor, PATHS), rows) == (worst, 0)
+
+
+def test_compare_paths():
+    rows = [(0.0, 580, 0)] + [(1000.0, 584, 0)] * 5
+    assert model.compare(conversions([580, 584, 584, 584, 584, 584], PATHS), rows) == (0, 5)
+
+
+def test_compare_needs_every_conversion():
+    rows = [(0.0, 580, 0)] * 6
+    with pytest.raises(model.ModelError):
+        model.compare(conversions([580] * 5, PATHS), rows)
+    with pytest.raises(model.ModelError):
+        model.compare(conversions([580] * 6, PATHS), rows[:5])
+
+
+def test_read_codes(tmp_path):
+    path = tmp_path / "run.codes"
+    path.write_text("4063.000 632 0\n4875.500 584 1\n")
+    assert model.read_codes(path) == [(4063.0, 632, 0), (4875.5, 584, 1)]
+    assert model.last_codes(model.read_codes(path), 1) == [584]
+    with pytest.raises(model.ModelError):
+        model.last_codes(model.read_codes(path), 3)
+    for text in ("4063.000 1024 0\n", "4063.000 632\n", "x 632 0\n", ""):
+        path.write_text(text)
+        with pytest.raises(model.ModelError):
+            model.read_codes(path)

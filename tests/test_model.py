@@ -1,0 +1,72 @@
+# ==========================================================================
+# test_model.py    Real-number model on known parameters
+# ==========================================================================
+import math
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+import records
+
+sys.path.insert(0, str(records.MEASURE))
+import model  # noqa: E402
+import spectrum  # noqa: E402
+
+LSB = 0.9 / 1024
+GAIN = 0.5
+
+
+@pytest.fixture(scope="module")
+def vvp(tmp_path_factory):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is missing"
+    return model.compile_model(str(tmp_path_factory.mktemp("model")))
+
+
+def run(vvp, tmp_path, mode, **parameters):
+    parameters = dict({"gain_top": GAIN}, **parameters)
+    extra = ["+bin=13", "+points=1024"] if mode == "sine" else []
+    return model.run_model(vvp, str(tmp_path), mode, parameters, mode, extra)
+
+
+def test_ideal_sine(vvp, tmp_path):
+    codes = model.last_codes(run(vvp, tmp_path, "sine"), 1024)
+    assert spectrum.sndr_db(codes, 13) == pytest.approx(60.96, abs=0.6)
+
+
+def test_noise_is_referred_through_gain(vvp, tmp_path):
+    # 1 LSB rms at the converter input takes half an LSB at the comparator
+    codes = model.last_codes(run(vvp, tmp_path, "sine", noise_rms=GAIN * LSB, noise_on=1, seed=5), 1024)
+    amplitude = 512 * 10 ** (-1 / 20)
+    expected = 10 * math.log10(amplitude ** 2 / 2 / (1 / 12 + 1.0))
+    assert spectrum.sndr_db(codes, 13) == pytest.approx(expected, abs=1.5)
+
+
+def test_crossed_msbs_ruin_the_sine(vvp, tmp_path):
+    codes = model.last_codes(run(vvp, tmp_path, "sine", weight_9=GAIN / 4, weight_8=GAIN / 2), 1024)
+    assert spectrum.sndr_db(codes, 13) < 30
+
+
+def delta_codes(rows):
+    return [code for _, code, _ in rows]
+
+
+def test_offset_and_pedestal_signs(vvp, tmp_path):
+    plain = delta_codes(run(vvp, tmp_path, "delta"))
+    # a trip point above zero needs a higher DAC to flip, so codes rise
+    raised = delta_codes(run(vvp, tmp_path, "delta", offset=3.5 * GAIN * LSB))
+    lowered = delta_codes(run(vvp, tmp_path, "delta", pedestal=3.5 * GAIN * LSB))
+    assert all(b - a in (3, 4) for a, b in zip(plain, raised))
+    assert all(a - b in (3, 4) for a, b in zip(plain, lowered))
+
+
+def test_delta_path(vvp, tmp_path):
+    rows = run(vvp, tmp_path, "delta")
+    assert [delta for _, _, delta in rows] == [0, 1, 1, 1, 1, 1] + [0] * 6
+    assert [code for _, code, _ in rows[:6]] == [code for _, code, _ in rows[6:]]
+
+
+def test_unknown_parameter_fails(vvp, tmp_path):
+    with pytest.raises(model.ModelError):
+        run(vvp, tmp_path, "delta", weight_nine=0.25)
