@@ -42,3 +42,8 @@ layout:
 .PHONY: crossings
 crossings: layout build/python.stamp
 	$(PYTHON) crossings/run.py
+
+# Stock OpenROAD flow of the controller into build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
