@@ -195,6 +195,11 @@ def main():
         print("FLOW_HOME does not hold the OpenROAD flow scripts", file=sys.stderr)
         return 1
 
+    # make splits every path at blanks
+    if re.search(r"\s", str(ROOT)):
+        print(f"the flow cannot run under a path with blanks ({ROOT})", file=sys.stderr)
+        return 1
+
     # fresh run, so that no old report can stand in
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
