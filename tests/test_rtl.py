@@ -1,9 +1,11 @@
 # ==========================================================================
-# test_rtl.py    Controller testbench in Icarus, lint and synthesis
+# test_rtl.py    Controller testbenches in Icarus, lint and synthesis
 # ==========================================================================
+import os
 import pathlib
 import shutil
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = [str(ROOT / "rtl" / "sar_ctrl.sv")]
@@ -23,6 +25,17 @@ def test_controller_bench(tmp_path):
     assert "FAIL" not in result.stdout, result.stdout
     assert "reset_unknowns = 0" in result.stdout
     assert "PASS" in result.stdout.splitlines()[-2:][0] or "PASS" in result.stdout
+
+
+def test_controller_benches(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is missing"
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "rtl.py")], capture_output=True,
+                            text=True, timeout=600, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["failures"] == "0", result.stderr
+    assert figures["reset_unknowns"] == "0", result.stderr
+    assert int(figures["checks"]) > 0
 
 
 def test_controller_lint(tmp_path):
