@@ -2,7 +2,8 @@
 # model.py    Model bench: block runs, model runs, figures
 # ==========================================================================
 """Runs at one corner. The block runs give the model its parameters: the DAC's
-bit weights, gain and capacitances (model/dac.sp), the comparator's noise
+bit weights, gain and capacitances (model/dac.sp) loaded by the comparator's
+input (model/comparator_input.sp), the comparator's noise
 (noise bench) and offset (offset bench), the sampling switch's resistance
 (sample_switch bench) and the bias settling time (startup bench). Capacitor
 and MOS mismatch come from the kit's mismatch sections with fixed seeds. The
@@ -25,6 +26,8 @@ ROOT = blockrun.ROOT
 SOURCES = ["rtl/sar_ctrl.sv", "model/stillo_model.sv", "model/model_bench.sv"]
 DAC_NAMES = [f"weight_{bit}" for bit in range(10)] + [
     "weight_window", "gain_top", "c_top", "c_ref", "c_bus", "vs_held", "top_held"]
+INPUT_NAMES = ["nbias", "c_in_top", "c_in_ref", "c_in_cross"]
+NBIAS_ALIVE_V = 0.1
 RON_POINTS = np.arange(10) * 0.1
 RAMP_NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
 SINE_BIN = 13
@@ -176,9 +179,23 @@ def block_run(bench_name, header, netlist, folder, wanted):
     return blockrun.post(command, folder, wanted)
 
 
-def dac_run(header, netlist, folder):
+def comparator_input(header, netlist, folder):
+    """Input capacitances of the biased comparator, the DAC's load."""
+    deck = os.path.join(ROOT, "model", "comparator_input.sp")
+    blockrun.simulate(blockrun.assemble(deck, header, netlist), folder, "comparator_input")
+    found = read_pairs(os.path.join(folder, "comparator_input.txt"), INPUT_NAMES)
+    if found["nbias"] < NBIAS_ALIVE_V:
+        raise ModelError(f"nbias is {found['nbias']:.3f} V, the bias generator is off")
+    if not 0 < found["c_in_cross"] < min(found["c_in_top"], found["c_in_ref"]):
+        raise ModelError("comparator input capacitances are not a passive pair")
+    return {name: found[name] for name in INPUT_NAMES[1:]}
+
+
+def dac_run(header, netlist, folder, load):
     deck = os.path.join(ROOT, "model", "dac.sp")
-    blockrun.simulate(blockrun.assemble(deck, header, netlist), folder, "dac")
+    lines = blockrun.assemble(deck, header, netlist).split("\n")
+    lines.insert(3, ".param " + " ".join(f"{name}={value:.6g}" for name, value in load.items()))
+    blockrun.simulate("\n".join(lines), folder, "dac")
     return read_pairs(os.path.join(folder, "dac.txt"), DAC_NAMES)
 
 
@@ -213,7 +230,8 @@ def main():
                               ramp_folder, "ramp")
 
         # nominal blocks
-        nominal = dac_parameters(dac_run(header, netlist, os.path.join(folder, "dac")), vref)
+        load = comparator_input(header, netlist, os.path.join(folder, "comparator_input"))
+        nominal = dac_parameters(dac_run(header, netlist, os.path.join(folder, "dac"), load), vref)
         switch_folder = os.path.join(folder, "sample_switch")
         block_run("sample_switch", header, netlist, switch_folder, ["ron_max_ohm"])
         nominal.update(switch_resistance(adc.read_record(
@@ -232,7 +250,7 @@ def main():
             seed_header = seeded_header(header, seed, seed_folder)
             parameters = dict(nominal)
             parameters.update(dac_parameters(dac_run(seed_header, netlist,
-                                                     os.path.join(seed_folder, "dac")), vref))
+                                                     os.path.join(seed_folder, "dac"), load), vref))
             trip = block_run("offset", seed_header, netlist, os.path.join(seed_folder, "offset"),
                              ["vos_mv"])
             parameters["offset"] = trip["vos_mv"] * 1e-3

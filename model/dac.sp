@@ -4,11 +4,10 @@
 * ==========================================================================
 .include ../spice/sample_switch.sp
 .include ../spice/cdac.sp
-.include ../spice/preamp.sp
-.include ../spice/latch.sp
-.include ../spice/bias.sp
-.include ../spice/comparator.sp
 .param T = 62.5n
+
+* The operating point takes more than the default 100 iterations at ss_cold.
+.option itl1=1000
 
 Vdd  vdda 0 {vdd}
 Vref vref 0 dc {vref} ac 0
@@ -43,27 +42,30 @@ Vin  vin_src 0 dc 0.45 ac 0
 Rin  vin_src vin 1k
 
 * operating point ties
-* The top plate and ref float in hold, and the operating point does not
-* converge with them floating (tt). 1 GOhm to their reset level moves a
-* weight at 1 MHz, where the top plate is 25 kOhm, by under 1e-4.
+* The top plate, ref and the bus float in hold, and the operating point
+* does not converge with them floating (tt, ss_cold). 1 GOhm to their usual
+* level moves a weight at 1 MHz, where the top plate is 25 kOhm and the bus
+* 50 kOhm, by under 1e-4.
 Vtie     tie 0 0.6
 Rtie_top top tie 1g
 Rtie_ref ref tie 1g
+Vtie_bus tie_bus 0 0.45
+Rtie_bus vs tie_bus 1g
 
 * small-signal probes
 Itop 0 top dc 0 ac 0
 Iref 0 ref dc 0 ac 0
 Ibus 0 vs  dc 0 ac 0
 
-* blocks, the comparator boosted as while deciding
-Vboost boost 0 {vdd}
-Vclk   clk   0 0
-Vstb   strobe 0 0
-Xsw   vdda 0 smp_sw vin vs sample_switch
-Xdut  vdda 0 vref vs top ref en sample rst_top win b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
-Xbias vdda 0 en nbias bias
-Xcmp  vdda 0 top ref nbias boost en clk strobe q comparator
-Cq    q 0 5f
+* blocks
+* The comparator's input, a capacitance from each input to ground and one
+* between them, comes from its own block run, whose c_in_top, c_in_ref and
+* c_in_cross the bench gives ahead of this deck.
+Xsw    vdda 0 smp_sw vin vs sample_switch
+Xdut   vdda 0 vref vs top ref en sample rst_top win b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
+Cin_top   top 0   {c_in_top - c_in_cross}
+Cin_ref   ref 0   {c_in_ref - c_in_cross}
+Cin_cross top ref {c_in_cross}
 
 .control
 set num_threads=1
