@@ -47,3 +47,8 @@ crossings: layout build/python.stamp
 .PHONY: flow
 flow:
 	$(PYTHON) flow/run.py
+
+# Datasheet figures and characteristics table from the last sign-off run
+.PHONY: datasheet
+datasheet: build/python.stamp
+	$(PYTHON) scripts/plots.py build/signoff/stillo
