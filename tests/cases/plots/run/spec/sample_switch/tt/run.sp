@@ -1,0 +1,3 @@
+* Stillo sample_switch bench
+.include cells.spice
+.end
