@@ -1,0 +1,317 @@
+.. ==========================================================================
+.. datasheet.rst    Stillo 10-bit SAR ADC datasheet
+.. ==========================================================================
+
+Stillo datasheet
+================
+
+1 Description
+-------------
+
+Stillo is a 10-bit, 1 MS/s successive-approximation ADC on IHP SG13G2 for the
+diagnostics monitor of an optical transceiver. It converts slowly moving
+monitor voltages from 0 V to vref (0.9 V) in 16 cycles of a 16 MHz clock, and
+one LSB is vref/1024. The circuit is single-ended, with bottom-plate sampling
+on a binary-weighted cap_cmim DAC, and is built from sg13_lv MOS devices.
+
+Its distinguishing technique is delta readout, which follows Section 2.2 of
+"Low-Power CMOS Image Sensor with Multi-Column-Parallel SAR ADC". After each
+conversion the controller keeps the five MSBs of the code. The next
+conversion switches the MSB section straight back to the kept code and tests
+the new sample against the bottom and the top of the kept 32-LSB range with
+two window decisions. When both pass, only the five LSBs are searched, for
+seven decisions in place of ten. When either fails, a full search follows in
+the same 16 cycles, so the conversion rate never changes. The kept MSBs
+survive power-down, and the first conversion after a wake-up can already take
+the delta path.
+
+The block diagram below shows the five analog blocks and the controller.
+
+::
+
+            vref ---------------------------+
+             |                              |
+   vin --[sample_switch]--vs--+       +-----v------+    +--[bias]--nbias---+
+                              |       | vcm network|    |                  |
+                         +----v-------v---+  top    +--v---------+  op/on  +-------+  cmp
+                         |      cdac      |-------->|   preamp   |-------->| latch |----+
+                         | MSB LSB WINDOW |   ref   | 2-stage,   |         | Strong|    |
+                         | atten. cap, TG |-------->| Miller, eq |         | ARM+SR|    |
+                         | reset to vcm   |         +-----^------+         +---^---+    |
+                         +-------^--------+               | boost              | strobe |
+                                 | b[9:0] win sample rst_top                   |        |
+                         +-------+--------------------------------------------+--------v--+
+                         |                sar_ctrl.sv (d_cosim, Icarus)                    |
+                         +--^-----^-----^------^----------^--------------------------|-----+
+                           clk  rst_n   en   start    full_only           dout[9:0] valid delta
+
+The input is sampled through a transmission gate onto the 1024 units of the
+MSB and LSB sections, while the 32-unit window section sits at vss, so full
+scale is vref whatever the parasitics. A fixed MIM capacitor from the top
+plate to vss attenuates the top-plate swing (the array is about 49% of the
+top-plate capacitance). Even a window test against a far kept code then keeps
+the top plate inside the range budgeted in Section 4, where the
+transmission-gate reset to vcm does not conduct. vcm is two thirds of vref, set by an rppd
+divider that is switched off in power-down, decoupled by MIM capacitors and
+held through power-down by an always-on rhigh keeper.
+
+The comparator is a two-stage Miller pre-amplifier with an NMOS input pair
+followed by a StrongARM latch and an SR latch that holds the result for the
+controller. Both pre-amplifier stages are equalized for a few nanoseconds
+after every clock edge. The pre-amplifier is boosted only while the
+conversion decides and runs on a low bias otherwise, as in Section 2.3 of the
+same paper. A self-biased constant-gm generator on a kit poly resistor, with
+its own start-up circuit, supplies both bias levels. The SystemVerilog
+controller runs the search and is co-simulated with the analog blocks in
+ngspice through d_cosim.
+
+2 Pins
+------
+
+The top-level subcircuit stillo has the pins below. Logic inputs are read at a
+0.6 V threshold through XSPICE bridges, and every bridge output that controls an
+analog block is buffered again by transistors in that block.
+
+=============  =========  ==============  ==================================================
+Pin            Direction  Level           Function
+=============  =========  ==============  ==================================================
+vdda           supply     1.08 to 1.32 V  analog supply, also the logic level
+vss            supply     0 V             ground
+vref           input      0.9 V           DAC reference, supplied from outside
+vin            input      0 to vref       analog input
+clk            input      logic, 16 MHz   conversion clock, 16 cycles a conversion
+rst_n          input      logic           controller reset, active low, clears the kept MSBs
+en             input      logic           high: analog blocks on; low: power-down
+start          input      logic           high: convert continuously, one code every 16 cycles
+full_only      input      logic           high: every conversion is a full search
+d9 to d0       output     logic           last code, dout[9:0]
+valid          output     logic           one-cycle pulse with each new code
+delta          output     logic           high when the last code came from the delta path
+=============  =========  ==============  ==================================================
+
+3 Operation
+-----------
+
+3.1 Conversion schedule
+  A conversion takes 16 cycles of 62.5 ns. The DAC changes on the rising
+  clock edge, the latch is strobed while the clock is low, and the controller
+  reads the held decision on the next rising edge. The table below gives the
+  schedule of each path, with cycles counted from the start of the
+  conversion. A code is given on the rising edge that starts the cycle named,
+  and valid is high for that cycle.
+
+  ========  ===================================  ==========================  ==========================
+  Cycle     Full search                          Delta, in window            Delta, fallback
+  ========  ===================================  ==========================  ==========================
+  0 to 2    track (sample and rst_top high)      track                       track
+  2.5       rst_top falls, top plate opens       same                        same
+  3         sample falls, bit 9                  window low (LSBs at 0)      window low
+  4         bit 8                                window high (window on)     window high
+  5 to 9    bits 7 to 3                          LSB bits 4 to 0             bits 9 to 5
+  10        bit 2                                code out, tracking          bit 4
+  11, 12    bits 1 and 0                         tracking                    bits 3 and 2
+  13        code out, tracking                   tracking                    bit 1
+  14        tracking                             tracking                    bit 0
+  15        tracking, rst_top rises at 15.5      same                        code out, rst_top at 15.5
+  ========  ===================================  ==========================  ==========================
+
+  The sampling switch closes again on the edge that gives the code and the
+  DAC parks at zero, so the bottom plates follow the next input before the
+  top-plate reset closes at 15.5. The reset then only carries the charge of
+  the input step (Stillo design notes, Section 1.7). The per-bit tracking
+  gates open before any reference switch closes. The pre-amplifier is
+  boosted from cycle 2 until the code is given and runs on its low bias in
+  the other cycles.
+
+3.2 Paths
+  After a reset, and whenever full_only is high, a conversion is a full
+  search. It starts at mid-scale in cycle 3 and resolves one bit in each
+  cycle, from bit 9 to bit 0, and the code is given at cycle 13.
+
+  When the kept MSBs are valid and full_only is low, the conversion takes
+  the delta path. In cycle 3 the MSB section is set to the kept code and the
+  LSB section to zero, and the comparator tests the sample against the
+  bottom of the kept range. In cycle 4 the window section adds 32 LSB and
+  the sample is tested against the top. When the sample lies inside, the
+  LSB search starts from the middle of the range, resolves bits 4 to 0 in
+  cycles 5 to 9, and gives the code at cycle 10 with delta high.
+
+  When either window decision fails, the conversion falls back. The DAC
+  returns to mid-scale and a full search of ten decisions runs in cycles 5
+  to 14, and the code is given at cycle 15 with delta low. Every path takes
+  the same 16 cycles, and the kept MSBs are updated from every code on the
+  same edge as dout.
+
+3.3 Enable, reset and start
+  When en falls, the analog blocks power down. The bias generator takes
+  every node to a rail, the pre-amplifier is off, and the vcm keeper holds
+  the common mode. A conversion in flight is abandoned without changing
+  dout, delta or the kept MSBs. The sampling switch opens, the DAC parks at
+  zero, rst_top is low and no strobe follows. When en rises, conversions
+  resume on start, and because the kept MSBs were held, the first code can
+  come from the delta path.
+
+  rst_n is an asynchronous reset of the controller. It clears dout and marks
+  the kept MSBs invalid, so the next conversion is a full search. While
+  rst_n is low the array tracks with rst_top high, so no DAC node floats.
+
+  While start is high, conversions follow each other with no idle cycle, one
+  code every microsecond at 16 MHz. When start is low at cycle 15, the
+  controller stops after the conversion in flight and the array tracks the
+  input until start rises again.
+
+4 Electrical characteristics
+----------------------------
+
+The characteristics below were generated from the sign-off run named in each
+table. Every converter bench drives vin through 1 kOhm and the 16 MHz clk
+through 50 Ohm with 1 ns edges, and takes vref at 0.9 V from the bench. Each
+block bench loads its block with the next stage. The corners are given in the table below.
+Mismatch rows use fixed seeds at tt.
+
+=======  =======  ======  ======  ===========  ===========  ===========
+Corner   Process  vdda    Temp    Resistors    Capacitors   HBT
+=======  =======  ======  ======  ===========  ===========  ===========
+tt       tt       1.2 V   27 C    typical      typical      typical
+ss_cold  ss       1.08 V  -40 C   wcs          wcs          wcs
+ff_hot   ff       1.32 V  85 C    bcs          bcs          bcs
+=======  =======  ======  ======  ===========  ===========  ===========
+
+The source of a row is model, schematic or extracted. A model row comes from
+the real-number SystemVerilog model. Its DAC weights with fixed-seed capacitor
+mismatch, the comparator's noise and offset, the sampling switch's resistance
+and the wake-up time are taken from block runs at the same corner. A
+transistor row is simulated in ngspice with the drawn comparator core
+(pre-amplifier and latch) as its capacitance-only extraction and every other
+block as its schematic with estimated wire loads. The noise row is an
+estimate from .noise, because ngspice has no periodic noise analysis. A
+stretch row is printed and gates nothing.
+
+.. include:: characteristics.rst
+
+5 Typical curves
+----------------
+
+The figures below are drawn by the datasheet script from the records of the
+same sign-off run as Section 4, and each names that run in its last line.
+
+.. figure:: figures/spectrum.png
+
+   Model spectrum of the coherent -1 dBFS sine at the worst corner and seed, |model_run|.
+
+.. figure:: figures/linearity.png
+
+   Model DNL and INL from the ramp histogram at the worst corner and seed, |model_run|.
+
+.. figure:: figures/delta_ramp.png
+
+   Delta ramp codes on the transistors, and the model's codes against them, |ramp_run|.
+
+.. figure:: figures/top_plate.png
+
+   Top plate in the convert bench's fallback conversion with the widest swing, |run|.
+
+.. figure:: figures/power.png
+
+   Analog supply power in full_only and delta mode at each corner, |run|.
+
+.. figure:: figures/wake.png
+
+   Bias generator current after en rises, against the 2% band of the startup row, |run|.
+
+6 Comparator layout
+-------------------
+
+The pre-amplifier and latch are drawn by one KLayout script with the kit's
+PCells and are pictured below. The pre-amplifier's input pair is a
+common-centroid quad of four units a device, placed ABBA on the left of the
+axis and BAAB on the right, with dummies. Its diode and cross-coupled loads
+are common-centroid groups too (ABBA CDDC in each half), and the cell is mirrored
+about its axis, with the equalize generator and the logic buffers in rows of
+their own (Stillo design notes, Section 4.3). The latch is mirrored too, with
+its input pair in two units a side.
+
+.. figure:: layout_preamp.png
+
+   Pre-amplifier layout.
+
+.. figure:: layout_latch.png
+
+   Latch layout.
+
+The core has its own sign-off configuration of kind analog, which checks
+DRC and LVS on both cells, extracts their wiring capacitance and runs the
+noise bench on the extracted netlists. In its run of 2026-12-23 03:02 UTC
+both cells were DRC clean and matched their schematics in LVS, and the
+planted layout fault (a gate of one input unit wired to the other input) was
+caught by LVS. The same extracted netlists replace the schematics of the
+pre-amplifier and latch in every bench of the converter configuration.
+Magic extracts the body of the equalize delay resistor as a net of its own,
+so its capacitance to vss is lost from the resistor's ends. LVS does not
+compare resistor bodies, and the pre-amplifier bench's equalize width on the
+extracted cell stands in for a check of that capacitance.
+
+7 Verification status
+---------------------
+
+The comparator core is signed off. Its configuration ended in SIGNOFF PASS in
+the run of 2026-12-23 03:02 UTC. The converter is not signed off. Its
+configuration ended in SIGNOFF OPEN in the run of 2026-12-23 03:34 UTC. Every
+binding row that ran in it was met, and the planted DAC fault was caught by
+the function_typical row. Only a last line of SIGNOFF PASS counts
+as signed off, and no release is cut while an item stands in the pending
+list.
+
+The table below gives the rows and parts that the pending list holds, with
+its reasons.
+
+=====================================  ==================================================
+Pending item                           Reason
+=====================================  ==================================================
+sndr, model_match                      Model not built. The sndr row must apply fixed-seed
+                                       capacitor mismatch from a DAC block run at its
+                                       corner to the bit weights, over several seeds, and
+                                       print the worst SNDR.
+logic_bench, logic_reset               Command bench around the model not built. The
+                                       Icarus testbench of the RTL alone, with its reset
+                                       check, runs in pytest.
+flow_violations, flow_slack_slow,      Flow bench not built.
+flow_slack_fast
+model fault, logic fault               Not built.
+=====================================  ==================================================
+
+The model bench and the flow bench have been added to the converter
+configuration since the run of 2026-12-23 03:34 UTC. The command bench of the
+controller and the model and logic faults are not in it yet.
+
+The block budgets are stretch rows of the converter configuration, printed
+at every corner. The open cases below are listed in the pending list and recorded in
+the Stillo design notes, Sections 1 and 5. None of them failed a binding row
+in the run of 2026-12-23 03:34 UTC.
+
+==========================  ===============================================================
+Open case                   Reason
+==========================  ===============================================================
+reset leak at 85 C          The reset PMOS leaks at ff, 85 C and 1.08 V with the top plate
+                            near the supply (cdac_charge_lost_low_1v08). The dc and convert
+                            benches hold at that crossing, and a smaller PMOS fails convert
+                            at ss_cold.
+charge lost, cold with bcs  Top-plate charge lost at 0.05 V misses at -40 C with bcs
+                            capacitors at two crossings. The cause was not examined.
+delta energy                delta_energy misses its bound. With decisions of equal cost the
+                            ratio has a floor above the bound, and cheaper window decisions
+                            are not built.
+pre-amplifier off current   With en low the pre-amplifier draws more than its budget at
+                            ff_hot, from leakage of its 0.13u logic devices.
+vcm wake                    500 ns after en rises, vcm is further from its settled value
+                            than the budget at tt, ss_cold and the wcs crossings. The
+                            keeper holds the vcm that the last input step left, and the
+                            divider restores it slowly.
+vref current                The vcm divider draws more than the budget at ff_hot and at the
+                            bcs crossings.
+delay resistor body         Magic extracts the resistor body as a floating net (Section 6).
+recovery at ss_cold_bcs     The pre-amplifier's first decision after the positive overdrive
+                            is wrong at ss, -40 C, 1.08 V with bcs passives.
+gain at ss_hot_1v08         The pre-amplifier's integrated gain is just under its budget at
+                            ss, 85 C, 1.08 V.
+==========================  ===============================================================
