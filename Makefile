@@ -38,6 +38,11 @@ signoff: rtl layout
 layout:
 	$(or $(PYTHON_EXE),python3) scripts/layout_comparator.py
 
+# Model bench at one corner: block runs, model runs and the transistor ramp
+.PHONY: model
+model: rtl layout build/python.stamp
+	signoff sim signoff/stillo.toml model --corner $(CORNER)
+
 # Block benches at the crossing corners, outside CI
 .PHONY: crossings
 crossings: layout build/python.stamp
