@@ -368,6 +368,59 @@ its cause and fix.
   and 0.79 ns at tt, ss_cold and ff_hot), and the extracted one too (2.24,
   4.34 and 1.48 ns).
 
+1.26 Floating nodes at the DAC's operating point
+  The first DAC block run of the model bench (model/dac.sp) found no
+  operating point at tt. Gmin and source stepping failed, the transient
+  fallback was slow, and each small-signal run repeated it. In hold, the
+  top plate, ref and the bus are joined to the rest only through open
+  switches. Each now has 1 GOhm to its usual level, which moves a weight at
+  1 MHz by under 1e-4, and the iteration limit of the operating point is
+  1000 in place of 100, which ss_cold needed with mismatch.
+
+1.27 Model parameters from an unbiased comparator
+  With the comparator in the DAC block run as its load, the operating point
+  at ss_cold came out with the beta multiplier at zero current in some
+  runs, so the load was an unbiased pair. gain_top read 0.481 in one run and
+  0.468 in another of the same seed, and one run gave a gain of -4e11 from a
+  failed transient operating point. The comparator's input now has its own
+  block run (model/comparator_input.sp), started from the biased state with
+  a nodeset and checked by its nbias, and the DAC run is loaded by the
+  capacitances it measures: 106 fF from each input to ground and 67 fF
+  between them at ss_cold, the latter coupled through the pair's tail. With
+  grounded capacitors alone, gain_top read 0.478 against 0.468 with the
+  comparator itself. With the pair it reads 0.4684, within 0.05% of it.
+
+1.28 Histogram ramp short of the end codes
+  The model's ramp ran from 2 LSB below zero to 2 LSB above full scale, and
+  a comparator offset of 1.6 mV, 3.5 LSB at the input once divided by
+  gain_top, kept code 0 from ever being hit at tt. The ramp now has 16 codes
+  of over-range at each end.
+
+1.29 Parameter named as a cell
+  Run by the model bench beside every cell, the sample_switch bench stopped
+  on its own .param cdac, the name of the DAC subcircuit. The parameter is
+  now c_array.
+
+1.30 A model fault that the SNDR row did not see
+  The first model fault gave the MSB section 513 units. With the model's
+  parameters at ff_hot, SNDR fell from 57.99 to 57.06 dB only. A step of
+  one LSB at mid-scale puts a square wave of 0.5 LSB in phase with the sine,
+  and four fifths of its power fall in the signal's own bin, so only its
+  harmonics (0.05 LSB^2) count as distortion. Bit 8 with 257 units steps at
+  three places and gave 47.6 dB, and the planted fault is that one.
+
+1.31 Strobe gate race not timed
+  OpenSTA infers a clock-gating check only where a gate drives a register's
+  clock pin, and the strobe gate drives a port. On the first routed
+  controller, decide reached the gate 86 ps after the low phase of clk
+  closed it, at the fast corner with the derate, and nothing checked it.
+  The SDC now puts data checks on the gate's enable inputs, with a
+  multicycle of one so that they are judged against the opening and closing
+  edges, and the repair after the clock tree added a hold buffer (0.32 ns at
+  fast, 0.76 ns at slow). An output delay on the strobe port is refused
+  (STA-0441) because the generated clock is defined on that port, so strobe
+  is the one output without one.
+
 2 Simulation cost
 -----------------
 
