@@ -923,8 +923,9 @@ three, before the changes of 1.24, 1.25 and 4.3.
 6 SNDR budget
 -------------
 
-Until the model exists, the SNDR row is checked against a budget of noise
-terms referred to the converter input and added in power. The signal is a
+Before the model existed, the SNDR row was checked against a budget of noise
+terms referred to the converter input and added in power. Section 7 compares
+it with the model. The signal is a
 -1 dBFS sine, 0.401 V peak or 284 mV rms, so 55 dB allows 506 uV rms in
 all. The table below gives each term in uV rms at each corner and the SNDR
 that their sum leaves.
@@ -952,3 +953,80 @@ mismatch term are worked from the netlist's capacitors and the kit's
 mismatch figure, with no run of their own, and the model's mismatch seeds
 will replace the latter. The comparator term is now below the quantization
 noise, where the first cut's 444 uV at ff_hot was above it.
+
+7 Model
+-------
+
+The model (model/stillo_model.sv) stands in for the analog blocks around the
+controller's own RTL, and every term of it is a parameter that a block run
+at the same corner gives. The model bench (measure/model.py) makes these
+runs through the corner's header and netlist, writes the parameters to a
+file that the model reads, and runs the model in Icarus.
+
+====================  ================================================  =======================================
+Term                  Equation in the model                             Block run
+====================  ================================================  =======================================
+Tracking              vs follows vin through r_source + r_on(vs)        sample_switch bench, r_on at 0 to 0.9 V;
+                      into c_bus, stepped exactly every 1 or 2 ns       c_bus from model/dac.sp
+Sampling              held input is vs when rst_top falls, plus         model/dac.sp, c_bus, c_top, c_ref
+                      kT/c_bus; top plate and ref get kT/c_top and
+                      kT/c_ref
+DAC                   sum of weight_k b_k vref, window weight with      model/dac.sp, small-signal runs with
+                      win, divided by gain_top                          the comparator's input as load
+Comparator            decides DAC level - held input + (pedestal +      noise bench (noise_rms), offset bench
+                      top-plate noise - offset + noise) / gain_top      (offset), model/dac.sp (pedestal)
+Wake-up               random decisions until wake_ns after en rises     startup bench (settle_ns)
+====================  ================================================  =======================================
+
+The weights and gain_top come from small-signal runs of the DAC in hold and
+in tracking, so each is exact for its capacitors, and the comparator's input
+enters as the capacitance pair of model/comparator_input.sp (1.27). Noise
+and offset are measured at the comparator input, where the converter input
+is scaled by gain_top, so the model divides them by it. The mismatch seeds
+are 1 to 5, and each seed's header takes the mismatch sections of the
+corner's MOS, resistor and capacitor libraries (for example mos_ss_mismatch,
+res_wcs_mismatch and cap_wcs_mismatch), so a seed draws the capacitors of
+its DAC run and the transistors of its offset run. The offsets at tt equal
+those of the offset bench's samples 1 to 5. Noise comes from a seeded
+generator in the model, never from the simulator.
+
+The model and the transistors are compared on the first pass of the delta
+bench's ramp (model/ramp.sp), one full and five delta conversions, with the
+nominal parameters and the model's noise off, because the transistors have
+neither mismatch nor noise in a transient. The table below gives the model
+bench's figures at each corner (signoff sim, one corner a run, 2026-12-23
+06:08 UTC).
+
+=====================  =====  =======  ======
+Figure                 tt     ss_cold  ff_hot
+=====================  =====  =======  ======
+sndr_db, worst seed    58.01  57.95    58.06
+sndr_nyquist_db        57.77  50.42    57.73
+max_diff_lsb           1      1        1
+dnl_max_lsb            0.50   0.62     0.56
+inl_max_lsb            0.46   0.44     0.55
+missing codes          0      0        0
+gain_top               0.467  0.468    0.466
+pedestal_mv            -0.01  0.08     -0.20
+vn_uv                  98.7   102.8    98.3
+wake_ns                130    157      118
+=====================  =====  =======  ======
+
+The model's SNDR at bin 13 is within 0.3 dB of the budget of section 6.
+Near Nyquist, the switch's signal-dependent resistance at ss_cold takes it
+to 50.4 dB, as the plan foresaw (review finding R5). The codes of the model
+and the transistors differ by 1 LSB at each corner. The transistor codes
+sit 0.1 to 0.5 LSB above the model's, so inputs near a code edge come out
+one code apart, and the ramp's inputs lie up to 0.6 LSB below an edge. The
+pedestal of the DAC run was taken once more with the clock and strobe
+running (ff_hot) and moved by 2 uV, so the comparator's kickback is not the
+cause, and the rest has not been found.
+
+The model bench takes about 9 minutes of wall time at one corner with
+another two beside it, of which the transistor ramp (9.4 us) takes 6
+minutes and runs beside the block runs. Its CPU time is about 15 minutes:
+the ramp 6, the DAC and offset runs of the nominal case and five seeds 7.5,
+and the model runs 1.5. That is about twice the 8 minutes it was aimed at;
+the offset bench at 35 s a run and the DAC run at 35 s are the shares to
+cut.
+

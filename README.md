@@ -48,12 +48,15 @@ The sources are laid out as follows.
 | scripts/make_cdac.py | generator of spice/cdac.sp, which is committed |
 | scripts/layout_comparator.py | drawing of the comparator core (build/gds) and its pictures in doc/ |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice decks, one for each [[bench]] of signoff/stillo.toml and signoff/comparator.toml |
+| model/ | real-number model of the converter, its stimuli and the block decks of the model bench |
+| benches/ | ngspice decks of the benches of signoff/stillo.toml and signoff/comparator.toml, and the controller's Icarus benches (benches/rtl) |
+| flow/ | the controller's stock OpenROAD flow: configuration, SDC and the script that prints its figures |
 | signoff/ | the converter's configuration (kind models) and the drawn core's (kind analog), with the locked limits |
 | crossings/ | block benches at the supply, temperature and passive crossings, outside CI |
-| measure/ | post scripts that make the figures from the bench records |
-| tests/ | pytest tests of the scripts, the controller testbench, the planted faults |
-| doc/ | design notes and the design review |
+| measure/ | post scripts that make the figures from the bench records, and the model and controller bench commands |
+| scripts/plots.py | datasheet figures and characteristics table from a sign-off run |
+| tests/ | pytest tests of the scripts and the model, the planted faults |
+| doc/ | datasheet, design notes and design review |
 
 ## 2 Results
 
