@@ -407,7 +407,10 @@ its cause and fix.
   one LSB at mid-scale puts a square wave of 0.5 LSB in phase with the sine,
   and four fifths of its power fall in the signal's own bin, so only its
   harmonics (0.05 LSB^2) count as distortion. Bit 8 with 257 units steps at
-  three places and gave 47.6 dB, and the planted fault is that one.
+  three places and gave 47.6 dB, and the planted fault is that one. Planted
+  first in the generator's table of unit counts, it was refused by the
+  generator's own check of 1023 units, so the fault is an extra unit line in
+  the netlist.
 
 1.31 Strobe gate race not timed
   OpenSTA infers a clock-gating check only where a gate drives a register's

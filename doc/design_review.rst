@@ -54,16 +54,19 @@ signoff/pending.
      - medium
      - en gates the schedule and the strobe; rst_n marks the kept MSBs
        invalid
-     - tests/rtl/tb_sar_ctrl.sv, en dropped at cycle 7 and held low for
-       10 us with start high (pytest); sleep with clk running and start
-       high, 0.085 uA at tt (CI); wake after rst_n takes the full path (CI)
+     - rtl bench around the model (benches/rtl/tb_controller.sv), en
+       dropped in each of the 16 cycles and held low for 10 us with start
+       high, failures 0 (CI); sleep with clk running and start high,
+       0.088 uA at tt (CI); wake after rst_n takes the full path (CI)
    * - R5
      - Sampling-switch distortion is missing from the SNDR budget
      - medium
      - SNDR sine at bin 13; track error from a sample_switch run goes into
        the model
-     - sample_switch ron and track error at every corner (CI); the model
-       is pending
+     - sample_switch ron and track error at every corner (CI); model
+       bench, whose switch resistance comes from the sample_switch bench,
+       sndr_nyquist_db 50.4 dB at ss_cold and sndr_db at bin 13 at least
+       57.9 dB at every corner (CI)
    * - R6
      - The delta-energy ratio has a floor above 0.70
      - medium
@@ -75,7 +78,9 @@ signoff/pending.
      - The model must apply fixed-seed unit-capacitor mismatch from a cdac
        run at its corner to the bit weights, over several seeds, and print
        the worst SNDR
-     - not built yet; the rule stands in the pending row of sndr
+     - model bench at every corner: weights from DAC runs with the kit's
+       capacitor mismatch sections for seeds 1 to 5, worst seed printed
+       (CI)
    * - S2
      - The reset PMOS leaks at ff, 85 C and 1.08 V with the top plate near
        the supply
@@ -95,7 +100,8 @@ signoff/pending.
        never begins
      - medium
      - The kept MSBs and their valid flag change on the same edge as dout
-     - tests/rtl/tb_sar_ctrl.sv one-reading bursts (pytest)
+     - rtl bench, one-reading bursts with en dropped right after valid
+       (CI)
    * - D1
      - Comparator noise of 216 uV at ff_hot, through the top-plate gain of
        0.487, leaves the SNDR row under 55 dB before mismatch
@@ -104,7 +110,9 @@ signoff/pending.
        Miller capacitors, 24 tail units); noise target of 150 uV kept as
        the stretch row noise_budget; SNDR budget in the design notes
      - noise at every corner on the extracted core, 98.3 to 102.8 uV (CI); SNDR
-       budget table in the design notes; the model's sndr row is pending
+       budget table in the design notes; model sndr_db at every corner,
+       with noise and offset divided by the measured gain_top, at least
+       57.9 dB (CI)
    * - D2
      - Start-up has 5% margin at ss_cold, and a larger tail loads the bias
        loop
@@ -147,12 +155,13 @@ signoff/pending.
 
 The four cases of the second review of the plan are resolved as follows.
 
-1. Not built yet. The model does not exist; its mismatch rule is written
-   into the pending row of sndr.
+1. Fixed. The model bench draws the DAC's capacitors from the kit's
+   mismatch section of each corner for five seeds and prints the worst
+   SNDR.
 2. Still open and listed. The suggested a = 0.5 and vcm = 0.60 V are
    built, and the cdac bench runs at ff_hot with 1.08 V in CI, but the
    reset PMOS still loses 0.26 LSB there.
 3. Fixed. The equalize pulse is generated in the preamp and its width is
    printed at every corner.
-4. Fixed. The controller updates the kept MSBs with dout, and the Icarus
-   testbench runs the one-reading burst.
+4. Fixed. The controller updates the kept MSBs with dout, and the
+   controller bench around the model runs the one-reading burst.
