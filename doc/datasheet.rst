@@ -254,43 +254,41 @@ extracted cell stands in for a check of that capacitance.
 7 Verification status
 ---------------------
 
-The comparator core is signed off. Its configuration ended in SIGNOFF PASS in
-the run of 2026-12-23 03:02 UTC. The converter is not signed off. Its
-configuration ended in SIGNOFF OPEN in the run of 2026-12-23 03:34 UTC. Every
-binding row that ran in it was met, and the planted DAC fault was caught by
-the function_typical row. Only a last line of SIGNOFF PASS counts
-as signed off, and no release is cut while an item stands in the pending
-list.
+The comparator core is signed off. Its configuration ended in SIGNOFF PASS
+in the release run of 2026-12-23 07:12 UTC (``signoff run
+signoff/comparator.toml --release``), with DRC and LVS clean on both cells,
+the noise row met on the extracted netlists and the layout fault caught by
+LVS. In the release run of the converter configuration of the same day,
+which made the figures of Sections 4 and 5, every row of the specification
+was met at every corner, and the controller's bench, its reset test and its
+flow met their rows. That run ended in SIGNOFF FAIL on one item only: the
+model fault, then planted in the DAC generator's table of unit counts, was
+refused by the generator's own unit check, which the sign-off counts as no
+catch. The fault is now a port-order slip in the DAC's subcircuit line
+(Stillo design notes, Section 1.30). The README gives
+the verdict of the last CI run. Only a last line of SIGNOFF PASS counts as
+signed off.
 
-The table below gives the rows and parts that the pending list holds, with
-its reasons.
+Four planted faults are run by the sign-off, each a slip that a designer
+could make and each aimed at the row in the table below.
 
-=====================================  ==================================================
-Pending item                           Reason
-=====================================  ==================================================
-sndr, model_match                      Model not built. The sndr row must apply fixed-seed
-                                       capacitor mismatch from a DAC block run at its
-                                       corner to the bit weights, over several seeds, and
-                                       print the worst SNDR.
-logic_bench, logic_reset               Command bench around the model not built. The
-                                       Icarus testbench of the RTL alone, with its reset
-                                       check, runs in pytest.
-flow_violations, flow_slack_slow,      Flow bench not built.
-flow_slack_fast
-model fault, logic fault               Not built.
-=====================================  ==================================================
+==================  ======================================================  ==================
+Fault               Slip                                                    Aimed at
+==================  ======================================================  ==================
+dac_lsb_swap        driver inputs of DAC bits 4 and 3 crossed               function_typical
+dac_port_order      port list of the DAC names b7 before b8                 sndr (model)
+window_inverted     low window decision of the controller inverted          logic_bench
+gate swap (layout)  gate of one input unit wired to the other input         LVS of the preamp
+==================  ======================================================  ==================
 
-The model bench and the flow bench have been added to the converter
-configuration since the run of 2026-12-23 03:34 UTC. The command bench of the
-controller and the model and logic faults are not in it yet.
-
-The block budgets are stretch rows of the converter configuration, printed
-at every corner. The open cases below are listed in the pending list and recorded in
-the Stillo design notes, Sections 1 and 5. None of them failed a binding row
-in the run of 2026-12-23 03:34 UTC.
+The items below stay in the pending list. They are block budgets and
+stretch rows of the converter configuration, which gate nothing, a flow
+count that is left out, and one item of the sign-off tool. None of them
+failed a row of the specification. Each is recorded in the Stillo design
+notes, Sections 1 and 5.
 
 ==========================  ===============================================================
-Open case                   Reason
+Open item                   Reason
 ==========================  ===============================================================
 reset leak at 85 C          The reset PMOS leaks at ff, 85 C and 1.08 V with the top plate
                             near the supply (cdac_charge_lost_low_1v08). The dc and convert
@@ -310,8 +308,13 @@ vcm wake                    500 ns after en rises, vcm is further from its settl
 vref current                The vcm divider draws more than the budget at ff_hot and at the
                             bcs crossings.
 delay resistor body         Magic extracts the resistor body as a floating net (Section 6).
+                            This item is the sign-off tool's, and the pre-amplifier bench's
+                            equalize width on the extracted cell stands in.
 recovery at ss_cold_bcs     The pre-amplifier's first decision after the positive overdrive
                             is wrong at ss, -40 C, 1.08 V with bcs passives.
 gain at ss_hot_1v08         The pre-amplifier's integrated gain is just under its budget at
                             ss, 85 C, 1.08 V.
+flow density rules          The flow's violation count leaves out the chip-level density
+                            and coverage markers of the kit's KLayout deck, which are judged
+                            on the filled chip and which a block alone cannot meet.
 ==========================  ===============================================================

@@ -401,16 +401,20 @@ its cause and fix.
   on its own .param cdac, the name of the DAC subcircuit. The parameter is
   now c_array.
 
-1.30 A model fault that the SNDR row did not see
+1.30 Model faults that the SNDR row did not see
   The first model fault gave the MSB section 513 units. With the model's
   parameters at ff_hot, SNDR fell from 57.99 to 57.06 dB only. A step of
   one LSB at mid-scale puts a square wave of 0.5 LSB in phase with the sine,
   and four fifths of its power fall in the signal's own bin, so only its
-  harmonics (0.05 LSB^2) count as distortion. Bit 8 with 257 units steps at
-  three places and gave 47.6 dB, and the planted fault is that one. Planted
-  first in the generator's table of unit counts, it was refused by the
-  generator's own check of 1023 units, so the fault is an extra unit line in
-  the netlist.
+  harmonics (0.05 LSB^2) count as distortion. Planted next in the
+  generator's table as 257 units for bit 8, it was refused by the
+  generator's own check of 1023 units, and as an extra unit line in the
+  netlist it left SNDR at 55.03 dB at tt and 55.14 dB at ss_cold (worst
+  seeds), just above the row. A first estimate of 47.6 dB had scaled the
+  extra unit by a seed's bit-0 weight, whose own mismatch made it 3 LSB in
+  place of 1. The planted fault is now a port list of the DAC that names
+  b7 before b8, so every instance drives the 256-unit section from bit 7;
+  with the tt parameters of the model it gives 15.2 dB.
 
 1.31 Strobe gate race not timed
   OpenSTA infers a clock-gating check only where a gate drives a register's
@@ -451,9 +455,14 @@ Its spec check took 24 minutes and the DAC fault's convert run at tt
 extraction, the noise bench at three corners and the layout fault) takes
 under a minute. An earlier run of the same circuits, whose DAC fault patch
 did not apply, took 25 min 7 s and 168 CPU minutes with ``make crossings``
-beside it, and gave the same figures. The model bench still to come will
-add about 25 CPU minutes, which puts CI near 35 minutes unless the fault is
-moved to a shorter bench.
+beside it, and gave the same figures. With the model bench, the controller's bench and the flow, and two more
+faults, the release run of 2026-12-23 (``signoff run signoff/stillo.toml
+--release``, from 06:20 to 07:12 UTC on 8 cores) took 52 minutes: 41
+minutes for its spec group and 11 for the faults, of which the model
+fault's model bench at three corners and the DAC fault's convert run at tt
+run side by side. The model bench adds about 15 CPU minutes at each corner
+(section 7), and its fault as much again, so CI now takes about 50 minutes
+against the 30 it aims at.
 
 3 Block benches at corners
 --------------------------

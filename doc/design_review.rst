@@ -9,7 +9,10 @@ the plan added four cases, and the review of the first cut added D1 to D6.
 The table below holds each finding with its failing case, severity, fix and
 the run that covers it. Figures of R1 to S4 are from the first cut's CI run
 on the schematic, and those of D1 to D6 from the CI run of 2026-12-23 with
-the comparator core extracted and the rest on the schematic. "CI" is the
+the comparator core extracted and the rest on the schematic. The figures
+of the model, the controller's bench and sleep in R4, R5, S1, S4 and D1
+are from the release run of 2026-12-23 07:12 UTC, which the README
+describes. "CI" is the
 whole ``signoff run`` of each configuration at tt, ss_cold and ff_hot, whose
 reports are build/signoff/stillo/report.json and
 build/signoff/comparator/report.json. A run marked pending is listed in
