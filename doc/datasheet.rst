@@ -283,8 +283,9 @@ gate swap (layout)  gate of one input unit wired to the other input         LVS 
 
 The items below stay in the pending list. They are block budgets and
 stretch rows of the converter configuration, which gate nothing, a flow
-count that is left out, and one item of the sign-off tool. None of them
-failed a row of the specification. Each is recorded in the Stillo design
+count that is left out, one item of the sign-off tool and a table of the
+architecture that the design has left behind. None of them failed a row
+of the specification. The circuit items are recorded in the Stillo design
 notes, Sections 1 and 5.
 
 ==========================  ===============================================================
@@ -317,4 +318,8 @@ gain at ss_hot_1v08         The pre-amplifier's integrated gain is just under it
 flow density rules          The flow's violation count leaves out the chip-level density
                             and coverage markers of the kit's KLayout deck, which are judged
                             on the filled chip and which a block alone cannot meet.
+architecture table          The timing table of the Stillo architecture (Section 3) still
+                            parks the DAC and updates the kept MSBs at cycle 15, where the
+                            controller does both on the edge of the code (review finding
+                            S4). Section 3 of this datasheet follows the controller.
 ==========================  ===============================================================

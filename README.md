@@ -118,8 +118,9 @@ The flow's violation count takes routing DRC and antenna violations from
 the flow's reports and every marker of the kit's KLayout deck but its
 chip-level density and coverage rules, which a block alone cannot meet and
 which are listed in signoff/pending. signoff/pending holds the block
-budgets that are missed at some corner or crossing, the stretch row above
-and one item of the sign-off tool, each with its reason. Four planted
+budgets that are missed at some corner or crossing, the stretch row above,
+one item of the sign-off tool and a stale timing table of the architecture
+document, each with its reason. Four planted
 faults are run: two DAC slips (crossed driver inputs of bits 4 and 3,
 caught by function_typical, and a DAC port list that names b7 before b8,
 caught by sndr through the model), the inverted window test in the controller
