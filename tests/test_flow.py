@@ -20,6 +20,31 @@ def case(name):
     return (CASES / name).read_text()
 
 
+# Markers of a made-up KLayout DRC report: rule, rule text and how many.
+MARKERS = [("M1.b", "Min. Metal1 space or notch = 0.18", 2),
+           ("Cnt.a", "Min. and max. Cont width = 0.16", 1),
+           ("M2.j/k", "Global Metal2 density [%] = 35.00 .. 60.00", 1),
+           ("AFil.g2/g3", "Activ coverage ratio for any 800 x 800 um2 chip area [%] = 25.00 .. 65.00", 1)]
+
+
+def drc_report(markers=MARKERS):
+    """A report database as the flow's KLayout DRC writes it, built here so
+    that no layout output is committed."""
+    categories = "".join(f"  <category>\n   <name>{rule}</name>\n   <description>{text}</description>\n"
+                         "  </category>\n" for rule, text, _ in markers)
+    items = "".join(f"  <item>\n   <category>'{rule}'</category>\n   <cell>sar_ctrl</cell>\n"
+                    "   <multiplicity>1</multiplicity>\n   <values>\n"
+                    f"    <value>polygon: (0,0;0,{index + 1}.5;1.5,{index + 1}.5;1.5,0)</value>\n"
+                    "   </values>\n  </item>\n"
+                    for rule, _, count in markers for index in range(count))
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+            " <description>design rules: sg13g2_minimal | layout cell: sar_ctrl</description>\n"
+            " <top-cell>sar_ctrl</top-cell>\n"
+            f" <categories>\n{categories} </categories>\n"
+            " <cells>\n  <cell>\n   <name>sar_ctrl</name>\n  </cell>\n </cells>\n"
+            f" <items>\n{items} </items>\n</report-database>\n")
+
+
 # --------------------------------------------------------------------------
 # Violations
 # --------------------------------------------------------------------------
@@ -41,13 +66,13 @@ def test_bad_route_metrics_fail(text):
 
 
 def test_drc_markers_leave_out_density_alone():
-    assert flow.drc_markers(case("flow_drc.lyrdb")) == (3, 2)
+    assert flow.drc_markers(drc_report()) == (3, 2)
 
 
-@pytest.mark.parametrize("text", [case("flow_drc.lyrdb")[:900],
+@pytest.mark.parametrize("text", [drc_report()[:900],
                                   "DRC not supported on this platform\n",
                                   "<report-database><categories/></report-database>",
-                                  case("flow_drc.lyrdb").replace("<name>Cnt.a</name>", "<name>Cnt.b</name>")])
+                                  drc_report().replace("<name>Cnt.a</name>", "<name>Cnt.b</name>")])
 def test_bad_drc_report_fails(text):
     with pytest.raises(flow.FlowError):
         flow.drc_markers(text)
@@ -55,7 +80,7 @@ def test_bad_drc_report_fails(text):
 
 def test_violations_add_up(tmp_path):
     shutil.copy(CASES / "flow_route_metrics.json", tmp_path / "5_2_route.json")
-    shutil.copy(CASES / "flow_drc.lyrdb", tmp_path / "6_drc.lyrdb")
+    (tmp_path / "6_drc.lyrdb").write_text(drc_report())
     assert flow.violations(tmp_path, tmp_path) == 8
 
 

@@ -353,13 +353,10 @@ module tb_controller;
     await_code(target, position, want);
   endtask
 
-  // Drop en during cycle `at` of conversion `target`, in its high or low
-  // phase, and raise it again after `length` edges with en low.
-  task automatic drop_enable(input int target, input int at, input bit low_phase,
-                             input int length);
-    int   limit, strobe_count, valid_count;
-    logic [9:0] saved_dout;
-    logic saved_delta;
+  // Wait for cycle `at` of conversion `target`, then into its high or low
+  // phase.
+  task automatic reach(input int target, input int at, input bit low_phase);
+    int limit;
     limit = 0;
     while (!(state == BUSY && number == target && cycle == at) && limit < 100) begin
       tick();
@@ -368,6 +365,16 @@ module tb_controller;
     check(state == BUSY && number == target && cycle == at,
           $sformatf("conversion never reached cycle %0d", at));
     #(low_phase ? 39.0 : 9.0);
+  endtask
+
+  // Drop en during cycle `at` of conversion `target`, in its high or low
+  // phase, and raise it again after `length` edges with en low.
+  task automatic drop_enable(input int target, input int at, input bit low_phase,
+                             input int length);
+    int   strobe_count, valid_count;
+    logic [9:0] saved_dout;
+    logic saved_delta;
+    reach(target, at, low_phase);
     en           = 1'b0;
     saved_dout   = dout;
     saved_delta  = delta;
@@ -386,15 +393,7 @@ module tb_controller;
 
   // Assert rst_n during cycle `at` of conversion `target`.
   task automatic reset_at(input int target, input int at, input bit low_phase, input int length);
-    int limit;
-    limit = 0;
-    while (!(state == BUSY && number == target && cycle == at) && limit < 100) begin
-      tick();
-      limit++;
-    end
-    check(state == BUSY && number == target && cycle == at,
-          $sformatf("conversion never reached cycle %0d", at));
-    #(low_phase ? 39.0 : 9.0);
+    reach(target, at, low_phase);
     rst_n = 1'b0;
     #1;
     check(dout === 10'd0 && valid === 1'b0 && delta === 1'b0, "outputs not cleared by rst_n");
