@@ -20,6 +20,7 @@ import numpy as np
 
 import adc
 import blockrun
+import sample_switch
 import spectrum
 
 ROOT = blockrun.ROOT
@@ -82,7 +83,7 @@ def dac_parameters(dac, vref):
 def switch_resistance(record):
     """Switch resistance at 0, 0.1 ... 0.9 V on the bus."""
     bus = record["v(dc_vs)"]
-    resistance = (record["v(dc_in)"] - bus) / 1e-6
+    resistance = sample_switch.resistance(record)
     if np.any(np.diff(bus) <= 0):
         raise ModelError("the bus voltage does not rise along the sweep")
     if bus[0] > RON_POINTS[0] + 0.02 or bus[-1] < RON_POINTS[-1] - 0.02:

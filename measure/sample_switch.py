@@ -16,11 +16,16 @@ SWEEP = (0.0, 0.9)
 SAMPLE_TIME = 300e-9
 
 
+def resistance(record):
+    """Switch resistance at each point of the sweep."""
+    return (record["v(dc_in)"] - record["v(dc_vs)"]) / TEST_CURRENT
+
+
 def on_resistance(record):
     sweep = record["v-sweep"]
     if sweep[0] > SWEEP[0] + 1e-6 or sweep[-1] < SWEEP[1] - 1e-6:
         raise adc.RecordError(f"sweep covers {sweep[0]:.3f} to {sweep[-1]:.3f} V only")
-    ron = (record["v(dc_in)"] - record["v(dc_vs)"]) / TEST_CURRENT
+    ron = resistance(record)
     return float(ron.max()), float(ron.min())
 
 
