@@ -68,6 +68,7 @@ module stillo_model (
   logic       win;
   logic       strobe;
   logic       boost;
+  logic       wbias;
 
   sar_ctrl core (
     .clk       (clk),
@@ -82,6 +83,7 @@ module stillo_model (
     .win       (win),
     .strobe    (strobe),
     .boost     (boost),
+    .wbias     (wbias),
     .dout      (dout),
     .valid     (valid),
     .delta     (delta)

@@ -16,6 +16,7 @@ module sar_ctrl (
   output logic       win,
   output logic       strobe,
   output logic       boost,
+  output logic       wbias,
   output logic [9:0] dout,
   output logic       valid,
   output logic       delta
@@ -25,6 +26,10 @@ module sar_ctrl (
   localparam logic [1:0] DELTA    = 2'd1;
   localparam logic [1:0] FALLBACK = 2'd2;
   localparam logic [9:0] MIDSCALE = 10'b10_0000_0000;
+
+  // Boost takes over from the window bias on the edge that starts this
+  // cycle of a delta conversion.
+  localparam logic [3:0] HANDOVER = 4'd4;
 
   logic       busy;
   logic [3:0] cycle;
@@ -83,6 +88,7 @@ module sar_ctrl (
       b          <= 10'd0;
       win        <= 1'b0;
       boost      <= 1'b0;
+      wbias      <= 1'b0;
       dout       <= 10'd0;
       valid      <= 1'b0;
       delta      <= 1'b0;
@@ -95,6 +101,7 @@ module sar_ctrl (
       b      <= 10'd0;
       win    <= 1'b0;
       boost  <= 1'b0;
+      wbias  <= 1'b0;
       valid  <= 1'b0;
     end else if (!busy) begin
       valid  <= 1'b0;
@@ -102,6 +109,7 @@ module sar_ctrl (
       b      <= 10'd0;
       win    <= 1'b0;
       boost  <= 1'b0;
+      wbias  <= 1'b0;
       decide <= 1'b0;
       if (start) begin
         busy  <= 1'b1;
@@ -111,19 +119,31 @@ module sar_ctrl (
       valid <= 1'b0;
       cycle <= cycle + 4'd1;
 
-      // boost from cycle 2
-      if (cycle == 4'd1) boost <= 1'b1;
+      // path and bias from cycle 2
+      // A delta conversion takes its window decisions at the window bias and
+      // is boosted from HANDOVER on; a full search is boosted throughout.
+      if (cycle == 4'd1) begin
+        if (kept_valid && !full_only) begin
+          path  <= DELTA;
+          wbias <= 1'b1;
+        end else begin
+          path  <= FULL;
+          boost <= 1'b1;
+        end
+      end
+      if (path != FULL && cycle == HANDOVER - 4'd1) begin
+        wbias <= 1'b0;
+        boost <= 1'b1;
+      end
 
       // first trial
       if (cycle == 4'd2) begin
         sample <= 1'b0;
         decide <= 1'b1;
-        if (kept_valid && !full_only) begin
-          path <= DELTA;
+        if (path == DELTA) begin
           code <= {kept, 5'd0};
           b    <= {kept, 5'd0};
         end else begin
-          path      <= FULL;
           {code, b} <= {2{MIDSCALE}};
         end
       end
@@ -163,6 +183,7 @@ module sar_ctrl (
         kept_valid <= 1'b1;
         b          <= 10'd0;
         boost      <= 1'b0;
+        wbias      <= 1'b0;
         decide     <= 1'b0;
       end
 

@@ -6,7 +6,7 @@
 // ngspice d_cosim maps its node lists most significant bit first.
 module sar_ctrl_cosim (
   input  logic [5:0]  in_vec,
-  output logic [26:0] out_vec
+  output logic [27:0] out_vec
 );
 
   sar_ctrl core (
@@ -16,12 +16,13 @@ module sar_ctrl_cosim (
     .start     (in_vec[2]),
     .full_only (in_vec[1]),
     .cmp       (in_vec[0]),
-    .sample    (out_vec[26]),
-    .rst_top   (out_vec[25]),
-    .b         (out_vec[24:15]),
-    .win       (out_vec[14]),
-    .strobe    (out_vec[13]),
-    .boost     (out_vec[12]),
+    .sample    (out_vec[27]),
+    .rst_top   (out_vec[26]),
+    .b         (out_vec[25:16]),
+    .win       (out_vec[15]),
+    .strobe    (out_vec[14]),
+    .boost     (out_vec[13]),
+    .wbias     (out_vec[12]),
     .dout      (out_vec[11:2]),
     .valid     (out_vec[1]),
     .delta     (out_vec[0])

@@ -17,15 +17,15 @@ Ain [clk rst_n en start full_only cmp] [clk_d rst_d en_d start_d full_d cmp_d] l
 * controller
 Actrl [clk_d rst_d en_d start_d full_d cmp_d]
 + [sample_d rst_top_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+  win_d strobe_d boost_d
++  win_d strobe_d boost_d wbias_d
 +  q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d delta_d] sar_logic
 
 * drives into the analog blocks
 * Bridge edges of 200 ps stand in for a standard-cell output driving a
 * short wire; each block buffers them again.
 Aout [sample_d rst_top_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
-+     win_d strobe_d boost_d]
-+    [sample rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 win strobe boost] logic_out
++     win_d strobe_d boost_d wbias_d]
++    [sample rst_top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 win strobe boost wbias] logic_out
 Acode [q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d delta_d]
 +     [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid delta] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
@@ -37,6 +37,7 @@ Cw_rst     rst_top vss 10f
 Cw_win     win     vss 8f
 Cw_strobe  strobe  vss 8f
 Cw_boost   boost   vss 5f
+Cw_wbias   wbias   vss 5f
 Cw_b9 b9 vss 6f
 Cw_b8 b8 vss 6f
 Cw_b7 b7 vss 6f

@@ -9,6 +9,9 @@ module tb_controller;
   localparam real STEADY_NS = 100.0;
   localparam real LIMIT_NS  = 5.0e6;
 
+  // first boosted cycle of a delta conversion
+  localparam int HANDOVER = 4;
+
   localparam int FULL     = 0;
   localparam int DELTA    = 1;
   localparam int FALLBACK = 2;
@@ -183,7 +186,7 @@ module tb_controller;
         number++;
       end
     end else begin
-      if (cycle == 2) path = (kept_valid && full_only !== 1'b1) ? DELTA : FULL;
+      if (cycle == 1) path = (kept_valid && full_only !== 1'b1) ? DELTA : FULL;
       if (cycle == 4 && path == DELTA && !in_window) path = FALLBACK;
 
       // code out
@@ -255,22 +258,25 @@ module tb_controller;
   // registered outputs, high phase
   always @(posedge clk) begin
     logic [9:0] b_want;
-    logic       sample_want, boost_want, win_want, valid_want;
+    logic       sample_want, boost_want, wbias_want, win_want, valid_want;
     #20;
     b_want      = 10'd0;
     win_want    = 1'b0;
     boost_want  = 1'b0;
+    wbias_want  = 1'b0;
     valid_want  = 1'b0;
     sample_want = (state == IDLE);
     if (state == BUSY) begin
       sample_want = cycle <= 2 || cycle > last_cycle(path);
-      boost_want  = cycle >= 2 && cycle <= last_cycle(path);
+      boost_want  = cycle >= (path == FULL ? 2 : HANDOVER) && cycle <= last_cycle(path);
+      wbias_want  = path != FULL && cycle >= 2 && cycle < HANDOVER;
       win_want    = cycle == 4 && path == DELTA;
       b_want      = trial(path, cycle, code, kept);
       valid_want  = code_out;
     end
     expect_bit("sample", dut.core.sample, sample_want);
     expect_bit("boost", dut.core.boost, boost_want);
+    expect_bit("wbias", dut.core.wbias, wbias_want);
     expect_bit("win", dut.core.win, win_want);
     expect_word("b", dut.core.b, b_want);
     expect_bit("valid", valid, valid_want);

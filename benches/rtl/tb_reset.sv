@@ -6,7 +6,7 @@
 module tb_reset;
 
   localparam int  CASES     = 8;
-  localparam int  WIDTH     = 27;
+  localparam int  WIDTH     = 28;
   localparam real PERIOD_NS = 62.5;
   localparam real STEP_NS   = 5.0;
 
@@ -27,7 +27,7 @@ module tb_reset;
 
   for (genvar index = 0; index < CASES; index++) begin : unit
     logic       clk;
-    logic       sample, rst_top, win, strobe, boost, valid, delta;
+    logic       sample, rst_top, win, strobe, boost, wbias, valid, delta;
     logic [9:0] b, dout;
 
     assign clk = (clocks_on || CLOCK_RUNS[index]) ? free_clock : CLOCK_HIGH[index];
@@ -45,13 +45,14 @@ module tb_reset;
       .win       (win),
       .strobe    (strobe),
       .boost     (boost),
+      .wbias     (wbias),
       .dout      (dout),
       .valid     (valid),
       .delta     (delta)
     );
 
     assign observed[index*WIDTH +: WIDTH] =
-      {sample, rst_top, b, win, strobe, boost, dout, valid, delta};
+      {sample, rst_top, b, win, strobe, boost, wbias, dout, valid, delta};
   end
 
   // ------------------------------------------------------------------------
@@ -63,12 +64,13 @@ module tb_reset;
   initial foreach (seen[index]) seen[index] = '0;
 
   function automatic string bit_name(input int position);
-    if (position == 26) return "sample";
-    if (position == 25) return "rst_top";
-    if (position >= 15) return $sformatf("b[%0d]", position - 15);
-    if (position == 14) return "win";
-    if (position == 13) return "strobe";
-    if (position == 12) return "boost";
+    if (position == 27) return "sample";
+    if (position == 26) return "rst_top";
+    if (position >= 16) return $sformatf("b[%0d]", position - 16);
+    if (position == 15) return "win";
+    if (position == 14) return "strobe";
+    if (position == 13) return "boost";
+    if (position == 12) return "wbias";
     if (position >= 2)  return $sformatf("dout[%0d]", position - 2);
     if (position == 1)  return "valid";
     return "delta";
