@@ -4,11 +4,62 @@
 # ==========================================================================
 """Usage: python3 scripts/make_cdac.py [output]   (default spice/cdac.sp)"""
 
+import math
 import sys
 
-UNIT = "w=1.3u l=1.3u"
+UNIT_SIDE = 1.3
+UNIT = f"w={UNIT_SIDE:g}u l={UNIT_SIDE:g}u"
 LENGTH = 0.13
 BIT_WEIGHTS = [512, 256, 128, 64, 32, 16, 8, 4, 2, 1]
+WINDOW_UNITS = 32
+ATTENUATION_SIDE = 21.6
+ATTENUATION_PLATES = 4
+HOLD_PLATES = 8
+GRID = 0.005
+
+# cap_cmim at the typical corner, fF per um2 and per um of edge
+MIM_AREA_FF = 1.5
+MIM_EDGE_FF = 0.04
+
+# wire load estimates on the comparator inputs, fF
+WIRE_TOP_FF = 30
+WIRE_REF_FF = 10
+
+# Comparator input to ground, fF, each input with the other held (c_in_top and
+# c_in_ref less c_in_cross from model/comparator_input.sp, extracted core, tt).
+# The 70 fF between the inputs carries no current under an equal kick.
+COMPARATOR_TOP_FF = 39.6
+COMPARATOR_REF_FF = 40.5
+
+
+# --------------------------------------------------------------------------
+# Hold capacitance
+# --------------------------------------------------------------------------
+def mim_ff(width, length):
+    return MIM_AREA_FF * width * length + MIM_EDGE_FF * 2 * (width + length)
+
+
+def top_plate_ff():
+    """Grounded capacitance on top, reset switch and comparator pair aside."""
+    units = sum(BIT_WEIGHTS) + 1 + WINDOW_UNITS
+    array = units * mim_ff(UNIT_SIDE, UNIT_SIDE)
+    attenuation = ATTENUATION_PLATES * mim_ff(ATTENUATION_SIDE, ATTENUATION_SIDE)
+    return array + attenuation + WIRE_TOP_FF + COMPARATOR_TOP_FF
+
+
+def hold_side():
+    """Side of the square ref hold plates that give ref the top plate's
+    grounded capacitance, on the layout grid."""
+    target = (top_plate_ff() - WIRE_REF_FF - COMPARATOR_REF_FF) / HOLD_PLATES
+    if target <= mim_ff(1.14, 1.14):
+        raise ValueError(f"ref hold plate of {target:.1f} fF is under the MIM minimum")
+    edge = 4 * MIM_EDGE_FF
+    side = (-edge + math.sqrt(edge ** 2 + 4 * MIM_AREA_FF * target)) / (2 * MIM_AREA_FF)
+    return round(side / GRID) * GRID
+
+
+def ref_hold_ff(side):
+    return HOLD_PLATES * mim_ff(side, side) + WIRE_REF_FF + COMPARATOR_REF_FF
 
 
 # --------------------------------------------------------------------------
@@ -117,23 +168,29 @@ def build():
             lines.append(f"XC{bit}_{index} top bp_{bit} cap_cmim {UNIT}")
             count += 1
     lines.append("XCterm top bp_term cap_cmim " + UNIT)
-    for index in range(32):
+    for index in range(WINDOW_UNITS):
         lines.append(f"XCwin_{index} top bp_win cap_cmim {UNIT}")
 
     section(lines, "Attenuation and reference hold")
     lines.append("* array about half of the top-plate capacitance, comparator input included")
-    for index in range(4):
-        lines.append(f"XCatt_{index} top vss cap_cmim w=21.6u l=21.6u")
-    for index in range(4):
-        lines.append(f"XCref_{index} ref vss cap_cmim w=21.6u l=21.6u")
+    attenuation = f"w={ATTENUATION_SIDE:g}u l={ATTENUATION_SIDE:g}u"
+    for index in range(ATTENUATION_PLATES):
+        lines.append(f"XCatt_{index} top vss cap_cmim {attenuation}")
+    side = hold_side()
+    lines.append(f"* ref holds {ref_hold_ff(side):.1f} fF to ground against {top_plate_ff():.1f} fF on top,")
+    lines.append("* wires and comparator input included, so a common-mode kick while both float")
+    lines.append("* moves them alike. The larger perimeter of the array makes the two differ by")
+    lines.append("* about 0.4% at bcs and wcs.")
+    for index in range(HOLD_PLATES):
+        lines.append(f"XCref_{index} ref vss cap_cmim w={side:g}u l={side:g}u")
     lines.append("* At ss_cold the NMOS carries the reset up to 0.5 V and is off at vcm, where the PMOS")
     lines.append("* takes over (3.2 kOhm at 16u). L = 0.45u conducts better than 0.13u there and leaks")
     lines.append("* 9 times less at ff_hot with 1.08 V, where window tests take the top plate to 1.02 V.")
-    lines.append("* ref keeps the same W/C.")
+    lines.append("* ref has the same switch, so both holds take the same charge when rst_top falls.")
     lines.append(mos("RSTtopn", "top", "rst", "vcm", "vss", "nmos", 24.0, fingers=12))
     lines.append(mos("RSTtopp", "top", "rst_b", "vcm", "vdda", "pmos", 16.0, length=0.45, fingers=8))
-    lines.append(mos("RSTrefn", "ref", "rst", "vcm", "vss", "nmos", 12.0, fingers=6))
-    lines.append(mos("RSTrefp", "ref", "rst_b", "vcm", "vdda", "pmos", 8.0, length=0.45, fingers=4))
+    lines.append(mos("RSTrefn", "ref", "rst", "vcm", "vss", "nmos", 24.0, fingers=12))
+    lines.append(mos("RSTrefp", "ref", "rst_b", "vcm", "vdda", "pmos", 16.0, length=0.45, fingers=8))
 
     section(lines, "Common-mode network")
     lines.append("* three equal rppd units of 36 kOhm set vcm to two thirds of vref, 8.3 uA at tt")
@@ -153,11 +210,12 @@ def build():
         lines.append(f"XCvcm_{index} vcm vss cap_cmim w=40u l=40u")
 
     section(lines, "Wire load estimates")
-    lines += ["Cw_top top vss 30f", "Cw_vs vs vss 60f", "Cw_ref ref vss 10f",
+    lines += [f"Cw_top top vss {WIRE_TOP_FF}f", "Cw_vs vs vss 60f", f"Cw_ref ref vss {WIRE_REF_FF}f",
               "Cw_vcm vcm vss 20f", "Cw_trkn trk_n vss 20f", "Cw_trkp trk_p vss 20f",
               "Cw_b9 bp_b9 vss 10f", "Cw_b8 bp_b8 vss 6f", "Cw_b7 bp_b7 vss 4f"]
     lines += ["", ".ends cdac", ""]
-    assert count == 1023
+    if count != 1023:
+        raise ValueError(f"{count} array units, 1023 expected")
     return "\n".join(lines)
 
 
