@@ -61,9 +61,18 @@ Rb0 b0_src b0 50
 Xsw  vdda 0 sample vin vs sample_switch
 Xdut vdda 0 vref vs top ref en sample rst_top win b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
 
-* comparator inputs
-Ctop top 0 20f
-Cref ref 0 20f
+* comparator input, c_in_top, c_in_ref and c_in_cross of model/comparator_input.sp
+* on the extracted core at tt (109.3, 110.2 and 69.7 fF), which move by under 4%
+* over the corners
+Cin_top   top 0   39.6f
+Cin_ref   ref 0   40.5f
+Cin_cross top ref 69.7f
+
+* common-mode kick, equal charge into both inputs late in conversion B
+Vkick kick_src 0 pwl(0 0 {30*T} 0 {30*T+1n} {vdd})
+Rkick kick_src kick 50
+XCkick_top kick top cap_cmim w=1.14u l=1.14u
+XCkick_ref kick ref cap_cmim w=1.14u l=1.14u
 
 .control
 set num_threads=1

@@ -2,8 +2,9 @@
 # cdac.py    DAC block figures from the cdac bench record
 # ==========================================================================
 """The bench runs four conversions on the DAC alone: A at 0.05 V with a far
-code held, B at 0 V, C a step to 0.9 V with a far code held, and D a long
-track at 0.9 V with a window step. Then it powers down from 4 to 10 us."""
+code held, B at 0 V with a common-mode kick at its end, C a step to 0.9 V
+with a far code held, and D a long track at 0.9 V with a window step. Then it
+powers down from 4 to 10 us."""
 
 import adc
 
@@ -17,6 +18,8 @@ WINDOW_HIGH = 59.9
 HOLD_LOW = (3.5, 3.9, 4.5, 15.9)
 HOLD_HIGH = (35.5, 35.9, 36.5, 47.9)
 STEP_SAMPLE = 35.9
+KICK_BEFORE = 29.9
+KICK_AFTER = 30.9
 
 # times in seconds
 STEP = 2.0e-6
@@ -31,6 +34,9 @@ TOP_RANGE = (0.0, 4e-6)
 # the hold intervals span 11.8 cycles, scaled to the 13 a conversion can hold
 HELD_CYCLES = 11.8
 CONVERSION_CYCLES = 13
+
+# the kick is about 0.4 mV, so a smaller one means it is missing
+KICK_MIN_V = 0.1e-3
 
 
 def difference(record, cycles):
@@ -53,6 +59,17 @@ def charge_lost(record, times, volts_per_lsb):
     return abs(drift) * CONVERSION_CYCLES / HELD_CYCLES / volts_per_lsb
 
 
+def kick(record):
+    """Differential and common-mode moves of the held inputs at the kick, V."""
+    before, after = KICK_BEFORE * PERIOD, KICK_AFTER * PERIOD
+    moves = [adc.value_at(record, name, after) - adc.value_at(record, name, before)
+             for name in ("v(top)", "v(ref)")]
+    common = (moves[0] + moves[1]) / 2
+    if abs(common) < KICK_MIN_V:
+        raise adc.RecordError(f"kick moves the inputs by {common * 1e6:.1f} uV only")
+    return moves[0] - moves[1], common
+
+
 def vcm_droop_mv(record):
     time = record["time"]
     before = adc.value_at(record, "v(xdut.vcm)", VCM_BEFORE)
@@ -69,12 +86,15 @@ def figures(record, vref):
     time = record["time"]
     span = (time >= TOP_RANGE[0]) & (time <= TOP_RANGE[1])
     vcm_final = adc.value_at(record, "v(xdut.vcm)", SETTLED)
+    kick_diff, kick_common = kick(record)
     return {
         "gain_top": gain,
         "charge_lost_lsb_low": charge_lost(record, HOLD_LOW, volts_per_lsb),
         "charge_lost_lsb_high": charge_lost(record, HOLD_HIGH, volts_per_lsb),
         "sample_err_lsb": abs(difference(record, STEP_SAMPLE) - difference(record, WINDOW_LOW))
         / volts_per_lsb,
+        "kick_diff_uv": kick_diff * 1e6,
+        "kick_cm_uv": kick_common * 1e6,
         "vcm_droop_mv": vcm_droop_mv(record),
         "vcm_wake_mv": 1000 * abs(adc.value_at(record, "v(xdut.vcm)", WAKE) - vcm_final),
         "vcm_v": vcm_final,

@@ -11,7 +11,10 @@ GAIN = 0.5
 VOLTS_PER_LSB = GAIN * 0.9 / 1024
 
 
-def record(path, vcm_up=0.040, vcm_down=0.025, stop=16e-6):
+KICK_CM = 0.45e-3
+
+
+def record(path, vcm_up=0.040, vcm_down=0.025, stop=16e-6, kick_diff=-30e-6, kick_cm=KICK_CM):
     time = np.arange(0, stop + 1e-12, 5e-9)
 
     # top-plate drift and window steps
@@ -26,6 +29,11 @@ def record(path, vcm_up=0.040, vcm_down=0.025, stop=16e-6):
     diff += 32 * VOLTS_PER_LSB * (time >= 59 * T)
     ref = np.full_like(time, 0.6)
     top = ref + diff
+
+    # common-mode kick late in conversion B
+    kicked = time >= 30 * T
+    ref[kicked] += kick_cm - kick_diff / 2
+    top[kicked] += kick_cm + kick_diff / 2
 
     # excursions, one outside the window that sets the range
     top[np.isclose(time, 1.5e-6)] = 0.2
@@ -50,6 +58,8 @@ def test_known_record(tmp_path):
     assert found["charge_lost_lsb_low"] == pytest.approx(0.05, rel=1e-2)
     assert found["charge_lost_lsb_high"] == pytest.approx(0.2, rel=1e-2)
     assert found["sample_err_lsb"] == pytest.approx(0.3, rel=1e-2)
+    assert found["kick_diff_uv"] == pytest.approx(-30, rel=1e-3)
+    assert found["kick_cm_uv"] == pytest.approx(450, rel=1e-3)
     assert found["vcm_droop_mv"] == pytest.approx(40, rel=1e-3)
     assert found["vcm_wake_mv"] == pytest.approx(3, rel=1e-3)
     assert found["vcm_v"] == pytest.approx(0.6)
@@ -64,6 +74,19 @@ def test_droop_takes_the_larger_side(tmp_path, up, down):
     status, found, error = run_script("cdac.py", ["--record", record(tmp_path / "cdac.txt", up, down)])
     assert status == 0, error
     assert found["vcm_droop_mv"] == pytest.approx(40, rel=1e-3)
+
+
+@pytest.mark.parametrize("kick", [25e-6, -25e-6])
+def test_kick_keeps_its_sign(tmp_path, kick):
+    status, found, error = run_script("cdac.py", ["--record", record(tmp_path / "cdac.txt", kick_diff=kick)])
+    assert status == 0, error
+    assert found["kick_diff_uv"] == pytest.approx(kick * 1e6, rel=1e-3)
+
+
+def test_missing_kick_fails(tmp_path):
+    status, found, _ = run_script("cdac.py", ["--record", record(tmp_path / "cdac.txt", kick_diff=0, kick_cm=0)])
+    assert status != 0
+    assert not found
 
 
 def test_short_record_fails(tmp_path):
