@@ -45,7 +45,7 @@ model: rtl layout build/python.stamp
 
 # Block benches at the crossing corners, outside CI
 .PHONY: crossings
-crossings: layout build/python.stamp
+crossings: rtl layout build/python.stamp
 	$(PYTHON) crossings/run.py
 
 # Stock OpenROAD flow of the controller into build/flow

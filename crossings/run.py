@@ -1,5 +1,5 @@
 # ==========================================================================
-# run.py    Block benches at the crossing corners, and their summary
+# run.py    Benches at the crossing corners, and their summary
 # ==========================================================================
 import argparse
 import concurrent.futures
@@ -12,6 +12,11 @@ import tomllib
 CONFIG = "crossings/stillo_crossings.toml"
 BUDGETS = "signoff/stillo.toml"
 OUT = "build/crossings"
+
+# The converter benches take 10 to 25 CPU minutes a run, so they run at one
+# crossing only: slow transistors at -40 C and 1.08 V with bcs passives, where
+# the equalize pulse is shortest and the pre-amplifier recovers least.
+ONE_CROSSING = {"convert": "ss_cold_bcs", "dc": "ss_cold_bcs"}
 
 
 class SummaryError(Exception):
@@ -59,6 +64,19 @@ def budgets(path, benches):
         if bound not in [row[:3] for row in rows]:
             rows.append(bound + (spec["name"],))
     return rows
+
+
+def bench_corners(benches, corners, one_crossing=ONE_CROSSING):
+    """Corners of each bench, the converter benches first so that the longest
+    runs start first."""
+    for bench, corner in one_crossing.items():
+        if bench not in benches:
+            raise SummaryError(f"no bench {bench} in the configuration")
+        if corner not in corners:
+            raise SummaryError(f"no corner {corner} for {bench} in the configuration")
+    ordered = [bench for bench in benches if bench in one_crossing]
+    ordered += [bench for bench in benches if bench not in one_crossing]
+    return {bench: [one_crossing[bench]] if bench in one_crossing else list(corners) for bench in ordered}
 
 
 # --------------------------------------------------------------------------
@@ -124,11 +142,11 @@ def missed(value, low, high):
     return (low is not None and value < low) or (high is not None and value > high)
 
 
-def summarize(results, corners, benches, rows, command):
+def summarize(results, corners_of, rows, command):
     """Text of the summary, the list of misses and the list of failed runs."""
-    lines = [f"Block benches at the crossing corners ({command})", ""]
+    lines = [f"Benches at the crossing corners ({command})", ""]
     misses, failures = [], []
-    for bench in benches:
+    for bench, corners in corners_of.items():
         names = []
         for corner in corners:
             figures = results[bench, corner]
@@ -197,13 +215,14 @@ def main():
         benches = [bench["name"] for bench in config.get("bench", [])]
         if not corners or not benches:
             raise SummaryError(f"{args.config}: no corners or no benches")
+        corners_of = bench_corners(benches, corners)
         rows = budgets(args.budgets, benches)
     except (SummaryError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         sys.exit(2)
 
     # Runs, two at a time
-    jobs = [(bench, corner) for bench in benches for corner in corners]
+    jobs = [(bench, corner) for bench, names in corners_of.items() for corner in names]
     if not args.summary_only:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
             done = pool.map(lambda job: (job, run_one(args.config, *job, args.out)), jobs)
@@ -218,7 +237,7 @@ def main():
             results[bench, corner] = str(error)
 
     command = f"signoff sim {args.config} BENCH --corner CORNER"
-    text, misses, failures = summarize(results, corners, benches, rows, command)
+    text, misses, failures = summarize(results, corners_of, rows, command)
     os.makedirs(args.out, exist_ok=True)
     with open(os.path.join(args.out, "summary.txt"), "w") as handle:
         handle.write(text)

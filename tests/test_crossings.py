@@ -101,14 +101,14 @@ ROWS = [("preamp.gain_int", 20, 40, "gain"), ("preamp.i_off_na", None, 10, "off"
 def test_misses_on_both_sides(first, second):
     results = {("preamp", "a"): {"gain_int": first, "i_off_na": 5.0},
                ("preamp", "b"): {"gain_int": second, "i_off_na": 5.0}}
-    text, misses, failures = run.summarize(results, ["a", "b"], ["preamp"], ROWS, "cmd")
+    text, misses, failures = run.summarize(results, {"preamp": ["a", "b"]}, ROWS, "cmd")
     assert len(misses) == 2 and not failures
     assert f"{first:.4g}*" in text and f"{second:.4g}*" in text
 
 
 def test_met_budget_unmarked():
     results = {("preamp", "a"): {"gain_int": 30.0, "i_off_na": 9.9}}
-    text, misses, failures = run.summarize(results, ["a"], ["preamp"], ROWS, "cmd")
+    text, misses, failures = run.summarize(results, {"preamp": ["a"]}, ROWS, "cmd")
     assert not misses and not failures
     assert "*" not in text.split("Budgets missed")[0]
 
@@ -116,7 +116,7 @@ def test_met_budget_unmarked():
 def test_every_bound_on_a_figure_is_judged():
     rows = [("startup.settle_ns", None, 340, "margin"), ("startup.settle_ns", None, 400, "row")]
     results = {("startup", "a"): {"settle_ns": 350.0}, ("startup", "b"): {"settle_ns": 410.0}}
-    text, misses, failures = run.summarize(results, ["a", "b"], ["startup"], rows, "cmd")
+    text, misses, failures = run.summarize(results, {"startup": ["a", "b"]}, rows, "cmd")
     assert misses == ["startup.settle_ns = 350 at a, budget <= 340 (margin)",
                       "startup.settle_ns = 410 at b, budget <= 340 (margin)",
                       "startup.settle_ns = 410 at b, budget <= 400 (row)"]
@@ -125,6 +125,44 @@ def test_every_bound_on_a_figure_is_judged():
 
 def test_failed_run_and_missing_figure_are_failures():
     results = {("preamp", "a"): "exit status 1", ("preamp", "b"): {"gain_int": 30.0}}
-    text, misses, failures = run.summarize(results, ["a", "b"], ["preamp"], ROWS, "cmd")
+    text, misses, failures = run.summarize(results, {"preamp": ["a", "b"]}, ROWS, "cmd")
     assert failures == ["preamp at a: exit status 1", "preamp at b: i_off_na not printed"]
     assert "failed" in text and "none" in text
+
+
+# --------------------------------------------------------------------------
+# Converter benches at one crossing
+# --------------------------------------------------------------------------
+
+def test_converter_benches_first_at_their_crossing():
+    corners_of = run.bench_corners(["cdac", "dc", "startup", "convert"], ["a", "b", "c"],
+                                   {"convert": "b", "dc": "c"})
+    assert list(corners_of) == ["dc", "convert", "cdac", "startup"]
+    assert corners_of == {"dc": ["c"], "convert": ["b"], "cdac": ["a", "b", "c"], "startup": ["a", "b", "c"]}
+
+
+@pytest.mark.parametrize("one_crossing", [{"convert": "nowhere"}, {"wake": "a"}])
+def test_unknown_crossing_or_bench_fails(one_crossing):
+    with pytest.raises(run.SummaryError):
+        run.bench_corners(["convert", "cdac"], ["a", "b"], one_crossing)
+
+
+def test_configuration_holds_the_converter_crossing():
+    config = run.load_toml(str(pathlib.Path(run.__file__).parent / "stillo_crossings.toml"))
+    corners_of = run.bench_corners([bench["name"] for bench in config["bench"]],
+                                   [corner["name"] for corner in config["corner"]])
+    assert corners_of["convert"] == corners_of["dc"] == ["ss_cold_bcs"]
+    assert len(corners_of["cdac"]) == 6
+    assert all(bench["minutes"] >= 60 for bench in config["bench"] if bench["name"] in ("convert", "dc"))
+
+
+def test_converter_summary_has_its_own_column():
+    rows = [("convert.failures", None, 0, "function")]
+    results = {("convert", "c"): {"failures": 1.0, "max_err_lsb": 0.8},
+               ("preamp", "a"): {"gain_int": 30.0, "i_off_na": 5.0},
+               ("preamp", "c"): {"gain_int": 30.0, "i_off_na": 5.0}}
+    text, misses, failures = run.summarize(results, {"convert": ["c"], "preamp": ["a", "c"]},
+                                           rows + ROWS, "cmd")
+    assert misses == ["convert.failures = 1 at c, budget <= 0 (function)"] and not failures
+    convert_header = text.split("convert\n")[1].splitlines()[0].split()
+    assert convert_header == ["figure", "budget", "c"]
