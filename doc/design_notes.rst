@@ -428,6 +428,124 @@ its cause and fix.
   (STA-0441) because the generated clock is defined on that port, so strobe
   is the one output without one.
 
+1.32 Unequal holds under a common-mode kick
+  The top plate held about 5.8 pF to ground and ref 2.8 pF, so a charge
+  that reaches both comparator inputs alike while they float was frozen as
+  a differential step. The boost edge is such a kick, through the gate
+  charge of the input pair, and a window bias switched in mid-conversion
+  would be another. The ref hold is now eight MIM plates of 21.795 um,
+  sized by scripts/make_cdac.py so that ref has the top plate's grounded
+  capacitance at the typical corner. The sum takes in the array, the
+  attenuation plates, the wire estimates (30 fF on top, 10 fF on ref) and
+  the comparator's input to ground as each input sees it (39.6 fF on top
+  and 40.5 fF on ref, c_in_top and c_in_ref less c_in_cross from
+  model/comparator_input.sp on the extracted core at tt). The capacitance
+  between the inputs carries no current under an equal kick and is left
+  out. The ref reset switch is now the top plate's (24u NMOS, 16u PMOS at
+  0.45u), so both holds also take the same charge when rst_top falls.
+
+  The cdac bench now injects an equal charge into both inputs through two
+  1.14 um MIM plates from a 0 to vdd step at cycle 30, while they float,
+  and prints the move of top minus ref (kick_diff_uv) against their mean
+  move (kick_cm_uv). The table below gives both for the first cut's
+  netlist (hand runs of the same bench on the netlist of commit d4da1d7,
+  in ngspice with the corner's models) and for the present one (cdac, signoff
+  sim, schematic, 2026-12-23), in uV.
+
+  ===================  ======  =======  ======
+  Figure               tt      ss_cold  ff_hot
+  ===================  ======  =======  ======
+  kick_cm_uv, before   663     593      733
+  kick_diff_uv, before -432    -388     -479
+  kick_cm_uv           441     395      489
+  kick_diff_uv         0.18    0.73     -1.93
+  ===================  ======  =======  ======
+
+  The differential share of the kick falls from 0.65 to under 0.004, so the
+  pedestal of -62 uV at tt that the boost edge left with the first holds
+  scales to under 0.4 uV. What is left at ss_cold and ff_hot comes from the
+  passive corners. The kit moves the MIM area term by 10% and keeps its
+  edge term, and the array of 1.3 um units carries far more edge than the
+  ref plates. In hold, model/dac.sp (hand runs, 2026-12-23) gives c_top and
+  c_ref of 5.870 and 5.869 pF at tt, 6.413 and 6.435 pF at ss_cold, and
+  5.327 and 5.304 pF at ff_hot.
+
+  The cost is given in the table below, from the cdac bench before and after
+  the change at each corner (the same runs). The ref hold's MIM grows from
+  1866 to 3800 um2, which adds 6% to the converter's MIM, most of which is
+  the 28800 um2 of vcm decoupling. The larger ref hold also decouples vcm
+  while rst_top is high, so the droop after the full-scale step is smaller.
+  The wake figure was already over its 5 mV budget at tt and ss_cold and
+  moves by 0.1 mV.
+
+  ===================  =============  =============  =============
+  Figure               tt             ss_cold        ff_hot
+  ===================  =============  =============  =============
+  vcm_droop_mv         47.0 to 44.5   46.1 to 43.7   47.5 to 44.9
+  vcm_wake_mv          5.45 to 5.57   7.73 to 7.78   3.31 to 3.45
+  iref_conv_ua         9.51 to 9.52   8.91 to 8.92   10.26 to 10.27
+  iref_pd_ua           0.064, same    0.044, same    0.098, same
+  ===================  =============  =============  =============
+
+  At ff_hot with 1.08 V, charge_lost_lsb_low falls from 0.26 to 0.21 LSB,
+  because ref now leaks through the same switch as the top plate. It still
+  misses its 0.1 LSB budget (1.11).
+
+1.33 DAC bench load
+  The cdac bench loaded top and ref with 20 fF each, while the comparator
+  presents about 110 fF at each input, 70 fF of it between the inputs, and
+  cdac.gain_top read 0.486 against the model's 0.467. The bench now loads
+  the DAC with the pair that model/dac.sp uses, at the values that
+  model/comparator_input.sp gives on the extracted core at tt (109.3 fF,
+  110.2 fF and 69.7 fF). The pair moves by under 4% over the corners
+  (105.7 to 113.2 fF and 67.0 to 72.9 fF), which moves gain_top by about
+  0.1%, so one pair serves every corner. With the first holds the bench
+  then read 0.4671 at tt. The table below compares the bench with
+  model/dac.sp loaded by its own corner's pair, both on the present
+  netlist (cdac, signoff sim, and hand runs of model/dac.sp, 2026-12-23).
+
+  =====================  ======  =======  ======
+  Figure                 tt      ss_cold  ff_hot
+  =====================  ======  =======  ======
+  cdac.gain_top          0.4726  0.4727   0.4726
+  model/dac.sp gain_top  0.4728  0.4733   0.4721
+  difference             0.04%   0.13%    0.11%
+  =====================  ======  =======  ======
+
+  gain_top rises from 0.467 to 0.473 with the larger ref hold, because ref
+  follows less of the top plate's step through the capacitance between the
+  inputs.
+
+1.34 Start-up into the boosted state
+  The startup bench held boost low, so it timed only the generator's own
+  current. It now raises boost at 16 us, 2 us after en rises with boost
+  low, then holds en low from 18 to 20 us with boost high, and meters the
+  pre-amplifier's supply.
+  settle_boost_ns is the later of the generator's and the pre-amplifier's
+  current to reach 2% of its settled value after en rises with boost high,
+  settle_core_ns is the former settle_ns, and settle_ns is the later of the
+  two. settle_edge_ns is the pre-amplifier's current after a boost edge with
+  the bias settled, which is the kick of 1.32. The table below gives the
+  figures in ns (startup, signoff sim, bias schematic and pre-amplifier
+  extracted, 2026-12-23).
+
+  ===============  =====  =======  ======
+  Figure           tt     ss_cold  ff_hot
+  ===============  =====  =======  ======
+  settle_ns        193.7  218.0    184.3
+  settle_core_ns   130.2  157.4    117.8
+  settle_boost_ns  193.7  218.0    184.3
+  settle_edge_ns   76.6   82.0     74.5
+  i_boost_ua       29.0   16.8     43.4
+  ===============  =====  =======  ======
+
+  The boosted tail settles about 60 ns after the core, and the startup row
+  holds at every corner with 120 ns left on its 340 ns margin, so the bias
+  generator is unchanged. The model's wake_ns, taken from settle_ns, now
+  includes the boosted tail. After a boost edge the pre-amplifier settles
+  in 75 to 82 ns, and the top plate opens half a cycle (31 ns) after that
+  edge, so the holds of 1.32 must be equal.
+
 2 Simulation cost
 -----------------
 
@@ -931,6 +1049,29 @@ ss_hot_1v08 against 20. Its off current misses at ff and 85 C with either
 supply, as at ff_hot (1.20). An earlier run of the target on the first
 drawn core missed recovery at four crossings and the latch's 5 ns at
 three, before the changes of 1.24, 1.25 and 4.3.
+
+The target also runs convert and dc at ss_cold_bcs, where the preamp bench
+misses recovery_ok and the slow crossings have their shortest equalize
+pulse. They took 10 and 7 minutes there, so no other crossing runs them,
+and their time-out is an hour. The run of 2026-12-23 (``make crossings``, 16:19
+to 16:40 UTC, 21 minutes of wall time, extracted core, the holds of 1.32)
+gave the figures below, with the worst startup and kick figures of the
+block benches in the same run.
+
+========================  ======  ==============================
+Figure                    Value   Crossing
+========================  ======  ==============================
+convert.failures          0 of 9  ss_cold_bcs
+convert.max_err_lsb       0.81    ss_cold_bcs
+dc.max_err_lsb            0.79    ss_cold_bcs
+startup.settle_ns         211     ff_hot_wcs, worst, boosted
+cdac.kick_diff_uv         -4.3    ff_cold_1v32, worst
+========================  ======  ==============================
+
+The largest convert error is conversion 7, the fallback at 0.450 V after the
+full-scale input, as at ss_cold. The fallback's step therefore leaves the
+codes within the rows at that crossing, although the preamp bench's recovery
+figure misses there.
 
 6 SNDR budget
 -------------

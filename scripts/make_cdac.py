@@ -40,7 +40,7 @@ def mim_ff(width, length):
 
 
 def top_plate_ff():
-    """Grounded capacitance on top, reset switch and comparator pair aside."""
+    """Grounded capacitance on top, fF, but the reset switch, which ref matches."""
     units = sum(BIT_WEIGHTS) + 1 + WINDOW_UNITS
     array = units * mim_ff(UNIT_SIDE, UNIT_SIDE)
     attenuation = ATTENUATION_PLATES * mim_ff(ATTENUATION_SIDE, ATTENUATION_SIDE)
