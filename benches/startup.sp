@@ -25,9 +25,9 @@ Rclk   clk_src clk 50
 Vmeter vdda vdda_bias 0
 Xbias vdda_bias 0 en nbias bias
 
-* load, the pre-amplifier tail mirrors, through a meter of its own
+* load, the pre-amplifier tail mirrors, through a meter of its own, window bias off
 Vpre vdda vdda_pre 0
-Xpre vdda_pre 0 cm cm outp outm nbias boost en clk preamp
+Xpre vdda_pre 0 cm cm outp outm nbias boost 0 en clk preamp
 
 .control
 set num_threads=1
