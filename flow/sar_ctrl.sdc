@@ -81,13 +81,13 @@ set_input_delay -clock strobe -min 0.0  [get_ports cmp]
 # --------------------------------------------------------------------------
 # Outputs
 # --------------------------------------------------------------------------
-set analog_outputs [get_ports {sample b[*] win boost}]
+set analog_outputs [get_ports {sample b[*] win boost wbias}]
 set host_outputs   [get_ports {dout[*] valid delta}]
 
 # Each output drives a buffer of the next block over a short wire (20 fF).
 set_load 0.02 [all_outputs]
 
-# The DAC and boost lines must switch within 4 ns of their edge, while the
+# The DAC and bias lines must switch within 4 ns of their edge, while the
 # pre-amplifier is still equalized (its pulse lasts at least 4 ns).
 set_output_delay -clock clk -max [expr {$clk_period - 4.0}] $analog_outputs
 set_output_delay -clock clk -min 0.0                        $analog_outputs
