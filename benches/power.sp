@@ -9,10 +9,10 @@
 * control
 * Four conversions in full_only mode, then four in delta mode at the same
 * input.
-Vrst   rst_n     0 PWL(0 0 3.100u 0 3.101u {vdd})
+Vrst   rst_n     0 PWL(0 0 0.600u 0 0.601u {vdd})
 Ven    en        0 PWL(0 0 100n {vdd})
-Vstart start     0 PWL(0 0 3.150u 0 3.151u {vdd})
-Vfull  full_only 0 PWL(0 {vdd} 6.900u {vdd} 6.901u 0)
+Vstart start     0 PWL(0 0 0.650u 0 0.651u {vdd})
+Vfull  full_only 0 PWL(0 {vdd} 4.400u {vdd} 4.401u 0)
 
 * input
 * centre of code 600, inside the kept range 576 to 607
@@ -26,7 +26,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(xadc.sample) v(valid) v(delta) v(en) i(vdda)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 10.9u
+tran 0.5n 8.4u 0 2n
 wrdata power.txt v(vin) v(xadc.sample) v(valid) v(delta) v(en) i(vdda)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

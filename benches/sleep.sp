@@ -9,9 +9,9 @@
 * control
 * Two conversions charge and use the array, then en falls with clk and
 * start still running. The current is averaged over the last microsecond.
-Vrst   rst_n     0 PWL(0 0 1.000u 0 1.001u {vdd})
-Ven    en        0 PWL(0 0 100n {vdd} 3.000u {vdd} 3.001u 0)
-Vstart start     0 PWL(0 0 1.050u 0 1.051u {vdd})
+Vrst   rst_n     0 PWL(0 0 0.600u 0 0.601u {vdd})
+Ven    en        0 PWL(0 0 100n {vdd} 2.600u {vdd} 2.601u 0)
+Vstart start     0 PWL(0 0 0.650u 0 0.651u {vdd})
 Vfull  full_only 0 0
 
 * input
@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) i(vdda) i(vref)
-tran 0.5n 5.1u
+tran 0.5n 4.7u 0 2n
 wrdata sleep.txt v(en) i(vdda) i(vref)
 .endc
 .end

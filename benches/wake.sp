@@ -11,11 +11,11 @@
 * first sleep, so the first wake runs a full search and the second a delta
 * conversion from the kept MSBs. start rises 500 ns after each en edge and
 * falls inside the conversion, so one conversion follows each wake.
-Vrst   rst_n     0 PWL(0 0 3.100u 0 3.101u {vdd} 5.500u {vdd} 5.501u 0 5.600u 0 5.601u {vdd})
-Ven    en        0 PWL(0 0 100n {vdd} 5.300u {vdd} 5.301u 0 6.300u 0 6.301u {vdd}
-+                      7.900u {vdd} 7.901u 0 8.900u 0 8.901u {vdd})
-Vstart start     0 PWL(0 0 3.150u 0 3.151u {vdd} 4.800u {vdd} 4.801u 0 6.800u 0 6.801u {vdd}
-+                      7.300u {vdd} 7.301u 0 9.400u 0 9.401u {vdd} 9.900u {vdd} 9.901u 0)
+Vrst   rst_n     0 PWL(0 0 0.600u 0 0.601u {vdd} 3.000u {vdd} 3.001u 0 3.100u 0 3.101u {vdd})
+Ven    en        0 PWL(0 0 100n {vdd} 2.800u {vdd} 2.801u 0 3.800u 0 3.801u {vdd}
++                      5.400u {vdd} 5.401u 0 6.400u 0 6.401u {vdd})
+Vstart start     0 PWL(0 0 0.650u 0 0.651u {vdd} 2.300u {vdd} 2.301u 0 4.300u 0 4.301u {vdd}
++                      4.800u {vdd} 4.801u 0 6.900u 0 6.901u {vdd} 7.400u {vdd} 7.401u 0)
 Vfull  full_only 0 0
 
 * input
@@ -30,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(xadc.sample) v(valid) v(delta) v(en)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 10.2u
+tran 0.5n 7.7u 0 2n
 wrdata wake.txt v(vin) v(xadc.sample) v(valid) v(delta) v(en)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
