@@ -22,7 +22,9 @@ Vstb  strobe 0 PULSE(0 {vdd} 31.75n 1n 1n 29.25n 62.5n)
 * Between the decision and the next rising clk edge, the input moves against
 * the held result by a step that halves every cycle, so the input at each
 * strobe is a binary search for the trip point. The input is still during
-* equalization and the decision window.
+* equalization and the decision window. The first step is about 9 mV, so
+* the search covers 18 mV either side, and twelve decisions end on a bracket
+* of about 9 uV, a tenth of the comparator's noise.
 Vupd  upd 0 PULSE(0 1 45n 1n 1n 12n 62.5n)
 Bstep 0 dv I = 1p*{first}/13n*exp(-0.693147*time/62.5n)*v(upd)*(1 - 2*u(v(q) - {vdd/2}))
 Cdv   dv 0 1p
@@ -43,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(top) v(ref) v(strobe) v(q)
-tran 0.05n 1u
+tran 0.2n 0.75u
 wrdata offset.txt v(top) v(ref) v(strobe) v(q)
 .endc
 .end

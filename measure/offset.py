@@ -31,14 +31,18 @@ def decisions(record, skip):
 
 
 def trip_point(inputs, ones, tolerance):
-    """Middle of the narrowest bracket between a 0 and a 1 decision."""
+    """Middle of the narrowest bracket between a 0 and a 1 decision, which
+    must be under the tolerance too."""
     if ones.all() or not ones.any():
         raise adc.RecordError("every decision is the same, the trip point is outside the search")
     lowest_one = float(np.min(inputs[ones]))
     highest_zero = float(np.max(inputs[~ones]))
     if highest_zero - lowest_one > tolerance:
         raise adc.RecordError(f"decisions disagree by {(highest_zero - lowest_one) * 1e6:.1f} uV")
-    return (lowest_one + highest_zero) / 2, abs(lowest_one - highest_zero)
+    bracket = abs(lowest_one - highest_zero)
+    if bracket > tolerance:
+        raise adc.RecordError(f"the search ends on a bracket of {bracket * 1e6:.1f} uV")
+    return (lowest_one + highest_zero) / 2, bracket
 
 
 def main():

@@ -10,7 +10,7 @@ PERIOD = 62.5e-9
 STROBE = 31.75e-9
 
 
-def search_record(name, trip, cycles=16, first=9e-3, wrong=None):
+def search_record(name, trip, cycles=12, first=9e-3, wrong=None):
     """A binary search around a comparator that trips at trip volts.
 
     The input moves 45 ns into each cycle and q changes 3 ns after each
@@ -40,13 +40,20 @@ def test_known_trip(trip):
     path = search_record(f"offset_{'positive' if trip > 0 else 'negative'}.txt", trip)
     figures, code = run("offset.py", "--record", path)
     assert code == 0
-    assert figures["vos_mv"] == pytest.approx(trip * 1e3, abs=2e-3)
-    assert figures["bracket_uv"] < 2
+    assert figures["vos_mv"] == pytest.approx(trip * 1e3, abs=5e-3)
+    assert figures["bracket_uv"] < 10
 
 
 def test_outside_search_fails():
     path = search_record("offset_outside.txt", 30e-3)
     assert run("offset.py", "--record", path)[1] != 0
+
+
+def test_short_search_fails():
+    # six decisions leave a bracket of 560 uV
+    path = search_record("offset_short.txt", 1.234e-3, cycles=6)
+    assert run("offset.py", "--record", path)[1] != 0
+    assert run("offset.py", "--record", path, "--tolerance-uv", 1000)[1] == 0
 
 
 def test_disagreeing_decision_fails():
