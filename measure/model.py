@@ -3,7 +3,8 @@
 # ==========================================================================
 """Runs at one corner. The block runs give the model its parameters: the DAC's
 bit weights, gain and capacitances (model/dac.sp) loaded by the comparator's
-input (model/comparator_input.sp), the comparator's noise
+input (model/comparator_input.sp), the held pedestal at the first decision
+with the comparator in place (model/pedestal.sp), the comparator's noise
 (noise bench) and offset (offset bench), the sampling switch's resistance
 (sample_switch bench) and the bias settling time (startup bench). Capacitor
 and MOS mismatch come from the kit's mismatch sections with fixed seeds. The
@@ -13,6 +14,8 @@ ramp with the nominal parameters against the same ramp on the transistors."""
 import argparse
 import json
 import os
+import re
+import resource
 import subprocess
 import sys
 
@@ -26,8 +29,9 @@ import spectrum
 ROOT = blockrun.ROOT
 SOURCES = ["rtl/sar_ctrl.sv", "model/stillo_model.sv", "model/model_bench.sv"]
 DAC_NAMES = [f"weight_{bit}" for bit in range(10)] + [
-    "weight_window", "gain_top", "c_top", "c_ref", "c_bus", "vs_held", "top_held"]
+    "weight_window", "gain_top", "c_top", "c_ref", "c_bus"]
 INPUT_NAMES = ["nbias", "c_in_top", "c_in_ref", "c_in_cross"]
+PEDESTAL_NAMES = ["nbias", "vs_held", "top_held"]
 NBIAS_ALIVE_V = 0.1
 RON_POINTS = np.arange(10) * 0.1
 RAMP_NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
@@ -67,17 +71,45 @@ def read_pairs(path, names):
     return found
 
 
-def dac_parameters(dac, vref):
-    """Weights and gain as measured; the pedestal is what is left of top
-    minus ref at mid-scale once the DAC and the held input are taken off."""
+def dac_parameters(dac):
     weights = [dac[f"weight_{bit}"] for bit in range(10)]
     if min(weights) <= 0 or dac["gain_top"] <= 0 or min(dac["c_top"], dac["c_ref"], dac["c_bus"]) <= 0:
         raise ModelError("a DAC weight, gain or capacitance is not positive")
-    ideal = dac["weight_9"] * vref - dac["gain_top"] * dac["vs_held"]
     parameters = {f"weight_{bit}": weights[bit] for bit in range(10)}
     parameters.update({name: dac[name] for name in ("weight_window", "gain_top", "c_top", "c_ref", "c_bus")})
-    parameters["pedestal"] = dac["top_held"] - ideal
     return parameters
+
+
+def pedestal(held, dac, vref):
+    """What is left of top minus ref at the first decision (b9 alone on)
+    once the DAC's ideal step and the held input are taken off."""
+    if held["nbias"] < NBIAS_ALIVE_V:
+        raise ModelError(f"nbias is {held['nbias']:.3f} V in the pedestal run, the bias generator is off")
+    ideal = dac["weight_9"] * vref - dac["gain_top"] * held["vs_held"]
+    return held["top_held"] - ideal
+
+
+def has_window_bias(netlist_text):
+    """Whether the pre-amplifier has its window bias pin (wbias)."""
+    match = re.search(r"^\s*\.subckt\s+preamp\b(.*(?:\n\+.*)*)", netlist_text,
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ModelError("the netlist has no preamp")
+    return "wbias" in match.group(1).replace("+", " ").lower().split()
+
+
+def window_noise(noise, window_bias):
+    """Noise of the window decisions in volts, or None while every decision
+    is boosted. Without the window bias, the noise bench's vn_window_uv is
+    its boosted estimate through the decision window's sinc response, so it
+    is not read."""
+    if not window_bias:
+        return None
+    if "vn_window_uv" not in noise:
+        raise ModelError("the pre-amplifier has a window bias, and the noise bench prints no vn_window_uv")
+    if noise["vn_window_uv"] <= 0:
+        raise ModelError("the window noise is not positive")
+    return noise["vn_window_uv"] * 1e-6
 
 
 def switch_resistance(record):
@@ -159,15 +191,15 @@ def ramp_codes(rows, start_ns=5000.0):
 
 
 def compare(transistor, model, count=RAMP_CONVERSIONS):
-    """Largest code difference over the first conversions, in order, and the
-    number of conversions whose path differs."""
+    """Largest and mean transistor-minus-model code difference over the
+    first conversions, in order, and the number whose path differs."""
     if len(transistor) != count:
         raise ModelError(f"transistor ramp has {len(transistor)} conversions, {count} expected")
     if len(model) < count:
         raise ModelError(f"model ramp has {len(model)} conversions, {count} expected")
-    worst = max(abs(a["code"] - b[1]) for a, b in zip(transistor, model))
+    differences = [a["code"] - b[1] for a, b in zip(transistor, model)]
     paths = sum((a["path"] == "delta") != bool(b[2]) for a, b in zip(transistor, model))
-    return worst, paths
+    return max(abs(d) for d in differences), sum(differences) / count, paths
 
 
 # --------------------------------------------------------------------------
@@ -192,12 +224,23 @@ def comparator_input(header, netlist, folder):
     return {name: found[name] for name in INPUT_NAMES[1:]}
 
 
+def pedestal_run(header, netlist, folder):
+    deck = os.path.join(ROOT, "model", "pedestal.sp")
+    blockrun.simulate(blockrun.assemble(deck, header, netlist), folder, "pedestal")
+    return read_pairs(os.path.join(folder, "pedestal.txt"), PEDESTAL_NAMES)
+
+
 def dac_run(header, netlist, folder, load):
     deck = os.path.join(ROOT, "model", "dac.sp")
     lines = blockrun.assemble(deck, header, netlist).split("\n")
     lines.insert(3, ".param " + " ".join(f"{name}={value:.6g}" for name, value in load.items()))
     blockrun.simulate("\n".join(lines), folder, "dac")
     return read_pairs(os.path.join(folder, "dac.txt"), DAC_NAMES)
+
+
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def seeded_header(header, seed, folder):
@@ -232,7 +275,10 @@ def main():
 
         # nominal blocks
         load = comparator_input(header, netlist, os.path.join(folder, "comparator_input"))
-        nominal = dac_parameters(dac_run(header, netlist, os.path.join(folder, "dac"), load), vref)
+        dac = dac_run(header, netlist, os.path.join(folder, "dac"), load)
+        nominal = dac_parameters(dac)
+        nominal["pedestal"] = pedestal(pedestal_run(header, netlist, os.path.join(folder, "pedestal")),
+                                       dac, vref)
         switch_folder = os.path.join(folder, "sample_switch")
         block_run("sample_switch", header, netlist, switch_folder, ["ron_max_ohm"])
         nominal.update(switch_resistance(adc.read_record(
@@ -243,21 +289,32 @@ def main():
         offset = block_run("offset", header, netlist, os.path.join(folder, "offset"), ["vos_mv"])
         nominal.update({"vref": vref, "temp_c": temp, "noise_rms": noise["vn_uv"] * 1e-6,
                         "offset": offset["vos_mv"] * 1e-3, "wake_ns": startup["settle_ns"]})
+        with open(netlist) as handle:
+            window_bias = has_window_bias(handle.read())
+        noise_window = window_noise(noise, window_bias)
+        if window_bias:
+            nominal["noise_window"] = noise_window
 
         # mismatch, the same seeds for capacitors and transistors
+        # Each seed keeps the nominal pedestal. The pedestal is a common-mode
+        # charge split by the two holds, and the seed's comparator mismatch
+        # is in its own offset run.
         seeded = []
         for seed in range(1, args.seeds + 1):
             seed_folder = os.path.join(folder, f"seed_{seed}")
             seed_header = seeded_header(header, seed, seed_folder)
             parameters = dict(nominal)
             parameters.update(dac_parameters(dac_run(seed_header, netlist,
-                                                     os.path.join(seed_folder, "dac"), load), vref))
+                                                     os.path.join(seed_folder, "dac"), load)))
             trip = block_run("offset", seed_header, netlist, os.path.join(seed_folder, "offset"),
                              ["vos_mv"])
             parameters["offset"] = trip["vos_mv"] * 1e-3
             seeded.append((seed, parameters))
 
+        # CPU time of the blocks, the ramp and the model, each once waited for
+        blocks_s = child_cpu_s()
         blockrun.finish(ramp, ramp_folder)
+        ramp_s = child_cpu_s() - blocks_s
         record = adc.read_record(os.path.join(ramp_folder, "ramp.txt"), RAMP_NAMES)
         transistor, abandoned = adc.conversions(record)
         if abandoned:
@@ -269,7 +326,7 @@ def main():
         vvp = compile_model(model_folder)
         quiet = dict(nominal, noise_on=0, step_ns=1.0)
         model_ramp = run_model(vvp, model_folder, "delta", quiet, "delta")
-        max_diff, path_diffs = compare(transistor, model_ramp)
+        max_diff, mean_diff, path_diffs = compare(transistor, model_ramp)
 
         # sine and ramp for each seed, with noise
         results = []
@@ -293,6 +350,7 @@ def main():
     except (blockrun.RunError, ModelError, adc.RecordError, spectrum.SpectrumError) as error:
         adc.fail(str(error))
 
+    model_s = child_cpu_s() - blocks_s - ramp_s
     worst = min(results, key=lambda result: result["sndr_db"])
     with open(os.path.join(folder, "model_records.json"), "w") as handle:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER"), "nominal": nominal,
@@ -307,9 +365,12 @@ def main():
         print(f"seed {result['seed']}: sndr {result['sndr_db']:.2f} dB, nyquist "
               f"{result['sndr_nyquist_db']:.2f} dB, dnl {result['dnl_max_lsb']:.3f}, inl "
               f"{result['inl_max_lsb']:.3f} LSB, offset {result['offset_mv']:.3f} mV")
+    print(f"cpu time: block runs {blocks_s:.0f} s, transistor ramp {ramp_s:.0f} s, "
+          f"model runs {model_s:.0f} s")
     adc.report("sndr_db", worst["sndr_db"])
     adc.report("sndr_nyquist_db", min(result["sndr_nyquist_db"] for result in results))
     adc.report("max_diff_lsb", max_diff)
+    adc.report("mean_diff_lsb", mean_diff)
     adc.report("path_diffs", path_diffs)
     adc.report("dnl_max_lsb", max(result["dnl_max_lsb"] for result in results))
     adc.report("inl_max_lsb", max(result["inl_max_lsb"] for result in results))
@@ -317,6 +378,8 @@ def main():
     adc.report("gain_top", nominal["gain_top"])
     adc.report("pedestal_mv", nominal["pedestal"] * 1e3)
     adc.report("vn_uv", nominal["noise_rms"] * 1e6)
+    if noise_window is not None:
+        adc.report("vn_window_uv", noise_window * 1e6)
     adc.report("wake_ns", nominal["wake_ns"])
 
 

@@ -7,8 +7,10 @@
 .include ../spice/bias.sp
 .include ../spice/comparator.sp
 
-* The operating point takes more than the default 100 iterations at ss_cold.
-.option itl1=1000
+* The direct operating point fails, at ss_cold even in 1000 iterations, and
+* gmin stepping finds it. noopiter goes to gmin stepping at once, which saves
+* about a second of failed iterations in each analysis.
+.option itl1=1000 noopiter
 
 * The beta multiplier also solves with no current, so the operating point
 * starts from the biased state and nbias is printed for a check.

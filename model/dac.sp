@@ -1,26 +1,25 @@
 * Stillo DAC block run for the model
 * ==========================================================================
-* dac.sp    Bit weights, capacitances and sampling pedestal
+* dac.sp    Bit weights and capacitances, small-signal
 * ==========================================================================
 .include ../spice/sample_switch.sp
 .include ../spice/cdac.sp
-.param T = 62.5n
 
-* The operating point takes more than the default 100 iterations at ss_cold.
-.option itl1=1000
+* In hold the direct operating point fails on the floating top plate, ref
+* and bus, and only gmin stepping finds it. noopiter goes to gmin stepping at
+* once, which saves a second of failed iterations in each of the 16 analyses.
+.option itl1=1000 noopiter
 
 Vdd  vdda 0 {vdd}
 Vref vref 0 dc {vref} ac 0
 
-* controls
-* Each is a DC level, altered for the small-signal runs, in series with the
-* sampling sequence of the transient, which is zero at the operating point.
+* controls, DC levels altered between the small-signal runs
 Ven      en         0 {vdd}
-Vsmp_sw  smp_sw_dc  0 0
-Vsmp     smp_dc     0 0
-Vrst     rst_dc     0 0
+Vsmp_sw  smp_sw     0 0
+Vsmp     sample     0 0
+Vrst     rst_top    0 0
 Vwin     win        0 0
-Vb9      b9_dc      0 0
+Vb9      b9         0 0
 Vb8      b8         0 0
 Vb7      b7         0 0
 Vb6      b6         0 0
@@ -30,12 +29,6 @@ Vb3      b3         0 0
 Vb2      b2         0 0
 Vb1      b1         0 0
 Vb0      b0         0 0
-
-* sampling sequence: track, top plate opens at 2.5 T, sample falls and b9 rises at 3 T
-Vsmp_seq smp_sw     smp_sw_dc pwl(0 0 1n {vdd} {3*T} {vdd} {3*T+1n} 0)
-Vsmp_dac sample     smp_dc  pwl(0 0 1n {vdd} {3*T} {vdd} {3*T+1n} 0)
-Vrst_seq rst_top    rst_dc  pwl(0 0 1n {vdd} {2.5*T} {vdd} {2.5*T+1n} 0)
-Vb9_seq  b9         b9_dc   pwl(0 0 {3*T} 0 {3*T+1n} {vdd})
 
 * input through 1 kOhm, mid-scale
 Vin  vin_src 0 dc 0.45 ac 0
@@ -130,13 +123,5 @@ alter @ibus[acmag] = 0
 alter vsmp dc = 0
 alter vrst dc = 0
 
-* sampling pedestal, top minus ref after the top plate opens at mid-scale
-tran 0.5n 250n
-meas tran vs_held find v(vs) at=150n
-meas tran top_at find v(top) at=245n
-meas tran ref_at find v(ref) at=245n
-let held = top_at - ref_at
-echo "vs_held $&vs_held" >> dac.txt
-echo "top_held $&held" >> dac.txt
 .endc
 .end

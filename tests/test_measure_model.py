@@ -20,18 +20,35 @@ CASES = records.ROOT / "tests" / "cases" / "model"
 
 def test_dac_results():
     dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
-    parameters = model.dac_parameters(dac, 0.9)
-    # 0.24 * 0.9 - 0.48 * 0.45 is zero, so all of top_held is pedestal
-    assert parameters["pedestal"] == pytest.approx(1.2e-3, abs=1e-9)
+    parameters = model.dac_parameters(dac)
     assert parameters["weight_0"] == pytest.approx(0.00046875)
+    assert parameters["weight_9"] == pytest.approx(0.24)
     assert parameters["gain_top"] == pytest.approx(0.48)
+    assert parameters["c_ref"] == pytest.approx(2.9e-12)
+
+
+def test_pedestal():
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    held = model.read_pairs(CASES / "pedestal_results.txt", model.PEDESTAL_NAMES)
+    # 0.24 * 0.9 - 0.48 * 0.45 is zero, so all of top_held is pedestal
+    assert model.pedestal(held, dac, 0.9) == pytest.approx(1.2e-3, abs=1e-9)
 
 
 def test_pedestal_sign():
     dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
-    dac["vs_held"] = 0.46
+    held = model.read_pairs(CASES / "pedestal_results.txt", model.PEDESTAL_NAMES)
     # the held input is 10 mV above mid-scale, so the ideal top is 4.8 mV low
-    assert model.dac_parameters(dac, 0.9)["pedestal"] == pytest.approx(1.2e-3 + 4.8e-3, abs=1e-9)
+    assert model.pedestal(dict(held, vs_held=0.46), dac, 0.9) == pytest.approx(1.2e-3 + 4.8e-3, abs=1e-9)
+    assert model.pedestal(dict(held, top_held=-0.5e-3), dac, 0.9) == pytest.approx(-0.5e-3, abs=1e-9)
+
+
+def test_pedestal_needs_the_bias():
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    held = model.read_pairs(CASES / "pedestal_results.txt", model.PEDESTAL_NAMES)
+    with pytest.raises(model.ModelError):
+        model.pedestal(dict(held, nbias=0.01), dac, 0.9)
+    with pytest.raises(model.ModelError):
+        model.read_pairs(CASES / "dac_results.txt", model.PEDESTAL_NAMES)
 
 
 def test_bad_dac_results_fail():
@@ -43,7 +60,44 @@ def test_bad_dac_results_fail():
     with pytest.raises(model.ModelError):
         model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES + ["weight_10"])
     with pytest.raises(model.ModelError):
-        model.dac_parameters(dict(dac, weight_3=-0.00375), 0.9)
+        model.dac_parameters(dict(dac, weight_3=-0.00375))
+
+
+# --------------------------------------------------------------------------
+# Window bias
+# --------------------------------------------------------------------------
+
+BOOSTED = """.subckt preamp vdda vss inp inm outp outm nbias boost en clk
+XM1 o1m inp tail vss sg13_lv_nmos w=12u l=1u
+.ends preamp
+"""
+WINDOW = """.subckt comparator vdda vss inp inm nbias boost wbias en clk strobe q
+.ends comparator
+.SUBCKT preamp vdda vss inp inm outp outm
++ nbias boost wbias en clk
+XM1 o1m inp tail vss sg13_lv_nmos w=12u l=1u
+.ends preamp
+"""
+
+
+def test_window_bias_pin():
+    assert not model.has_window_bias(BOOSTED)
+    assert model.has_window_bias(WINDOW)
+    # the comparator's own wbias is not the pre-amplifier's
+    assert not model.has_window_bias(WINDOW.split(".SUBCKT")[0] + BOOSTED)
+    with pytest.raises(model.ModelError):
+        model.has_window_bias(".subckt latch vdda vss inp inm strobe q\n.ends latch\n")
+
+
+def test_window_noise():
+    assert model.window_noise({"vn_uv": 98.0, "vn_window_uv": 180.0}, True) == pytest.approx(180e-6)
+    # without the pin the figure is the boosted estimate, and is left alone
+    assert model.window_noise({"vn_uv": 98.0, "vn_window_uv": 92.0}, False) is None
+    assert model.window_noise({"vn_uv": 98.0}, False) is None
+    with pytest.raises(model.ModelError):
+        model.window_noise({"vn_uv": 98.0}, True)
+    with pytest.raises(model.ModelError):
+        model.window_noise({"vn_uv": 98.0, "vn_window_uv": 0.0}, True)
 
 
 def sweep(resistance, top=0.9):
@@ -78,20 +132,24 @@ def conversions(codes, paths):
 PATHS = ["full"] + ["delta"] * 5
 
 
-@pytest.mark.parametrize("transistor,modelled,worst", [
-    ([580, 584, 588, 592, 596, 600], [580, 584, 589, 592, 596, 600], 1),
-    ([580, 584, 589, 592, 596, 600], [580, 584, 588, 592, 596, 598], 2),
-    ([580, 584, 588, 592, 596, 598], [580, 584, 589, 592, 596, 600], 2),
+@pytest.mark.parametrize("transistor,modelled,worst,mean", [
+    ([580, 584, 588, 592, 596, 600], [580, 584, 589, 592, 596, 600], 1, -1 / 6),
+    ([580, 584, 589, 592, 596, 600], [580, 584, 588, 592, 596, 598], 2, 3 / 6),
+    ([580, 584, 588, 592, 596, 598], [580, 584, 589, 592, 596, 600], 2, -3 / 6),
+    ([581, 585, 589, 592, 596, 600], [581, 584, 588, 592, 596, 600], 1, 2 / 6),
 ])
-def test_compare_codes(transistor, modelled, worst):
+def test_compare_codes(transistor, modelled, worst, mean):
     rows = [(1000.0 * index, code, int(path == "delta")) for index, (code, path)
             in enumerate(zip(modelled, PATHS))]
-    assert model.compare(conversions(transistor, PATHS), rows) == (worst, 0)
+    found = model.compare(conversions(transistor, PATHS), rows)
+    assert found[0] == worst
+    assert found[1] == pytest.approx(mean)
+    assert found[2] == 0
 
 
 def test_compare_paths():
     rows = [(0.0, 580, 0)] + [(1000.0, 584, 0)] * 5
-    assert model.compare(conversions([580, 584, 584, 584, 584, 584], PATHS), rows) == (0, 5)
+    assert model.compare(conversions([580, 584, 584, 584, 584, 584], PATHS), rows) == (0, 0, 5)
 
 
 def test_compare_needs_every_conversion():
