@@ -45,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(top) v(ref) v(strobe) v(q)
-tran 0.2n 0.75u
+tran 0.4n 0.75u
 wrdata offset.txt v(top) v(ref) v(strobe) v(q)
 .endc
 .end

@@ -979,14 +979,14 @@ file that the model reads, and runs the model in Icarus.
 Term                  Equation in the model                             Block run
 ====================  ================================================  =======================================
 Tracking              vs follows vin through r_source + r_on(vs)        sample_switch bench, r_on at 0 to 0.9 V;
-                      into c_bus, stepped exactly every 1 or 2 ns       c_bus from model/dac.sp
+                      into c_bus, stepped exactly every 1 to 100 ns     c_bus from model/dac.sp
 Sampling              held input is vs when rst_top falls, plus         model/dac.sp, c_bus, c_top, c_ref
                       kT/c_bus; top plate and ref get kT/c_top and
                       kT/c_ref
 DAC                   sum of weight_k b_k vref, window weight with      model/dac.sp, small-signal runs with
                       win, divided by gain_top                          the comparator's input as load
 Comparator            decides DAC level - held input + (pedestal +      noise bench (noise_rms), offset bench
-                      top-plate noise - offset + noise) / gain_top      (offset), model/dac.sp (pedestal)
+                      top-plate noise - offset + noise) / gain_top      (offset), model/pedestal.sp (pedestal)
 Wake-up               random decisions until wake_ns after en rises     startup bench (settle_ns)
 ====================  ================================================  =======================================
 
@@ -1002,43 +1002,130 @@ its DAC run and the transistors of its offset run. The offsets at tt equal
 those of the offset bench's samples 1 to 5. Noise comes from a seeded
 generator in the model, never from the simulator.
 
+The pedestal is the held difference of top and ref at the first decision,
+less the DAC's ideal step (weight_9 vref - gain_top vs). model/pedestal.sp
+runs the sampling switch, the DAC, the bias generator and the comparator
+(extracted pre-amplifier and latch) from a settled low bias through one
+full conversion's first cycles: clk through 50 Ohm with 1 ns edges, boost
+rising at cycle 2, rst_top falling at 2.5, sample falling and b9 rising at
+3 and the strobe at 3.5, each control edge 0.67 ns after the clock source's
+edge with 200 ps ramps, as the controller's bridges give them. The input is
+0.45 V through 1 kOhm, so the top plate sits at vcm when the comparator
+decides. Every seed keeps the nominal pedestal, because the seed's
+comparator mismatch is already in its offset run.
+
 The model and the transistors are compared on the first pass of the delta
 bench's ramp (model/ramp.sp), one full and five delta conversions, with the
 nominal parameters and the model's noise off, because the transistors have
-neither mismatch nor noise in a transient. The table below gives the model
-bench's figures at each corner (signoff sim, one corner a run, 2026-12-23
-06:08 UTC).
+neither mismatch nor noise in a transient. mean_diff_lsb is the mean of the
+transistor code less the model code over these six conversions.
 
-=====================  =====  =======  ======
-Figure                 tt     ss_cold  ff_hot
-=====================  =====  =======  ======
-sndr_db, worst seed    58.01  57.95    58.06
-sndr_nyquist_db        57.77  50.42    57.73
-max_diff_lsb           1      1        1
-dnl_max_lsb            0.50   0.62     0.56
-inl_max_lsb            0.46   0.44     0.55
-missing codes          0      0        0
-gain_top               0.467  0.468    0.466
-pedestal_mv            -0.01  0.08     -0.20
-vn_uv                  98.7   102.8    98.3
-wake_ns                130    157      118
-=====================  =====  =======  ======
+7.1 Figures
+  The table below gives the model bench's figures before and after the
+  pedestal run and the cheaper block runs (``signoff sim
+  signoff/stillo.toml model --corner C``, 2026-12-23, one corner a run).
+  Before is commit d4da1d7, whose pedestal came from a transient of the DAC
+  alone. After is the present bench. Figures are from the model, with block
+  runs on the schematic DAC, switch and bias and the extracted comparator
+  core.
 
-The model's SNDR at bin 13 is within 0.3 dB of the budget of section 6.
-Near Nyquist, the switch's signal-dependent resistance at ss_cold takes it
-to 50.4 dB, as the plan foresaw (review finding R5). The codes of the model
-and the transistors differ by 1 LSB at each corner. The transistor codes
-sit 0.1 to 0.5 LSB above the model's, so inputs near a code edge come out
-one code apart, and the ramp's inputs lie up to 0.6 LSB below an edge. The
-pedestal of the DAC run was taken once more with the clock and strobe
-running (ff_hot) and moved by 2 uV, so the comparator's kickback is not the
-cause, and the rest has not been found.
+  ===================  ======  ======  =======  =======  ======  ======
+  Figure               tt      tt      ss_cold  ss_cold  ff_hot  ff_hot
+                       before  after   before   after    before  after
+  ===================  ======  ======  =======  =======  ======  ======
+  sndr_db, worst seed  58.01   57.98   57.95    58.03    58.06   58.11
+  sndr_nyquist_db      57.77   57.54   50.42    50.40    57.73   57.94
+  max_diff_lsb         1       0       1        1        1       0
+  mean_diff_lsb        0.33    0       0.33     0.33     0.33    0
+  dnl_max_lsb          0.50    0.56    0.62     0.56     0.56    0.44
+  inl_max_lsb          0.46    0.47    0.44     0.46     0.55    0.51
+  missing_codes        0       0       0        0        0       0
+  gain_top             0.467   0.467   0.468    0.468    0.466   0.466
+  pedestal_mv          -0.01   -0.139  0.08     0.024    -0.20   -0.314
+  vn_uv                98.7    98.7    102.8    102.8    98.3    98.3
+  wake_ns              130     130     157      157      118     118
+  ===================  ======  ======  =======  =======  ======  ======
 
-The model bench takes about 9 minutes of wall time at one corner with
-another two beside it, of which the transistor ramp (9.4 us) takes 6
-minutes and runs beside the block runs. Its CPU time is about 15 minutes:
-the ramp 6, the DAC and offset runs of the nominal case and five seeds 7.5,
-and the model runs 1.5. That is about twice the 8 minutes it was aimed at;
-the offset bench at 35 s a run and the DAC run at 35 s are the shares to
-cut.
+  The before column's mean_diff_lsb is worked from its printed ramp codes.
+  The offset run's trip points agree within its 9 uV bracket. The table
+  below gives them in mV for the nominal case and seeds 1 to 5, with 16
+  decisions on a 0.05 ns step before and 12 on a 0.2 ns step after.
 
+  ========  ==========  ===============================  ===============================
+  Corner    Run         nominal                          seeds 1 to 5
+  ========  ==========  ===============================  ===============================
+  tt        before      -0.0004                          1.625, 2.521, 3.699, -1.100, 1.766
+  tt        after       0.0030                           1.627, 2.523, 3.699, -1.102, 1.768
+  ss_cold   before      -0.0103                          1.726, 2.522, 3.699, -1.245, 1.884
+  ss_cold   after       -0.0117                          1.725, 2.515, 3.701, -1.250, 1.883
+  ff_hot    before      -0.0001                          1.497, 2.518, 3.715, -0.957, 1.661
+  ff_hot    after       -0.0042                          1.495, 2.514, 3.718, -0.952, 1.663
+  ========  ==========  ===============================  ===============================
+
+  The SNDR and linearity figures move by up to 0.2 dB and 0.1 LSB because
+  the seeds now share the nominal pedestal and the ramp's offsets moved by
+  a few uV, which shifts the codes near an edge. The model's SNDR at bin 13
+  is within 0.3 dB of the budget of section 6. Near Nyquist, the switch's
+  signal-dependent resistance at ss_cold takes it to 50.4 dB (review
+  finding E7).
+
+7.2 Pedestal of the boost edge
+  The DAC transient without a comparator gave a pedestal of -0.01 mV at tt,
+  and the transistor codes sat 0.1 to 0.5 LSB above the model's at every
+  corner. An earlier version of this section ruled the comparator's
+  kickback out on a rerun of that DAC deck with the clock and strobe
+  running, but the deck had no comparator in it, so the run could not show
+  it. With the biased comparator in place (model/pedestal.sp) the held
+  difference at the first decision is -141.5 uV at tt, +42.2 uV at ss_cold
+  and -312.1 uV at ff_hot. At tt it opens at -72 uV when the top plate
+  opens and drifts to -141 uV by the strobe while nbias settles from its
+  kick at the boost edge (0.279 V at 2.5 cycles, 0.2687 V at the strobe).
+  The same run with boost raised at the start, so that the bias has
+  settled before the top plate opens, holds -0.9 uV at tt and +37.9 uV at
+  ss_cold. At tt and ff_hot the pedestal is therefore the boost edge, whose
+  gate charge splits over the unequal top plate and ref hold, and at
+  ss_cold it is mostly the reset switches' own charge. From the first to
+  the tenth decision of a longer run at ss_cold with b9 held, the held
+  difference moves from 42.2 to 36.0 uV, so later decisions see about the
+  same pedestal.
+
+  With that pedestal the model matches the transistor codes at tt and
+  ff_hot (max_diff_lsb 0, mean 0). At ss_cold the transistor codes are
+  still 1 LSB above the model's on the first two conversions, whose inputs
+  lie 0.13 and 0.23 LSB under a code edge, so a shift of 0.13 to 0.34 LSB
+  (60 to 140 uV at the comparator input) remains unexplained there. The
+  pedestal's sign would need to be the opposite one to account for it.
+
+7.3 Simulation cost
+  The table below gives the CPU time of the model bench at each corner,
+  from ``/usr/bin/time -v`` around signoff sim and, after, from the
+  bench's own split of its child processes (2026-12-23). The machine was
+  shared with other simulations, which inflates every figure by an unknown
+  share. The before runs take about 6 minutes for the transistor ramp,
+  7.5 for the DAC and offset runs of the nominal case and five seeds, and
+  1.5 for the model runs.
+
+  ==========  ==========  ===============  ==================  ==========
+  Corner      Whole run,  Block runs       Transistor ramp     Model runs
+              before      after            after               after
+  ==========  ==========  ===============  ==================  ==========
+  tt          887 s       about 150 s      about 370 s         about 75 s
+  ss_cold     831 s       134 s            310 s               75 s
+  ff_hot      851 s       175 s            402 s               75 s
+  ==========  ==========  ===============  ==================  ==========
+
+  The DAC deck's operating point fell back to gmin stepping after 1000
+  failed iterations in each of its 16 analyses, about 1 s each, so
+  noopiter now takes it to gmin stepping at once and the deck runs in
+  about 4 s with the same weights. Its transient is gone. The pedestal run
+  (1 ns step, about 7 s) replaces it, once for the nominal case, and its
+  figure with a 0.5 ns step differs by 0.1 uV. The offset search ends after
+  12 decisions on a 0.4 ns step (about 11 s in place of 35 to 45 s). Its
+  trip points agree with the 0.2 ns runs within 0.3 uV at every corner
+  (nominal and seed 3), and with the 16-decision runs within the 9 uV
+  bracket. With 12 decisions on a 0.2 ns step, the offset bench's 30
+  samples at tt give offset_sigma 2.228 mV against 2.23 mV before
+  (``signoff sim signoff/stillo.toml offset --corner tt --samples 30``,
+  488 CPU seconds). The model's histogram ramp steps its input every 100 ns in
+  place of 20 ns, which leaves the ramp's histogram of seed 1 at tt unchanged
+  in DNL and moves its INL from 0.293 to 0.291 LSB.

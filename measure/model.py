@@ -336,8 +336,9 @@ def main():
                                         [f"+bin={SINE_BIN}", f"+points={POINTS}"]), POINTS)
             fast = last_codes(run_model(vvp, model_folder, f"nyquist_{seed}", dict(noisy, step_ns=1.0),
                                         "sine", [f"+bin={NYQUIST_BIN}", f"+points={POINTS}"]), POINTS)
-            # the ramp moves 1 LSB in 16 us, so its track error is nil at any step
-            ramp_rows = run_model(vvp, model_folder, f"ramp_{seed}", dict(noisy, step_ns=20.0), "ramp",
+            # The ramp moves 1 LSB in 16 us, so a 100 ns step holds the input
+            # 0.006 LSB late at worst, and the bus settles fully in each step.
+            ramp_rows = run_model(vvp, model_folder, f"ramp_{seed}", dict(noisy, step_ns=100.0), "ramp",
                                   ["+per_code=16"])
             dnl, inl, missing = spectrum.linearity(ramp_codes(ramp_rows))
             results.append({"seed": seed, "sndr_db": spectrum.sndr_db(sine, SINE_BIN),
