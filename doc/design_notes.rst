@@ -1025,9 +1025,10 @@ transistor code less the model code over these six conversions.
   pedestal run and the cheaper block runs (``signoff sim
   signoff/stillo.toml model --corner C``, 2026-12-23, one corner a run).
   Before is commit d4da1d7, whose pedestal came from a transient of the DAC
-  alone. After is the present bench. Figures are from the model, with block
-  runs on the schematic DAC, switch and bias and the extracted comparator
-  core.
+  alone. After is the present bench at tt, and at ss_cold and ff_hot the
+  same bench with the offset search on a 0.2 ns step and the histogram ramp
+  on a 20 ns step. Figures are from the model, with block runs on the
+  schematic DAC, switch and bias and the extracted comparator core.
 
   ===================  ======  ======  =======  =======  ======  ======
   Figure               tt      tt      ss_cold  ss_cold  ff_hot  ff_hot
@@ -1038,7 +1039,7 @@ transistor code less the model code over these six conversions.
   max_diff_lsb         1       0       1        1        1       0
   mean_diff_lsb        0.33    0       0.33     0.33     0.33    0
   dnl_max_lsb          0.50    0.56    0.62     0.56     0.56    0.44
-  inl_max_lsb          0.46    0.47    0.44     0.46     0.55    0.51
+  inl_max_lsb          0.46    0.46    0.44     0.46     0.55    0.51
   missing_codes        0       0       0        0        0       0
   gain_top             0.467   0.467   0.468    0.468    0.466   0.466
   pedestal_mv          -0.01   -0.139  0.08     0.024    -0.20   -0.314
@@ -1049,13 +1050,14 @@ transistor code less the model code over these six conversions.
   The before column's mean_diff_lsb is worked from its printed ramp codes.
   The offset run's trip points agree within its 9 uV bracket. The table
   below gives them in mV for the nominal case and seeds 1 to 5, with 16
-  decisions on a 0.05 ns step before and 12 on a 0.2 ns step after.
+  decisions on a 0.05 ns step before, and 12 after (0.4 ns step at tt,
+  0.2 ns at ss_cold and ff_hot).
 
   ========  ==========  ===============================  ===============================
   Corner    Run         nominal                          seeds 1 to 5
   ========  ==========  ===============================  ===============================
   tt        before      -0.0004                          1.625, 2.521, 3.699, -1.100, 1.766
-  tt        after       0.0030                           1.627, 2.523, 3.699, -1.102, 1.768
+  tt        after       0.0032                           1.627, 2.523, 3.700, -1.102, 1.768
   ss_cold   before      -0.0103                          1.726, 2.522, 3.699, -1.245, 1.884
   ss_cold   after       -0.0117                          1.725, 2.515, 3.701, -1.250, 1.883
   ff_hot    before      -0.0001                          1.497, 2.518, 3.715, -0.957, 1.661
@@ -1075,33 +1077,41 @@ transistor code less the model code over these six conversions.
   corner. An earlier version of this section ruled the comparator's
   kickback out on a rerun of that DAC deck with the clock and strobe
   running, but the deck had no comparator in it, so the run could not show
-  it. With the biased comparator in place (model/pedestal.sp) the held
-  difference at the first decision is -141.5 uV at tt, +42.2 uV at ss_cold
-  and -312.1 uV at ff_hot. At tt it opens at -72 uV when the top plate
-  opens and drifts to -141 uV by the strobe while nbias settles from its
-  kick at the boost edge (0.279 V at 2.5 cycles, 0.2687 V at the strobe).
-  The same run with boost raised at the start, so that the bias has
-  settled before the top plate opens, holds -0.9 uV at tt and +37.9 uV at
-  ss_cold. At tt and ff_hot the pedestal is therefore the boost edge, whose
-  gate charge splits over the unequal top plate and ref hold, and at
-  ss_cold it is mostly the reset switches' own charge. From the first to
-  the tenth decision of a longer run at ss_cold with b9 held, the held
-  difference moves from 42.2 to 36.0 uV, so later decisions see about the
-  same pedestal.
+  it. With the biased comparator in place (model/pedestal.sp, in the model
+  bench runs of 7.1) the held difference at the first decision is
+  -141.5 uV at tt, +42.2 uV at ss_cold and -312.1 uV at ff_hot.
+
+  The diagnostic runs below are variants of that deck, run by hand with
+  ngspice on the same corner headers and netlists (2026-12-23). At tt the
+  difference is -72 uV just after the top plate opens and drifts to
+  -141 uV by the strobe while nbias settles from its kick at the boost edge
+  (0.279 V at 2.5 cycles, 0.2687 V at the strobe). The same run with boost
+  raised at the start, so that the bias has settled before the top plate
+  opens, holds -0.9 uV at tt, +37.9 uV at ss_cold and -119.4 uV at ff_hot.
+  At tt the pedestal is therefore the boost edge, whose gate charge splits
+  over the unequal top plate and ref hold. At ff_hot the boost edge gives
+  -193 uV of it and the reset switches -119 uV, and at ss_cold it is
+  mostly the reset switches' own charge. From the first to the tenth decision of a longer run at
+  ss_cold with b9 held, the held difference moves from 42.2 to 36.0 uV, so
+  later decisions see about the same pedestal.
 
   With that pedestal the model matches the transistor codes at tt and
   ff_hot (max_diff_lsb 0, mean 0). At ss_cold the transistor codes are
   still 1 LSB above the model's on the first two conversions, whose inputs
-  lie 0.13 and 0.23 LSB under a code edge, so a shift of 0.13 to 0.34 LSB
-  (60 to 140 uV at the comparator input) remains unexplained there. The
-  pedestal's sign would need to be the opposite one to account for it.
+  lie 0.13 and 0.23 LSB under an ideal code edge. A shift of 0.13 to
+  0.34 LSB, or a held difference of -60 to -140 uV at the comparator
+  input, remains unexplained there, against the +42 uV that the run
+  measures.
 
 7.3 Simulation cost
   The table below gives the CPU time of the model bench at each corner,
   from ``/usr/bin/time -v`` around signoff sim and, after, from the
-  bench's own split of its child processes (2026-12-23). The machine was
-  shared with other simulations, which inflates every figure by an unknown
-  share. The before runs take about 6 minutes for the transistor ramp,
+  bench's own split of its child processes (2026-12-23). The tt run is of
+  the present bench, and the ss_cold and ff_hot runs are of the version of
+  7.1, whose offset and histogram steps cost about 20 s more. The machine
+  was shared with other simulations, which inflates every figure by an
+  unknown share, and the present bench's block and model runs take 174 s
+  at tt (489 CPU seconds in all, against 887). The before runs take about 6 minutes for the transistor ramp,
   7.5 for the DAC and offset runs of the nominal case and five seeds, and
   1.5 for the model runs.
 
@@ -1109,7 +1119,7 @@ transistor code less the model code over these six conversions.
   Corner      Whole run,  Block runs       Transistor ramp     Model runs
               before      after            after               after
   ==========  ==========  ===============  ==================  ==========
-  tt          887 s       about 150 s      about 370 s         about 75 s
+  tt          887 s       117 s            312 s               57 s
   ss_cold     831 s       134 s            310 s               75 s
   ff_hot      851 s       175 s            402 s               75 s
   ==========  ==========  ===============  ==================  ==========
@@ -1129,3 +1139,14 @@ transistor code less the model code over these six conversions.
   488 CPU seconds). The model's histogram ramp steps its input every 100 ns in
   place of 20 ns, which leaves the ramp's histogram of seed 1 at tt unchanged
   in DNL and moves its INL from 0.293 to 0.291 LSB.
+
+7.4 Planted fault
+  The model fault (tests/faults/dac_port_order.patch) names b7 before b8
+  in the DAC's port list, so the DAC run measures weight_8 as 0.0584 and
+  weight_7 as 0.1168, and the model converts with the 128-unit section on
+  bit 8. The present bench on a patched copy at tt (``signoff sim
+  signoff/stillo.toml model --corner tt``, 2026-12-23) gives sndr_db
+  15.18 against the 55 dB row, with 256 missing codes, in 447 CPU seconds,
+  of which the transistor ramp takes 275. It was not run at ss_cold or
+  ff_hot. The ramp's inputs keep bits 9 to 7 at 100, so model_match (0)
+  does not see the slip.
