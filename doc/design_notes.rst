@@ -1148,5 +1148,5 @@ transistor code less the model code over these six conversions.
   signoff/stillo.toml model --corner tt``, 2026-12-23) gives sndr_db
   15.18 against the 55 dB row, with 256 missing codes, in 447 CPU seconds,
   of which the transistor ramp takes 275. It was not run at ss_cold or
-  ff_hot. The ramp's inputs keep bits 9 to 7 at 100, so model_match (0)
-  does not see the slip.
+  ff_hot. The transistor ramp carries the same slip, so model_match (0)
+  cannot see it.
