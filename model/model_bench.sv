@@ -46,7 +46,8 @@ module model_bench;
   // Inputs
   // ------------------------------------------------------------------------
 
-  // delta bench ramp, in LSB, piecewise linear
+  // delta bench ramp, in LSB, piecewise linear, on the model's own time line,
+  // whose reset is released 2.5 us later than the bench's
   function automatic real delta_ramp(input real t);
     if (t < 3375.0) return 581.0;
     if (t < 8875.0) return 581.0 + (602.45 - 581.0) * (t - 3375.0) / 5500.0;

@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(xadc.sample) v(valid) v(delta) v(en)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 0.5n 9.4u
+tran 0.5n 6.4u 0 2n
 wrdata ramp.txt v(vin) v(xadc.sample) v(valid) v(delta) v(en)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
