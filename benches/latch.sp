@@ -23,7 +23,7 @@ Vcm   cm   0 {vcm}
 Vboost boost 0 {vdd}
 Vclk  clk  0 0
 Xbias vdda 0 vdda nbias bias
-Xrep  vdda 0 cm cm rep_p rep_m nbias boost vdda clk preamp
+Xrep  vdda 0 cm cm rep_p rep_m nbias boost 0 vdda clk preamp
 
 * inputs, sign alternating each strobe so that q switches on every decision
 * The pre-amplifier's output is seen as about 10 kOhm and 5 fF, so the

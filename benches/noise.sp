@@ -1,6 +1,6 @@
 * Stillo noise bench
 * ==========================================================================
-* noise.sp    Comparator input noise, boosted, at the decision common mode
+* noise.sp    Comparator input noise, boosted and at the window bias
 * ==========================================================================
 .include ../spice/preamp.sp
 .include ../spice/latch.sp
@@ -32,10 +32,17 @@
 * threshold at every corner, so regeneration has not yet taken over from
 * the input pair. The input pair's gm falls as xm and xp drop during
 * integration, which the estimate leaves out.
+*
+* Window bias. A second comparator (Xcmpw) has wbias high and boost low,
+* and its estimate is made in the same way from its own .noise run and
+* integrated gain. Its latch term takes the held latch of the boosted
+* level, whose input noise changes little with the few tens of mV between
+* the two output levels.
 
 Vdda  vdda 0 {vdd}
 Ven   en   0 {vdd}
 Vboost boost 0 {vdd}
+Vwbias wbias 0 {vdd}
 
 * clock and strobe
 * Both are low at the operating point, so the equalizer is off and the
@@ -52,8 +59,10 @@ Vcm   cm  0 {vcm}
 Vin   inp cm DC 0 AC 1 PWL(0 0 5n 0 6n {vtest})
 
 Xbias vdda 0 en nbias bias
-Xcmp  vdda 0 inp cm nbias boost en clk strobe q comparator
+Xcmp  vdda 0 inp cm nbias boost 0 en clk strobe q comparator
 Cq    q 0 5f
+Xcmpw vdda 0 inp cm nbias 0 wbias en clk strobe qw comparator
+Cqw   qw 0 5f
 
 * latch at the strobe edge
 * Xln's strobe is held high. Vlcm is set to the pre-amplifier's output
@@ -110,6 +119,11 @@ noise v(xcmp.outp,xcmp.outm) vin dec 20 1k 100g
 setplot previous
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 
+* pre-amplifier noise at the window bias
+noise v(xcmpw.outp,xcmpw.outm) vin dec 20 1k 100g
+setplot previous
+wrdata noise_wbias_spectrum.txt inoise_spectrum onoise_spectrum
+
 * latch noise
 * The held levels go into the record as constant columns, because an
 * operating point has no scale for wrdata.
@@ -125,9 +139,11 @@ wrdata latch_spectrum.txt inoise_spectrum pre_cm lcm lm lp xm xp
 
 * window, gain and latch integration time
 save v(xcmp.outp) v(xcmp.outm) v(xcmp.xpre.eq) v(strobe)
++    v(xcmpw.outp) v(xcmpw.outm) v(xcmpw.xpre.eq)
 +    v(lstb) v(xlat.xm) v(xlat.xp) v(xlat.lm) v(xlat.lp)
 tran 0.05n 125n
 wrdata noise_window.txt v(xcmp.outp) v(xcmp.outm) v(xcmp.xpre.eq) v(strobe)
++    v(xcmpw.outp) v(xcmpw.outm) v(xcmpw.xpre.eq)
 wrdata latch_window.txt v(lstb) v(xlat.xm) v(xlat.xp) v(xlat.lm) v(xlat.lp)
 .endc
 .end

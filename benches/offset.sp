@@ -35,7 +35,7 @@ Ctop  top 0 5.7p
 Vref  ref 0 {vcm}
 
 Xbias vdda 0 en nbias bias
-Xcmp  vdda 0 top ref nbias boost en clk strobe q comparator
+Xcmp  vdda 0 top ref nbias boost 0 en clk strobe q comparator
 Cq    q 0 5f
 
 .control

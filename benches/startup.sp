@@ -23,7 +23,7 @@ Vmeter vdda vdda_bias 0
 Xbias vdda_bias 0 en nbias bias
 
 * load, the pre-amplifier tail mirrors
-Xpre  vdda 0 cm cm outp outm nbias boost en clk preamp
+Xpre  vdda 0 cm cm outp outm nbias boost 0 en clk preamp
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@ import numpy as np
 import adc
 
 SPECTRUM = ["inoise_spectrum", "onoise_spectrum"]
-WINDOW = ["v(xcmp.outp)", "v(xcmp.outm)", "v(xcmp.xpre.eq)", "v(strobe)"]
+WINDOW = ["v(xcmp.outp)", "v(xcmp.outm)", "v(xcmp.xpre.eq)", "v(strobe)",
+          "v(xcmpw.outp)", "v(xcmpw.outm)", "v(xcmpw.xpre.eq)"]
 LATCH_SPECTRUM = ["inoise_spectrum", "pre_cm", "lcm", "lm", "lp", "xm", "xp"]
 LATCH_WINDOW = ["v(lstb)", "v(xlat.xm)", "v(xlat.xp)", "v(xlat.lm)", "v(xlat.lp)"]
 PERIOD_S = 62.5e-9
@@ -27,10 +28,10 @@ OPEN_V = 0.05
 CLOSE_V = 0.2
 
 
-def window(record, step):
+def window(record, step, comparator="xcmp"):
     """Decision window and integrated gain of the last full cycle."""
     time = record["time"]
-    strobe, equalize = record["v(strobe)"], record["v(xcmp.xpre.eq)"]
+    strobe, equalize = record["v(strobe)"], record[f"v({comparator}.xpre.eq)"]
     high = float(np.max(strobe))
     if high < 0.5 or np.max(equalize) < high / 2:
         raise adc.RecordError("strobe or equalize pulse missing")
@@ -44,10 +45,10 @@ def window(record, step):
     length = float(strobes[-1] - ends[-1])
     if not 0 < length < PERIOD_S:
         raise adc.RecordError(f"decision window of {length * 1e9:.1f} ns")
-    output = record["v(xcmp.outp)"] - record["v(xcmp.outm)"]
+    output = record[f"v({comparator}.outp)"] - record[f"v({comparator}.outm)"]
     gain = float(np.interp(strobes[-1], time, output)) / step
     if gain < 1:
-        raise adc.RecordError(f"integrated gain {gain:.3g}, below 1 or of the wrong sign")
+        raise adc.RecordError(f"integrated gain {gain:.3g} of {comparator}, below 1 or of the wrong sign")
     return length, gain
 
 
@@ -144,7 +145,7 @@ def estimate(spectrum, length, gain, latch_spectrum, latch_length):
 
     return {"vn_uv": 1e6 * float(np.hypot(settled, latch)),
             "vn_pre_uv": 1e6 * settled,
-            "vn_window_uv": 1e6 * windowed,
+            "vn_sinc_uv": 1e6 * windowed,
             "vn_latch_uv": 1e6 * latch,
             "latch_in_uv": 1e6 * latch_input,
             "latch_t_ns": 1e9 * latch_length,
@@ -155,6 +156,7 @@ def estimate(spectrum, length, gain, latch_spectrum, latch_length):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spectrum", default=None)
+    parser.add_argument("--wbias-spectrum", default=None)
     parser.add_argument("--window", default=None)
     parser.add_argument("--latch-spectrum", default=None)
     parser.add_argument("--latch-window", default=None)
@@ -163,6 +165,8 @@ def main():
     try:
         spectrum = adc.read_record(args.spectrum or adc.record_path("noise_spectrum.txt"),
                                    SPECTRUM, scale="frequency")
+        wbias_spectrum = adc.read_record(args.wbias_spectrum or adc.record_path("noise_wbias_spectrum.txt"),
+                                         SPECTRUM, scale="frequency")
         record = adc.read_record(args.window or adc.record_path("noise_window.txt"), WINDOW)
         latch_spectrum = adc.read_record(args.latch_spectrum or adc.record_path("latch_spectrum.txt"),
                                          LATCH_SPECTRUM, scale="frequency")
@@ -172,11 +176,18 @@ def main():
         balance(latch_spectrum)
         latch_length = integration(latch_record)
         figures = estimate(spectrum, length, gain, latch_spectrum, latch_length)
+
+        # window bias, with the latch term of the boosted level's held latch
+        length, gain = window(record, args.step, "xcmpw")
+        at_window = estimate(wbias_spectrum, length, gain, latch_spectrum, latch_length)
     except adc.RecordError as error:
         adc.fail(str(error))
-    for name in ("vn_uv", "vn_pre_uv", "vn_window_uv", "vn_latch_uv", "latch_in_uv",
+    for name in ("vn_uv", "vn_pre_uv", "vn_sinc_uv", "vn_latch_uv", "latch_in_uv",
                  "latch_t_ns", "gain_int", "window_ns"):
         adc.report(name, figures[name])
+    adc.report("vn_window_uv", at_window["vn_uv"])
+    adc.report("vn_window_pre_uv", at_window["vn_pre_uv"])
+    adc.report("gain_window", at_window["gain_int"])
 
 
 if __name__ == "__main__":

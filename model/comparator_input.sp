@@ -25,7 +25,7 @@ Vtop top 0 dc 0.6 ac 0
 Vref ref 0 dc 0.6 ac 0
 
 Xbias vdda 0 en nbias bias
-Xcmp  vdda 0 top ref nbias boost en clk strobe q comparator
+Xcmp  vdda 0 top ref nbias boost 0 en clk strobe q comparator
 Cq    q 0 5f
 
 .control

@@ -72,22 +72,38 @@ PREAMP = {
     "XMI6":  ("p", 0.6, 0.13, 1, "bstb", "boost", "vdda"),
     "XMI7":  ("n", 0.3, 0.13, 1, "bsta", "bstb",  "vss"),
     "XMI8":  ("p", 0.6, 0.13, 1, "bsta", "bstb",  "vdda"),
+    "XMI9":  ("n", 0.3, 0.13, 1, "wbb",  "wbias", "vss"),
+    "XMI10": ("p", 0.6, 0.13, 1, "wbb",  "wbias", "vdda"),
+    "XMI11": ("n", 0.3, 0.13, 1, "wba",  "wbb",   "vss"),
+    "XMI12": ("p", 0.6, 0.13, 1, "wba",  "wbb",   "vdda"),
+    "XMA1":  ("n", 0.6, 0.13, 1, "act",  "bstb",  "na1"),
+    "XMA2":  ("n", 0.6, 0.13, 1, "na1",  "wbb",   "vss"),
+    "XMA3":  ("p", 0.6, 0.13, 1, "act",  "bstb",  "vdda"),
+    "XMA4":  ("p", 0.6, 0.13, 1, "act",  "wbb",   "vdda"),
+    "XMA5":  ("n", 0.3, 0.13, 1, "actb", "act",   "vss"),
+    "XMA6":  ("p", 0.6, 0.13, 1, "actb", "act",   "vdda"),
     "XMG1":  ("n", 0.5, 0.13, 1, "ckx",  "clk",   "vss"),
-    "XMG2":  ("n", 0.5, 0.13, 1, "ckx",  "bstb",  "vss"),
+    "XMG2":  ("n", 0.5, 0.13, 1, "ckx",  "actb",  "vss"),
     "XMG2E": ("n", 0.5, 0.13, 1, "ckx",  "enb",   "vss"),
     "XMG4E": ("p", 1.5, 0.13, 1, "gp1",  "enb",   "vdda"),
-    "XMG4":  ("p", 1.5, 0.13, 1, "gp2",  "bstb",  "gp1"),
+    "XMG4":  ("p", 1.5, 0.13, 1, "gp2",  "actb",  "gp1"),
     "XMG3":  ("p", 1.5, 0.13, 1, "ckx",  "clk",   "gp2"),
     "XMG5":  ("n", 0.5, 0.13, 1, "ck",   "ckx",   "vss"),
     "XMG6":  ("p", 1.0, 0.13, 1, "ck",   "ckx",   "vdda"),
-    "XMG7":  ("n", 0.3, 0.13, 1, "ckd",  "ckrc",  "vss"),
-    "XMG8":  ("p", 0.6, 0.13, 1, "ckd",  "ckrc",  "vdda"),
+    "XMK1":  ("p", 0.6, 0.13, 1, "ckn",  "ck",    "vdda"),
+    "XMK2":  ("n", 0.3, 4.0,  1, "ckn",  "ck",    "vss"),
+    "XMKC":  ("n", 3.0, 3.0,  1, "vss",  "ckn",   "vss"),
+    "XMG7":  ("n", 0.3, 0.13, 1, "ckr",  "ckn",   "vss"),
+    "XMG8":  ("p", 0.6, 0.13, 1, "ckr",  "ckn",   "vdda"),
+    "XMG15": ("n", 0.3, 0.13, 1, "ckd",  "ckr",   "vss"),
+    "XMG16": ("p", 0.6, 0.13, 1, "ckd",  "ckr",   "vdda"),
     "XMG9":  ("n", 1.0, 0.13, 1, "eqn",  "ck",    "gn2"),
     "XMG10": ("n", 1.0, 0.13, 1, "gn2",  "ckd",   "vss"),
     "XMG11": ("p", 1.0, 0.13, 1, "eqn",  "ck",    "vdda"),
     "XMG12": ("p", 1.0, 0.13, 1, "eqn",  "ckd",   "vdda"),
     "XMG13": ("n", 1.0, 0.13, 1, "eq",   "eqn",   "vss"),
     "XMG14": ("p", 2.0, 0.13, 1, "eq",   "eqn",   "vdda"),
+    "XMT0":  ("n", 0.5, 8.0,  1, "tail", "nbias", "vss"),
     "XMT1":  ("n", 2.0, 2.0,  1, "tl",   "nbias", "vss"),
     "XM7":   ("n", 0.6, 1.0,  1, "outp", "outp",  "vss"),
     "XM8":   ("n", 0.6, 1.0,  1, "outm", "outm",  "vss"),
@@ -97,10 +113,13 @@ PREAMP = {
     "XMO2":  ("p", 0.3, 0.13, 1, "o1p",  "ena",   "vdda"),
 }
 
-# XMT2 is m=24 in the netlist, drawn as 24 devices
+# XMT2 is m=24 and XMT3 m=5 in the netlist, drawn as single devices
 TAIL_UNITS = 24
+WINDOW_UNITS = 5
 for index in range(TAIL_UNITS):
     PREAMP[f"XMT2_{index}"] = ("n", 2.0, 2.0, 1, "tb", "nbias", "vss")
+for index in range(WINDOW_UNITS):
+    PREAMP[f"XMT3_{index}"] = ("n", 2.0, 2.0, 1, "tw", "nbias", "vss")
 
 # matched units, split from one netlist device each
 for index in range(INPUT_UNITS):
@@ -116,7 +135,8 @@ for index in range(LOAD_UNITS):
 # the right carries the nets of its left twin exchanged.
 SWITCH_UNITS = 2      # first-stage equalize NMOS units in each half
 for half, (first, second) in enumerate((("o1m", "o1p"), ("o1p", "o1m"))):
-    PREAMP[f"XMS1_{half}"] = ("n", 1.0, 0.13, 1, "tail", "ena", "tl")
+    PREAMP[f"XMS1_{half}"] = ("n", 1.0, 0.13, 1, "tail", "act", "tl")
+    PREAMP[f"XMS3_{half}"] = ("n", 1.0, 0.13, 1, "tail", "wba", "tw")
     PREAMP[f"XMS2_{half}"] = ("n", 2.0, 0.13, 1, "tail", "bsta", "tb")
     for unit in range(SWITCH_UNITS):
         index = half * SWITCH_UNITS + unit
@@ -133,8 +153,6 @@ for index in range(2):
     PREAMP[f"XM6_{index}"] = ("p", 1.5, 1.0, 1, "outm", "o1p", "vdda")
 
 PREAMP_PASSIVES = {
-    "XRD":  ("rppd", 0.5, 62.0,  "ck",   "ckrc"),
-    "XCD":  ("cmim", 10.0, 10.0, "ckrc", "vss"),
     "XCC1": ("cmim", 3.0, 3.0,   "o1m",  "outp"),
     "XCC2": ("cmim", 3.0, 3.0,   "o1p",  "outm"),
 }
@@ -265,19 +283,6 @@ class Block:
         self.stack(x + 0.5, y + 0.5, 1, 2)
         return x + 1.0, y + 1.0, [(x + 0.5, y + 0.5, net)]
 
-    # ---- poly resistor, laid along the row --------------------------------
-    def rppd(self, x, y, spec):
-        _, w, l, first, second = spec
-        params = {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}
-        variant, trans = self.pcell("rppd", params, x + l + 0.61, y + 0.18, 90)
-        ends = sorted(self.shapes_of(variant, trans, "Metal1"))
-        pins = []
-        for box, net in zip(ends, (first, second)):
-            center_x, center_y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
-            self.stack(center_x, center_y, 1, 2)
-            pins.append((center_x, center_y, net))
-        return x + l + 1.22, y + 0.9, pins
-
     # ---- MIM capacitor, top plate first -----------------------------------
     def cmim(self, x, y, spec, flip=False):
         _, w, l, top_net, bottom_net = spec
@@ -308,7 +313,7 @@ class Block:
             elif kind == "flipcmim":
                 right, height, found = self.cmim(x, 0.0, spec, flip=True)
             else:
-                draw = {"mos": self.mos, "tap": self.tap, "rppd": self.rppd, "cmim": self.cmim}[kind]
+                draw = {"mos": self.mos, "tap": self.tap, "cmim": self.cmim}[kind]
                 right, height, found = draw(x, 0.0, spec)
             pins += found
             top = max(top, height)
@@ -496,38 +501,38 @@ def draw_preamp():
     switches_left = [f"XME1_{unit}" for unit in range(SWITCH_UNITS)]
     switches_right = [f"XME1_{SWITCH_UNITS + unit}" for unit in range(SWITCH_UNITS)]
 
-    # delay resistor and capacitor
-    block.row([("rppd", PREAMP_PASSIVES["XRD"]), ("cmim", PREAMP_PASSIVES["XCD"])])
-
     # equalize generator and logic buffers
     block.row(with_taps("p", [
-        mos_items(PREAMP, ["XMI2", "XMI4", "XMI6", "XMI8"]),
-        mos_items(PREAMP, ["XMG4E", "XMG4", "XMG3", "XMG6"]),
-        mos_items(PREAMP, ["XMG8", "XMG11", "XMG12", "XMG14"])]), wells=True)
+        mos_items(PREAMP, ["XMI2", "XMI4", "XMI6", "XMI8", "XMI10", "XMI12"]),
+        mos_items(PREAMP, ["XMA3", "XMA4", "XMA6", "XMG4E", "XMG4", "XMG3", "XMG6"]),
+        mos_items(PREAMP, ["XMK1", "XMG8", "XMG16", "XMG11", "XMG12", "XMG14"])]), wells=True)
     block.row(with_taps("n", [
-        mos_items(PREAMP, ["XMI1", "XMI3", "XMI5", "XMI7"]),
-        mos_items(PREAMP, ["XMG1", "XMG2", "XMG2E", "XMG5"]),
-        mos_items(PREAMP, ["XMG7", "XMG9", "XMG10", "XMG13"])]))
+        mos_items(PREAMP, ["XMI1", "XMI3", "XMI5", "XMI7", "XMI9", "XMI11"]),
+        mos_items(PREAMP, ["XMA1", "XMA2", "XMA5", "XMG1", "XMG2", "XMG2E", "XMG5"]),
+        mos_items(PREAMP, ["XMK2", "XMKC"]),
+        mos_items(PREAMP, ["XMG7", "XMG15", "XMG9", "XMG10", "XMG13"])]))
 
-    # tail mirror, XMT1 in the middle
+    # tail mirror, XMT1 and the window units in the middle
     tails = [f"XMT2_{index}" for index in range(TAIL_UNITS)]
+    windows = [f"XMT3_{index}" for index in range(WINDOW_UNITS)]
     half = TAIL_UNITS // 2
     groups = [tails[index:index + 4] for index in range(0, half, 4)]
-    groups[-1] = groups[-1] + ["XMT1"]
+    groups.append(windows[:2] + ["XMT1"] + windows[2:])
     groups += [tails[index:index + 4] for index in range(half, TAIL_UNITS, 4)]
+    groups.append(["XMT0"])
     block.row(with_taps("n", [mos_items(PREAMP, group) for group in groups]))
 
     # first stage and second-stage loads
     block.row(mirrored(
-        [("tap", "n")] + mos_items(PREAMP, ["XMS1_0", "XMS2_0"]) + [("tap", "n"), input_dummy]
+        [("tap", "n")] + mos_items(PREAMP, ["XMS1_0", "XMS3_0", "XMS2_0"]) + [("tap", "n"), input_dummy]
         + mos_items(PREAMP, pair_left + switches_left) + [("tap", "n")]
         + mos_items(PREAMP, ["XM7", "XM7X", "XME2_0"]),
-        [("tap", "n")] + mos_items(PREAMP, ["XMS1_1", "XMS2_1"]) + [("tap", "n"), input_dummy]
+        [("tap", "n")] + mos_items(PREAMP, ["XMS1_1", "XMS3_1", "XMS2_1"]) + [("tap", "n"), input_dummy]
         + mos_items(PREAMP, pair_right + switches_right) + [("tap", "n")]
         + mos_items(PREAMP, ["XM8", "XM8X", "XME2_1"]),
         [("tap", "n"), ("tap", "n")]),
         order=["vss", "o1m", "vss", "o1p", "vss", "outp", "vss", "outm", "vss", "inp", "inm", "vss",
-               "tail", "vss", "eq", "vss", "ena", "bsta", "tl", "tb"])
+               "tail", "vss", "eq", "vss", "act", "wba", "bsta", "tl", "tw", "tb"])
 
     # first-stage loads and second stage
     block.row(mirrored(
@@ -544,7 +549,7 @@ def draw_preamp():
     block.row(mirrored([("cmim", PREAMP_PASSIVES["XCC1"])], [("cmim", PREAMP_PASSIVES["XCC2"])]))
     # The eq and eqn trunks both cross the NMOS row, so neither can take the
     # axis. They sit half a trunk pitch to either side of it.
-    block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "en", "clk", "eq"],
+    block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "wbias", "en", "clk", "eq"],
                  pairs=[("o1m", "o1p"), ("outp", "outm")], beside={"eq": -TRUNK / 2, "eqn": TRUNK / 2})
     return block
 
