@@ -92,7 +92,7 @@ PREAMP = {
     "XMG6":  ("p", 1.0, 0.13, 1, "ck",   "ckx",   "vdda"),
     "XMK1":  ("p", 0.6, 0.13, 1, "ckn",  "ck",    "vdda"),
     "XMK2":  ("n", 0.3, 4.0,  1, "ckn",  "ck",    "vss"),
-    "XMKC":  ("n", 3.0, 3.0,  1, "vss",  "ckn",   "vss"),
+    "XMKC":  ("n", 2.3, 2.3,  1, "vss",  "ckn",   "vss"),
     "XMG7":  ("n", 0.3, 0.13, 1, "ckr",  "ckn",   "vss"),
     "XMG8":  ("p", 0.6, 0.13, 1, "ckr",  "ckn",   "vdda"),
     "XMG15": ("n", 0.3, 0.13, 1, "ckd",  "ckr",   "vss"),
@@ -352,7 +352,7 @@ class Block:
             trunks[net] = snap(width / 2 + offset)
 
         for first, second in pairs:
-            if len(rows_of.get(first, ())) < 2:
+            if len(rows_of.get(first, ())) < 2 or first in trunks:
                 continue
             axis = (sum(xs_of[first]) / len(xs_of[first]) + sum(xs_of[second]) / len(xs_of[second])) / 2
             xs = sorted(xs_of[first])
@@ -548,9 +548,14 @@ def draw_preamp():
 
     block.row(mirrored([("cmim", PREAMP_PASSIVES["XCC1"])], [("cmim", PREAMP_PASSIVES["XCC2"])]))
     # The eq and eqn trunks both cross the NMOS row, so neither can take the
-    # axis. They sit half a trunk pitch to either side of it.
+    # axis. They sit half a trunk pitch to either side of it, each nearer one
+    # net of a pair, so the pairs are held further out behind a vss and a vdda
+    # shield. o1m and o1p left next to eq and eqn took 0.6 fF more from eqn on
+    # o1p, and the equalize edge then lost recovery.
     block.finish(["vdda", "vss", "inp", "inm", "outp", "outm", "nbias", "boost", "wbias", "en", "clk", "eq"],
-                 pairs=[("o1m", "o1p"), ("outp", "outm")], beside={"eq": -TRUNK / 2, "eqn": TRUNK / 2})
+                 pairs=[("o1m", "o1p"), ("outp", "outm")],
+                 beside={"eq": -TRUNK / 2, "eqn": TRUNK / 2, "vss": -0.9, "vdda": 0.9,
+                         "outp": -1.6, "outm": 1.6, "o1m": -3.0, "o1p": 3.0})
     return block
 
 

@@ -39,13 +39,12 @@ XMG5  ck    ckx   vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 XMG6  ck    ckx   vdda vdda sg13_lv_pmos w=1u   l=0.13u
 
 * delay, MOS only
-* ckn falls through a starved 4u-long NMOS into a 3u by 3u gate capacitor,
-* so the width follows the MOS corner alone (4.5 to 10.5 ns from ff, -40 C,
-* 1.32 V to ss, 85 C, 1.08 V). The poly and MIM delay it replaces moved with
-* the passive corner as well.
+* ckn falls through a starved 4u-long NMOS into a gate capacitor, so the
+* width follows the MOS corner alone. The poly and MIM delay it replaces
+* moved with the passive corner as well.
 XMK1  ckn   ck    vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 XMK2  ckn   ck    vss  vss  sg13_lv_nmos w=0.3u l=4u
-XMKC  vss   ckn   vss  vss  sg13_lv_nmos w=3u   l=3u     $ about 50 fF
+XMKC  vss   ckn   vss  vss  sg13_lv_nmos w=2.3u l=2.3u   $ about 25 fF, and 14 fF of wiring
 XMG7  ckr   ckn   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XMG8  ckr   ckn   vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 XMG15 ckd   ckr   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
