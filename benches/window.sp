@@ -22,7 +22,7 @@ Rclk  clk_src clk 50
 * at 3.5, 4.5 and 5.5, and boost ends the trial at edge 6. The comparator
 * is idle in between. Trial 0 has no input and shows the common-mode kick.
 * Boost is held for the first four cycles, because the operating point
-* with the tail off was not found at ss_cold.
+* with the tail off was not found at ss_cold before the idle trickle.
 Vwbias wbias 0 PWL(
 + 0 0
 + {(8+2)*cy} 0 {(8+2)*cy+1n} {vdd} {(8+handover)*cy} {vdd} {(8+handover)*cy+1n} 0
@@ -119,7 +119,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(q) v(top) v(ref) v(wbias) v(boost)
-tran 0.1n 3u
+* The largest step is 1 ns, because the run stopped on a clock edge with the
+* comparator idle (timestep too small) with the default.
+tran 0.1n 3u 0 1n
 wrdata window.txt v(q) v(top) v(ref) v(wbias) v(boost)
 .endc
 .end
