@@ -187,6 +187,7 @@ def main():
         adc.report(name, figures[name])
     adc.report("vn_window_uv", at_window["vn_uv"])
     adc.report("vn_window_pre_uv", at_window["vn_pre_uv"])
+    adc.report("vn_window_sinc_uv", at_window["vn_sinc_uv"])
     adc.report("gain_window", at_window["gain_int"])
 
 

@@ -113,9 +113,9 @@ PREAMP = {
     "XMO2":  ("p", 0.3, 0.13, 1, "o1p",  "ena",   "vdda"),
 }
 
-# XMT2 is m=24 and XMT3 m=5 in the netlist, drawn as single devices
+# XMT2 is m=24 and XMT3 m=9 in the netlist, drawn as single devices
 TAIL_UNITS = 24
-WINDOW_UNITS = 5
+WINDOW_UNITS = 9
 for index in range(TAIL_UNITS):
     PREAMP[f"XMT2_{index}"] = ("n", 2.0, 2.0, 1, "tb", "nbias", "vss")
 for index in range(WINDOW_UNITS):
@@ -517,7 +517,7 @@ def draw_preamp():
     windows = [f"XMT3_{index}" for index in range(WINDOW_UNITS)]
     half = TAIL_UNITS // 2
     groups = [tails[index:index + 4] for index in range(0, half, 4)]
-    groups.append(windows[:2] + ["XMT1"] + windows[2:])
+    groups.append(windows[:WINDOW_UNITS // 2] + ["XMT1"] + windows[WINDOW_UNITS // 2:])
     groups += [tails[index:index + 4] for index in range(half, TAIL_UNITS, 4)]
     groups.append(["XMT0"])
     block.row(with_taps("n", [mos_items(PREAMP, group) for group in groups]))
