@@ -75,29 +75,29 @@ Rstb  stb_src strobe 50
 * inputs
 * Both holds are 5.8 pF, as the top plate, so a kick of the common mode
 * leaves no difference. The DAC step reaches top through half of its hold,
-* and the drive is scaled by 2.04 for the comparator's own input load.
+* and the drive is scaled by 2.12 for the comparator's own input load.
 Vdrv  drv 0 PWL(
 + 0 0
 + {(8+3)*cy+1n} 0 {(8+3)*cy+2n} 0
 + {(8+4)*cy+1n} 0 {(8+4)*cy+2n} 0
 + {(8+5)*cy+1n} 0 {(8+5)*cy+2n} 0
 + {(8+6)*cy+1n} 0 {(8+6)*cy+2n} 0
-+ {(16+3)*cy+1n} 0 {(16+3)*cy+2n} {2.04*lsb}
-+ {(16+4)*cy+1n} {2.04*lsb} {(16+4)*cy+2n} {-2.04*lsb}
-+ {(16+5)*cy+1n} {-2.04*lsb} {(16+5)*cy+2n} {2.04*lsb}
-+ {(16+6)*cy+1n} {2.04*lsb} {(16+6)*cy+2n} 0
-+ {(24+3)*cy+1n} 0 {(24+3)*cy+2n} {-2.04*lsb}
-+ {(24+4)*cy+1n} {-2.04*lsb} {(24+4)*cy+2n} {2.04*lsb}
-+ {(24+5)*cy+1n} {2.04*lsb} {(24+5)*cy+2n} {-2.04*lsb}
-+ {(24+6)*cy+1n} {-2.04*lsb} {(24+6)*cy+2n} 0
-+ {(32+3)*cy+1n} 0 {(32+3)*cy+2n} {2.04*lsb}
-+ {(32+4)*cy+1n} {2.04*lsb} {(32+4)*cy+2n} {2.04*big}
-+ {(32+5)*cy+1n} {2.04*big} {(32+5)*cy+2n} {-2.04*lsb}
-+ {(32+6)*cy+1n} {-2.04*lsb} {(32+6)*cy+2n} 0
-+ {(40+3)*cy+1n} 0 {(40+3)*cy+2n} {-2.04*lsb}
-+ {(40+4)*cy+1n} {-2.04*lsb} {(40+4)*cy+2n} {-2.04*big}
-+ {(40+5)*cy+1n} {-2.04*big} {(40+5)*cy+2n} {2.04*lsb}
-+ {(40+6)*cy+1n} {2.04*lsb} {(40+6)*cy+2n} 0)
++ {(16+3)*cy+1n} 0 {(16+3)*cy+2n} {2.12*lsb}
++ {(16+4)*cy+1n} {2.12*lsb} {(16+4)*cy+2n} {-2.12*lsb}
++ {(16+5)*cy+1n} {-2.12*lsb} {(16+5)*cy+2n} {2.12*lsb}
++ {(16+6)*cy+1n} {2.12*lsb} {(16+6)*cy+2n} 0
++ {(24+3)*cy+1n} 0 {(24+3)*cy+2n} {-2.12*lsb}
++ {(24+4)*cy+1n} {-2.12*lsb} {(24+4)*cy+2n} {2.12*lsb}
++ {(24+5)*cy+1n} {2.12*lsb} {(24+5)*cy+2n} {-2.12*lsb}
++ {(24+6)*cy+1n} {-2.12*lsb} {(24+6)*cy+2n} 0
++ {(32+3)*cy+1n} 0 {(32+3)*cy+2n} {2.12*lsb}
++ {(32+4)*cy+1n} {2.12*lsb} {(32+4)*cy+2n} {2.12*big}
++ {(32+5)*cy+1n} {2.12*big} {(32+5)*cy+2n} {-2.12*lsb}
++ {(32+6)*cy+1n} {-2.12*lsb} {(32+6)*cy+2n} 0
++ {(40+3)*cy+1n} 0 {(40+3)*cy+2n} {-2.12*lsb}
++ {(40+4)*cy+1n} {-2.12*lsb} {(40+4)*cy+2n} {-2.12*big}
++ {(40+5)*cy+1n} {-2.12*big} {(40+5)*cy+2n} {2.12*lsb}
++ {(40+6)*cy+1n} {2.12*lsb} {(40+6)*cy+2n} 0)
 Ctd   drv top 2.9p
 Ctg   top 0   2.9p
 Crg   ref 0   5.8p
