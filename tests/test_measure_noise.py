@@ -13,6 +13,8 @@ GAIN = 20.0
 CORNER_HZ = 10e6
 
 LATCH_DENSITY = 30e-9
+WINDOW_DENSITY = 45e-9
+WINDOW_GAIN = 12.0
 VDD = 1.2
 LEVEL = 0.35
 STROBES = (51.75e-9, 114.25e-9)
@@ -20,24 +22,35 @@ OPEN_NS = 0.15
 CLOSE_NS = 0.7
 
 
-def spectrum_record(name, top_hz=100e9):
+def spectrum_record(name, top_hz=100e9, density=DENSITY, gain=GAIN):
     """Flat input density, output through one pole at CORNER_HZ."""
     frequency = np.logspace(3, math.log10(top_hz), 1 + 100 * round(math.log10(top_hz) - 3))
-    output = GAIN * DENSITY / np.sqrt(1 + (frequency / CORNER_HZ) ** 2)
+    output = gain * density / np.sqrt(1 + (frequency / CORNER_HZ) ** 2)
     return write(name, ("frequency", frequency),
-                 {"inoise_spectrum": np.full_like(frequency, DENSITY), "onoise_spectrum": output})
+                 {"inoise_spectrum": np.full_like(frequency, density), "onoise_spectrum": output})
 
 
-def window_record(name, sign=1):
+def wbias_spectrum_record(name, top_hz=100e9):
+    return spectrum_record(name, top_hz, WINDOW_DENSITY, WINDOW_GAIN)
+
+
+def window_record(name, sign=1, window_sign=1):
     """Two cycles: equalize falls at 30 and 90 ns, strobe rises at 51.75
-    and 114.25 ns, and the output difference is GAIN times 1 mV."""
+    and 114.25 ns, and the output difference is GAIN times 1 mV, or
+    WINDOW_GAIN times 1 mV at the window bias, where the equalize pulse of
+    the last cycle ends 2 ns later."""
     time = np.arange(0, 125e-9, 0.05e-9)
     equalize = np.where(((time > 20e-9) & (time < 30e-9)) | ((time > 82.5e-9) & (time < 90e-9)), 1.2, 0)
+    window_equalize = np.where(((time > 20e-9) & (time < 30e-9)) | ((time > 82.5e-9) & (time < 92e-9)), 1.2, 0)
     strobe = np.where(((time > 51.75e-9) & (time < 81e-9)) | (time > 114.25e-9), 1.2, 0)
     half = sign * GAIN * 1e-3 / 2
+    window_half = window_sign * WINDOW_GAIN * 1e-3 / 2
     return write(name, ("time", time),
                  {"v(xcmp.outp)": 0.4 + half + 0 * time, "v(xcmp.outm)": 0.4 - half + 0 * time,
-                  "v(xcmp.xpre.eq)": equalize, "v(strobe)": strobe})
+                  "v(xcmp.xpre.eq)": equalize, "v(strobe)": strobe,
+                  "v(xcmpw.outp)": 0.38 + window_half + 0 * time,
+                  "v(xcmpw.outm)": 0.38 - window_half + 0 * time,
+                  "v(xcmpw.xpre.eq)": window_equalize})
 
 
 def latch_spectrum_record(name, top_hz=100e9, lm=VDD, lp=VDD, xm=VDD - 0.05, xp=VDD - 0.05, lcm=LEVEL):
@@ -70,12 +83,13 @@ def latch_window_record(name, delays=(0, 0), sign=1, ends=(0, VDD)):
                   "v(xlat.lm)": lm, "v(xlat.lp)": lp})
 
 
-def run_noise(latch_spectrum=None, latch_window=None, spectrum=None, window=None):
+def run_noise(latch_spectrum=None, latch_window=None, spectrum=None, window=None, wbias_spectrum=None):
     spectrum = spectrum or spectrum_record("noise_spectrum.txt")
+    wbias_spectrum = wbias_spectrum or wbias_spectrum_record("noise_wbias_spectrum.txt")
     window = window or window_record("noise_window.txt")
     latch_spectrum = latch_spectrum or latch_spectrum_record("latch_spectrum.txt")
     latch_window = latch_window or latch_window_record("latch_window.txt")
-    return run("noise.py", "--spectrum", spectrum, "--window", window,
+    return run("noise.py", "--spectrum", spectrum, "--wbias-spectrum", wbias_spectrum, "--window", window,
                "--latch-spectrum", latch_spectrum, "--latch-window", latch_window)
 
 
@@ -88,11 +102,20 @@ def test_known_answer():
     assert figures["gain_int"] == pytest.approx(GAIN, rel=1e-3)
     assert figures["window_ns"] == pytest.approx(114.25 - 90, abs=0.1)
     assert figures["vn_pre_uv"] == pytest.approx(1e6 * settled, rel=0.02)
-    assert figures["vn_window_uv"] == pytest.approx(1e6 * DENSITY / math.sqrt(2 * 24.25e-9), rel=0.03)
+    assert figures["vn_sinc_uv"] == pytest.approx(1e6 * DENSITY / math.sqrt(2 * 24.25e-9), rel=0.03)
     assert figures["latch_t_ns"] == pytest.approx(CLOSE_NS - OPEN_NS, abs=0.01)
     assert figures["latch_in_uv"] == pytest.approx(1e6 * latch_input, rel=0.02)
     assert figures["vn_latch_uv"] == pytest.approx(1e6 * latch_input / GAIN, rel=0.02)
     assert figures["vn_uv"] == pytest.approx(1e6 * math.hypot(settled, latch_input / GAIN), rel=0.02)
+
+    # window bias: its own spectrum, gain and decision window, the same latch
+    window_settled = WINDOW_DENSITY * math.sqrt(math.pi / 2 * CORNER_HZ)
+    assert figures["gain_window"] == pytest.approx(WINDOW_GAIN, rel=1e-3)
+    assert figures["vn_window_pre_uv"] == pytest.approx(1e6 * window_settled, rel=0.02)
+    assert figures["vn_window_sinc_uv"] == pytest.approx(1e6 * WINDOW_DENSITY / math.sqrt(2 * 22.25e-9),
+                                                         rel=0.03)
+    assert figures["vn_window_uv"] == pytest.approx(
+        1e6 * math.hypot(window_settled, latch_input / WINDOW_GAIN), rel=0.02)
 
 
 @pytest.mark.parametrize("delays", [(0.3, 0), (0, 0.3)])
@@ -128,6 +151,10 @@ def test_latch_off_its_hold_fails(levels):
 def test_swapped_outputs_fail():
     window = window_record("noise_window_swapped.txt", sign=-1)
     assert run_noise(window=window)[1] != 0
+    window = window_record("noise_window_wbias_swapped.txt", window_sign=-1)
+    figures, code = run_noise(window=window)
+    assert code != 0
+    assert "vn_window_uv" not in figures
 
 
 def test_bad_records_fail():
@@ -138,6 +165,8 @@ def test_bad_records_fail():
     assert run_noise(spectrum=spectrum_record("noise_spectrum_short.txt", top_hz=1e9))[1] != 0
     assert run_noise(latch_spectrum=latch_spectrum_record("latch_spectrum_short.txt", top_hz=1e9))[1] != 0
     assert run_noise(spectrum=CASES / "noise_missing.txt")[1] != 0
+    assert run_noise(wbias_spectrum=CASES / "noise_wbias_missing.txt")[1] != 0
+    assert run_noise(wbias_spectrum=wbias_spectrum_record("noise_wbias_short.txt", top_hz=1e9))[1] != 0
     assert run_noise(latch_spectrum=CASES / "latch_missing.txt")[1] != 0
     assert run_noise(latch_window=CASES / "latch_window_missing.txt")[1] != 0
     assert run_noise(spectrum=garble("noise_spectrum_garbled.txt", spectrum))[1] != 0
