@@ -92,7 +92,7 @@ PREAMP = {
     "XMG6":  ("p", 1.0, 0.13, 1, "ck",   "ckx",   "vdda"),
     "XMK1":  ("p", 0.6, 0.13, 1, "ckn",  "ck",    "vdda"),
     "XMK2":  ("n", 0.3, 4.0,  1, "ckn",  "ck",    "vss"),
-    "XMKC":  ("n", 2.3, 2.3,  1, "vss",  "ckn",   "vss"),
+    "XMKC":  ("n", 2.4, 2.4,  1, "vss",  "ckn",   "vss"),
     "XMG7":  ("n", 0.3, 0.13, 1, "ckr",  "ckn",   "vss"),
     "XMG8":  ("p", 0.6, 0.13, 1, "ckr",  "ckn",   "vdda"),
     "XMG15": ("n", 0.3, 0.13, 1, "ckd",  "ckr",   "vss"),

@@ -44,7 +44,7 @@ XMG6  ck    ckx   vdda vdda sg13_lv_pmos w=1u   l=0.13u
 * moved with the passive corner as well.
 XMK1  ckn   ck    vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 XMK2  ckn   ck    vss  vss  sg13_lv_nmos w=0.3u l=4u
-XMKC  vss   ckn   vss  vss  sg13_lv_nmos w=2.3u l=2.3u   $ about 25 fF, and 14 fF of wiring
+XMKC  vss   ckn   vss  vss  sg13_lv_nmos w=2.4u l=2.4u   $ about 27 fF, and 12 fF of wiring
 XMG7  ckr   ckn   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 XMG8  ckr   ckn   vdda vdda sg13_lv_pmos w=0.6u l=0.13u
 XMG15 ckd   ckr   vss  vss  sg13_lv_nmos w=0.3u l=0.13u
