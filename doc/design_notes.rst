@@ -428,6 +428,125 @@ its cause and fix.
   (STA-0441) because the generated clock is defined on that port, so strobe
   is the one output without one.
 
+1.32 Delta energy with decisions of equal cost
+  The delta-energy stretch row read 0.761 to 0.764 against 0.70, because
+  every decision was boosted and the low bias ran for all 16 cycles. The
+  pre-amplifier now has three states. With boost high it runs on 25 tail
+  units as before, with wbias high and boost low on 10 units (XMT1 and the
+  nine XMT3), and with neither high it is idle. The equalize generator runs
+  in both deciding states. Idle, only XMT0 (0.5u by 8u, about a sixteenth
+  of a unit) stays on, so the first stage stays biased and no node floats.
+  Its 0.15 to 0.30 uA replaces the 0.71 to 1.80 uA of the low bias. The
+  table below gives the preamp bench (signoff sim, extracted core,
+  2026-12-23).
+
+  ==================  ========  ========  ========
+  Figure              tt        ss_cold   ff_hot
+  ==================  ========  ========  ========
+  i_boost_ua          35.5      22.3      51.8
+  i_window_ua         17.1      11.3      24.7
+  i_low_ua            0.197     0.148     0.298
+  i_off_na            7.5       4.9       56.3
+  gain_int            26.0      21.0      30.7
+  eq_width_ns         6.50      7.73      6.27
+  recovery_level_uv   25        25        25
+  ==================  ========  ========  ========
+
+  The off current at ff_hot rose from 24 to 56 nA with the window logic,
+  the second delay inverter and the window tail switch, each of whose
+  0.13u devices leaks 1 to 3 nA at 85 C.
+
+1.33 Equalize width from the passive corner
+  The equalize delay was a 62 um rppd resistor into a 150 fF MIM
+  capacitor, so the pulse followed the passive corner whatever the
+  transistors did (4.00 ns at ff, -40 C, 1.32 V with bcs passives). The
+  delay is now MOS-only. XMK2, a 0.3u by 4u NMOS, discharges ckn into the
+  gate of XMKC, and two inverters square the edge. The first capacitor,
+  3u square, gave 8.9 ns at tt and 10.8 ns at ss_cold on the extracted
+  cell, where ckn carries 12 fF of wiring, and gain_int at ss_cold fell to
+  17.6. At 2.3u square the pulse was 3.90 ns at ff, -40 C, 1.32 V, so
+  2.4u square is kept. The table below gives eq_width_ns from the preamp
+  bench at the corners (signoff sim) and crossings (``signoff sim
+  crossings/stillo_crossings.toml preamp``), extracted, 2026-12-23.
+
+  ============  =====  ==========  ==========  ========
+  Corner        tt     ss_cold     ff_hot      ff_cold
+                                               1.32 V
+  ============  =====  ==========  ==========  ========
+  eq_width_ns   6.50   7.73        6.27        4.13
+  ============  =====  ==========  ==========  ========
+
+  At ss, 85 C, 1.08 V the pulse is 10.57 ns and gain_int 17.1 (19.8 with
+  the RC delay), because the hot corners are the slowest for a MOS delay.
+  At ss, -40 C, 1.08 V with bcs passives the pulse is 7.74 ns, where the
+  RC gave 5.8 ns, and recovery_ok is 1 with a recovery level of 100 uV.
+
+1.34 Idle comparator in the block benches
+  The first preamp bench with an idle state stopped on a clock edge about
+  two cycles into it (timestep too small), and the original pre-amplifier
+  did the same once its strobe stopped. The preamp and window benches now
+  run with a largest step of 1 ns. A latch strobed while the pre-amplifier
+  was idle, with both inputs near vss, was left with q and qb both at
+  0.55 V, so both benches strobe only the cycles that decide, as the
+  controller does. Before the idle trickle
+  of 1.32, the window bench found no operating point at ss_cold with the
+  tail off, and it still starts boosted for four cycles.
+
+1.35 Pair trunks beside eq and eqn
+  With the nets of the window bias added, the trunk search placed o1m and
+  o1p 1.5 um from the axis, next to the eq and eqn trunks. eqn then coupled
+  1.08 fF to o1m and 1.72 fF to o1p, and the preamp bench gave recovery_ok
+  0 at every corner, with a recovery level of 400 uV (signoff sim,
+  extracted). The trunks of both pairs and a vss and vdda shield now sit at
+  fixed offsets from the axis, which gave eq 1.68 and 1.76 fF and eqn 0.59
+  and 0.62 fF to o1m and o1p, as before the change, and recovery at every
+  corner.
+
+1.36 Window noise at six units
+  The first window bias had six tail units. On the extracted core its noise
+  was 284, 307 and 263 uV at tt, ss_cold and ff_hot (noise bench, signoff
+  sim), about 0.7 LSB at the comparator, with an integrated gain of only 7
+  to 13, because that current does not settle the first stage and its
+  92 fF of wiring in the decision window. Ten units give the figures below
+  (``signoff sim signoff/comparator.toml noise``, extracted, 2026-12-23).
+  vn_window_uv is made like vn_uv, from the whole output noise divided by
+  the integrated gain, which errs high for an amplifier that has not
+  settled. vn_window_sinc_uv, the input density through the decision
+  window's boxcar, errs low, and both are printed.
+
+  ==================  =====  =======  ======
+  Figure              tt     ss_cold  ff_hot
+  ==================  =====  =======  ======
+  vn_uv               102.6  100.8    104.2
+  vn_window_uv        183.1  182.8    174.9
+  vn_window_sinc_uv   147.3  154.7    141.6
+  gain_window         15.3   11.9     19.4
+  ==================  =====  =======  ======
+
+  A window decision that the noise turns only ends the LSB search at code 0
+  or 31 of the window, so its error stays within that noise. The latch
+  term of vn_window_uv is taken from the latch held at the boosted output
+  level.
+
+1.37 Hand-over from window bias to boost
+  The window bench (benches/window.sp) runs five short trials of the delta
+  schedule on the comparator with both inputs on 5.8 pF holds that open at
+  cycle 2.5. 1 LSB of each sign (0.41 mV) is decided at cycles 3.5 and 4.5,
+  and after a 0.5 V step at cycle 4.5 the other sign is decided at 5.5.
+  With handover 5 (wbias from edge 2 to 5, boost from 5) the decision at
+  5.5 comes half a cycle after boost rises, and with handover 4 the
+  window-high decision is boosted. Every decision was right with both, at
+  tt, ss_cold and ff_hot (``signoff sim signoff/stillo.toml window
+  --corner C``, with ``--at handover=4`` for the second, extracted,
+  2026-12-23). Across the hand-over with no input, the common mode of the
+  two holds moved by -0.40, -0.26 and -0.58 mV and their difference by
+  8.8, 7.5 and 10.3 uV at tt, ss_cold and ff_hot, the same with either
+  schedule.
+
+  The wider tail adds gate capacitance on nbias. The startup bench gives
+  148 ns at tt and 179 ns at ss_cold (signoff sim, extracted), against
+  131 and 159 ns before.
+
 2 Simulation cost
 -----------------
 
@@ -630,10 +749,11 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   the pair's two tracks, so both nets carry the same length of Metal2. The
   trunk of a self-symmetric net (clkl in the latch) is on the axis. The eq
   and eqn trunks of the pre-amplifier both cross its NMOS row, so they are
-  placed 0.3 um to the left and right of the axis. The equalize generator,
-  the logic buffers, XRD and XCD are placed in rows of their own below the
-  tail mirror, and the other channels share their tracks among nets whose
-  spans do not meet.
+  placed 0.3 um to the left and right of the axis, with a vss and a vdda
+  trunk 0.9 um out, the outp and outm trunks 1.6 um out and the o1m and o1p
+  trunks 3.0 um out (1.35). The equalize generator and the logic buffers
+  are placed in rows of their own below the tail mirror, and the other
+  channels share their tracks among nets whose spans do not meet.
 
   Substrate taps (ptap1) and n-well taps (ntap1, 1 um square) are placed at
   the ends of every row and between groups of devices, never inside a
@@ -653,14 +773,13 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   preamp XM3, XM4, XM3X, XM4X   4 each, l = 1u       D ABBA CDDC DCCD BAAB D
   preamp XM5, XM6               2 of 1.5u x 1u each  ABAB
   preamp XME1, XME1P            4 of 1.5u, 2 of 2u   two and one in each half
-  preamp XMT2 (m=24), XMT1      24 + 1 of 2u x 2u    XMT1 in the middle
+  preamp XMT2, XMT3, XMT1       24 + 9 + 1 of 2u/2u  XMT1 in the middle of XMT3
   latch XM1, XM2                2 of 4u x 0.25u      ABAB, right half flipped
   latch XMT                     2 of 4u x 0.13u      one in each half
   latch XMB1 to XMB4            2 each, half width   one in each half
   ============================  ===================  ==============================
 
-  The delay resistor XRD (rppd, 62 um, no bends) and XCD share the bottom
-  row, and the Miller capacitors are placed in the top row. A capacitor's top
+  The Miller capacitors are placed in the top row. A capacitor's top
   plate is brought out on TopMetal1 to a Metal5 island beside it, and its
   bottom plate is contacted in the Metal5 margin.
 
@@ -837,9 +956,10 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   of the gate carries little current, so the NMOS sets the on resistance.
 
 4.4 Extraction notes
-  Magic extracts the body of XRD as a net of its own, which carries 13 fF
-  to vss and no device, so that capacitance is lost from both ends of the
-  delay resistor. The bias cell is not drawn. The noise deck includes
+  The pre-amplifier holds no resistor since the equalize delay became
+  MOS-only (1.33). The poly delay resistor it had extracted with a body net
+  of its own, 13 fF to vss and no device, and no substrate tap beside it.
+  The bias cell is not drawn. The noise deck includes
   spice/bias.sp and spice/comparator.sp, which signoff simulates from their
   schematics, with their estimated wire loads, beside the extracted preamp
   and latch.
