@@ -10,7 +10,7 @@ VDD = 1.2
 CYCLE = 62.5e-9
 VCM = 0.6
 LSB = 0.41e-3
-# trial inputs at cycles 3, 4 and 5, in LSB, with 0.5 V written as None
+# trial inputs at cycles 3, 4 and 5, in LSB, with the 0.5 V step as its sign
 INPUTS = [(0, 0, 0), (1, -1, 1), (-1, 1, -1), (1, "+", -1), (-1, "-", 1)]
 FIRST = 8
 
