@@ -869,7 +869,7 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   and eqn trunks of the pre-amplifier both cross its NMOS row, so they are
   placed 0.3 um to the left and right of the axis, with a vss and a vdda
   trunk 0.9 um out, the outp and outm trunks 1.6 um out and the o1m and o1p
-  trunks 3.0 um out (1.35). The equalize generator and the logic buffers
+  trunks 3.0 um out (1.38). The equalize generator and the logic buffers
   are placed in rows of their own below the tail mirror, and the other
   channels share their tracks among nets whose spans do not meet.
 
@@ -1075,7 +1075,7 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
 
 4.4 Extraction notes
   The pre-amplifier holds no resistor since the equalize delay became
-  MOS-only (1.33). The poly delay resistor it had extracted with a body net
+  MOS-only (1.36). The poly delay resistor it had extracted with a body net
   of its own, 13 fF to vss and no device, and no substrate tap beside it.
   The bias cell is not drawn. The noise deck includes
   spice/bias.sp and spice/comparator.sp, which signoff simulates from their

@@ -29,7 +29,7 @@ module sar_ctrl (
 
   // Boost takes over from the window bias on the edge that starts this
   // cycle of a delta conversion.
-  localparam logic [3:0] HANDOVER = 4'd4;
+  localparam logic [3:0] HANDOVER = 4'd5;
 
   logic       busy;
   logic [3:0] cycle;

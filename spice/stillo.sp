@@ -56,6 +56,6 @@ Cw_cmp cmp vss 3f
 Xswitch vdda vss sample vin vs sample_switch
 Xdac    vdda vss vref vs top ref en sample rst_top win
 +       b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
-Xcmp    vdda vss top ref nbias boost vss en clk strobe cmp comparator
+Xcmp    vdda vss top ref nbias boost wbias en clk strobe cmp comparator
 Xbias   vdda vss en nbias bias
 .ends stillo

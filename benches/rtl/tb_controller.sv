@@ -10,7 +10,7 @@ module tb_controller;
   localparam real LIMIT_NS  = 5.0e6;
 
   // first boosted cycle of a delta conversion
-  localparam int HANDOVER = 4;
+  localparam int HANDOVER = 5;
 
   localparam int FULL     = 0;
   localparam int DELTA    = 1;
