@@ -58,10 +58,13 @@ held through power-down by an always-on rhigh keeper.
 The comparator is a two-stage Miller pre-amplifier with an NMOS input pair
 followed by a StrongARM latch and an SR latch that holds the result for the
 controller. Both pre-amplifier stages are equalized for a few nanoseconds
-after every clock edge. The pre-amplifier is boosted only while the
-conversion decides and runs on a low bias otherwise, as in Section 2.3 of the
-same paper. A self-biased constant-gm generator on a kit poly resistor, with
-its own start-up circuit, supplies both bias levels. The SystemVerilog
+after every clock edge. The pre-amplifier has three bias levels: boosted
+for the decisions of a full search and of the LSB search, a window bias of
+about half that current for the two window decisions of a delta
+conversion, and a trickle while no decision follows. Boosting only while
+the conversion decides follows Section 2.3 of the same paper. A
+self-biased constant-gm generator on a kit poly resistor, with its own
+start-up circuit, supplies every level. The SystemVerilog
 controller runs the search and is co-simulated with the analog blocks in
 ngspice through d_cosim.
 
@@ -119,9 +122,21 @@ delta          output     logic           high when the last code came from the 
   DAC parks at zero, so the bottom plates follow the next input before the
   top-plate reset closes at 15.5. The reset then only carries the charge of
   the input step (Stillo design notes, Section 1.7). The per-bit tracking
-  gates open before any reference switch closes. The pre-amplifier is
-  boosted from cycle 2 until the code is given and runs on its low bias in
-  the other cycles.
+  gates open before any reference switch closes.
+
+  The pre-amplifier's bias follows the path, as the table below gives. The
+  path is chosen on the edge that starts cycle 2, so full_only is read
+  there. The window bias serves the two window decisions, whose error
+  within the noise only ends the LSB search at the edge of the kept range.
+
+  ==============  =============================  =============================
+  Cycles          Full search                    Delta (in window or fallback)
+  ==============  =============================  =============================
+  2 to the code   boosted                        window bias in 2 to 4,
+                                                 boosted from 5 to the code
+  other cycles    trickle                        trickle
+  ==============  =============================  =============================
+
 
 3.2 Paths
   After a reset, and whenever full_only is high, a conversion is a full

@@ -1119,39 +1119,42 @@ A budget applies at every crossing, including those set at ss_cold alone
 (preamp_boost_current) and rows over mismatch samples (offset_sigma) are
 left out. Where a figure has a stretch budget and a locked row, the table
 gives the tighter bound. The table below gives the figures that carry a
-budget, from the run of ``make crossings`` on the final circuits (the bias
-generator of 1.6, the latch of 1.25 and the mirrored pre-amplifier of 4.3,
-extracted), 13 minutes of wall time. Figures in bold miss their budget.
+budget, and the window noise, from the run of ``make crossings`` on the
+circuits of commit 9c530c1 (window bias, MOS-only equalize delay, equal
+holds, comparator core extracted), from 17:36 to 18:06 UTC on 2026-12-23
+with other simulations beside it. Figures in bold miss their budget.
 
-====================  ========  ========  ========  =========  =========  =========  =========
-Figure                Budget    ss_hot    ss_cold   ff_hot     ff_cold    ss_cold    ff_hot
-                                1.08 V    1.32 V    1.08 V     1.32 V     bcs        wcs
-====================  ========  ========  ========  =========  =========  =========  =========
-charge_lost_lsb_low   0.1       **0.230** 0.031     **0.257**  **0.128**  **0.119**  **0.246**
-charge_lost_lsb_high  0.1       0.0341    0.0061    0.0581     0.0181     0.0248     0.0053
-sample_err_lsb        0.25      0.0856    0.0941    0.133      0.106      0.116      0.0674
-top_min_v             0.15 min  0.181     0.178     0.174      0.171      0.172      0.180
-top_max_v             1.15      1.01      1.01      1.02       1.01       1.01       1.01
-vcm_droop_mv          80        46.1      47.0      47.0       47.5       46.3       47.1
-vcm_wake_mv           5         **7.90**  **7.65**  3.31       3.29       3.39       **7.67**
-iref_conv_ua          10        8.76      8.93      **10.23**  **10.42**  **10.37**  8.79
-iref_pd_ua            0.1       0.0578    0.0437    0.0989     0.0739     0.0739     0.0578
-ron_max_ohm           2000      326       161       79         50.7       1921       41
-gain_int              20-40     **19.8**  27.7      28.8       38.5       24.8       28.1
-recovery_ok           1 min     1         1         1          1          **0**      1
-i_low_ua              4         1.21      1.04      1.61       1.28       0.875      1.47
-i_off_na (preamp)     10        2.06      0.33      **21.2**   1.00       1.63       **23.3**
-eq_width_ns           4-12      7.18      6.21      4.41       4.00       5.83       5.62
-regen_ns              5         2.62      2.94      1.82       2.26       3.94       1.66
-decide_ok             1 min     1         1         1          1          1          1
-settle_ns             340       149       107       128        111        135        125
-vn_uv                 150       134.5     83.3      102.9      68.5       87.3       112.6
-vos_mv                3         0.0001    -0.0053   -0.0011    0.0012     -0.0086    -0.0001
-====================  ========  ========  ========  =========  =========  =========  =========
+====================  ========  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                Budget    ss_hot      ss_cold     ff_hot      ff_cold     ss_cold     ff_hot
+                                1.08 V      1.32 V      1.08 V      1.32 V      bcs         wcs
+====================  ========  ==========  ==========  ==========  ==========  ==========  ==========
+charge_lost_lsb_low   0.1       **0.2267**  0.0308      **0.2121**  **0.1277**  **0.1187**  **0.2429**
+charge_lost_lsb_high  0.1       0.035       0.00621     0.05357     0.01909     0.02562     0.001771
+sample_err_lsb        0.25      0.0781      0.08576     0.1257      0.102       0.1001      0.06191
+top_min_v             0.15 min  0.1872      0.1844      0.1815      0.1786      0.1798      0.1861
+top_max_v             1.15      1.006       1.004       1.008       1.006       1.006       1.006
+vcm_droop_mv          80        43.69       44.58       44.41       44.93       43.89       44.56
+vcm_wake_mv           5         **7.96**    **7.713**   3.467       3.446       3.534       **7.75**
+iref_conv_ua          10        8.776       8.949       **10.25**   **10.45**   **10.39**   8.812
+iref_pd_ua            0.1       0.05781     0.04368     0.09879     0.07387     0.07386     0.05777
+ron_max_ohm           2000      325.8       160.7       79.02       50.7        1921        41
+gain_int              20-40     **17.14**   28.13       26.12       38.19       23.35       27.3
+recovery_ok           1 min     1           1           1           1           1           1
+recovery_level_uv     120       25          25          25          25          100         25
+i_low_ua              4         0.2085      0.1767      0.2703      0.2005      0.1582      0.2793
+i_off_na (preamp)     10        8.296       5.102       **44.88**   8.426       4.272       **55.94**
+eq_width_ns           4-12      10.57       5.437       7.674       4.127       7.737       6.265
+regen_ns              5         2.621       2.937       1.818       2.252       3.928       1.657
+decide_ok             1 min     1           1           1           1           1           1
+settle_ns             340       196.8       115         176.9       125.2       191.7       235.1
+vn_uv                 150       **154**     82.02       112.5       69          92.19       115.7
+vn_window_uv          none      293.8       139.9       197.4       113.7       146         209.7
+vos_mv                3         -0.02038    -0.004571   -0.01338    -0.004636   -0.01156    -0.01311
+====================  ========  ==========  ==========  ==========  ==========  ==========  ==========
 
 The bias generator draws 1.14 to 1.99 uA and 0.07 to 10.6 nA with en low
 at the crossings. The boosted pre-amplifier current, whose budget holds at
-tt, is 45.8 uA at ff_hot_1v08 and 46.5 uA at ff_hot_wcs.
+tt, is 45.3 uA at ff_hot_1v08 and 44.0 uA at ff_hot_wcs.
 
 Charge lost at 0.05 V misses at every 85 C crossing, where the reset PMOS
 leaks as in 1.11, and also at -40 C with bcs capacitors (ss_cold_bcs and
@@ -1161,37 +1164,37 @@ array is the likely cause at the cold crossings. This was not examined
 further. The vcm wake figure misses wherever the resistors are wcs, and
 the reference current wherever they are bcs, as at the corners of 3.1.
 
-The extracted comparator core meets its budgets at the crossings but for
-three cases, which are listed in signoff/pending. The pre-amplifier's
-first decision after the +0.5 V overdrive is wrong at ss_cold_bcs, where
-the gain is 24.8 and the equalize pulse 5.8 ns, and its gain is 19.8 at
-ss_hot_1v08 against 20. Its off current misses at ff and 85 C with either
-supply, as at ff_hot (1.20). An earlier run of the target on the first
-drawn core missed recovery at four crossings and the latch's 5 ns at
-three, before the changes of 1.24, 1.25 and 4.3.
+Recovery is now a level at every crossing (25 uV, and 100 uV at
+ss_cold_bcs, against the 120 uV of preamp_recovery_level), and the first
+decision after either overdrive is right everywhere, where the first
+drawn core's RC equalize delay missed at ss_cold_bcs. The MOS-only delay
+of 1.36 is longest at ss, 85 C, 1.08 V (10.6 ns), which leaves the least
+integration time there, so the gain is 17.1 against the 20 to 40 budget
+and the boosted noise estimate 154 uV against the 150 uV stretch bound
+(the noise row is 260 uV). The window noise there is 294 uV, 0.72 LSB
+at the comparator. The pre-amplifier's off current misses at ff and 85 C
+with either supply (1.20 and 1.37). Each of these is listed in
+signoff/pending.
 
-The target also runs convert and dc at ss_cold_bcs, where the preamp bench
-misses recovery_ok and the slow crossings have their shortest equalize
-pulse. They took 10 and 7 minutes there, so no other crossing runs them,
-and their time-out is an hour. The run of 2026-12-23 (``make crossings``, 16:19
-to 16:40 UTC, 21 minutes of wall time, extracted core, the holds of 1.32)
-gave the figures below, with the worst startup and kick figures of the
-block benches in the same run.
+The target also runs convert and dc at ss_cold_bcs, where the slow
+crossings have their shortest equalize pulse. They took 7.5 and 5.4 minutes
+there with other simulations beside them, so no other crossing runs them, and their
+time-out is an hour. The same run gave the figures below.
 
 ========================  ======  ==============================
 Figure                    Value   Crossing
 ========================  ======  ==============================
 convert.failures          0 of 9  ss_cold_bcs
-convert.max_err_lsb       0.81    ss_cold_bcs
-dc.max_err_lsb            0.79    ss_cold_bcs
-startup.settle_ns         211     ff_hot_wcs, worst, boosted
+convert.max_err_lsb       0.56    ss_cold_bcs
+dc.max_err_lsb            0.34    ss_cold_bcs
+startup.settle_ns         235     ff_hot_wcs, worst, boosted
 cdac.kick_diff_uv         -4.3    ff_cold_1v32, worst
 ========================  ======  ==============================
 
-The largest convert error is conversion 7, the fallback at 0.450 V after the
-full-scale input, as at ss_cold. The fallback's step therefore leaves the
-codes within the rows at that crossing, although the preamp bench's recovery
-figure misses there.
+The run before the window bias (``make crossings``, 16:19 to 16:40 UTC,
+first drawn core with its RC equalize delay, equal holds) gave 0 failures
+and 0.81 LSB on convert and 0.79 LSB on dc at ss_cold_bcs, although the
+preamp bench's recovery_ok missed there.
 
 6 SNDR budget
 -------------
