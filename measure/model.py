@@ -3,8 +3,9 @@
 # ==========================================================================
 """Runs at one corner. The block runs give the model its parameters: the DAC's
 bit weights, gain and capacitances (model/dac.sp) loaded by the comparator's
-input (model/comparator_input.sp), the held pedestal at the first decision
-with the comparator in place (model/pedestal.sp), the comparator's noise
+input (model/comparator_input.sp), the held pedestal at the first boosted
+decision and at the first window decision with the comparator in place
+(model/pedestal.sp), the comparator's noise, boosted and at the window bias
 (noise bench) and offset (offset bench), the sampling switch's resistance
 (sample_switch bench) and the bias settling time (startup bench). Capacitor
 and MOS mismatch come from the kit's mismatch sections with fixed seeds. The
@@ -14,7 +15,6 @@ ramp with the nominal parameters against the same ramp on the transistors."""
 import argparse
 import json
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -31,7 +31,7 @@ SOURCES = ["rtl/sar_ctrl.sv", "model/stillo_model.sv", "model/model_bench.sv"]
 DAC_NAMES = [f"weight_{bit}" for bit in range(10)] + [
     "weight_window", "gain_top", "c_top", "c_ref", "c_bus"]
 INPUT_NAMES = ["nbias", "c_in_top", "c_in_ref", "c_in_cross"]
-PEDESTAL_NAMES = ["nbias", "vs_held", "top_held"]
+PEDESTAL_NAMES = ["nbias", "vs_held", "top_held", "nbias_window", "vs_held_window", "top_held_window"]
 NBIAS_ALIVE_V = 0.1
 RON_POINTS = np.arange(10) * 0.1
 RAMP_NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
@@ -80,33 +80,20 @@ def dac_parameters(dac):
     return parameters
 
 
-def pedestal(held, dac, vref):
+def pedestal(held, dac, vref, run=""):
     """What is left of top minus ref at the first decision (b9 alone on)
-    once the DAC's ideal step and the held input are taken off."""
-    if held["nbias"] < NBIAS_ALIVE_V:
-        raise ModelError(f"nbias is {held['nbias']:.3f} V in the pedestal run, the bias generator is off")
-    ideal = dac["weight_9"] * vref - dac["gain_top"] * held["vs_held"]
-    return held["top_held"] - ideal
+    once the DAC's ideal step and the held input are taken off. run is ""
+    for the boosted decision and "_window" for the window-low one."""
+    if held["nbias" + run] < NBIAS_ALIVE_V:
+        raise ModelError(f"nbias{run} is {held['nbias' + run]:.3f} V, the bias generator is off")
+    ideal = dac["weight_9"] * vref - dac["gain_top"] * held["vs_held" + run]
+    return held["top_held" + run] - ideal
 
 
-def has_window_bias(netlist_text):
-    """Whether the pre-amplifier has its window bias pin (wbias)."""
-    match = re.search(r"^\s*\.subckt\s+preamp\b(.*(?:\n\+.*)*)", netlist_text,
-                      re.IGNORECASE | re.MULTILINE)
-    if not match:
-        raise ModelError("the netlist has no preamp")
-    return "wbias" in match.group(1).replace("+", " ").lower().split()
-
-
-def window_noise(noise, window_bias):
-    """Noise of the window decisions in volts, or None while every decision
-    is boosted. Without the window bias, the noise bench's vn_window_uv is
-    its boosted estimate through the decision window's sinc response, so it
-    is not read."""
-    if not window_bias:
-        return None
+def window_noise(noise):
+    """Noise of the decisions taken at the window bias, in volts."""
     if "vn_window_uv" not in noise:
-        raise ModelError("the pre-amplifier has a window bias, and the noise bench prints no vn_window_uv")
+        raise ModelError("the noise bench prints no vn_window_uv")
     if noise["vn_window_uv"] <= 0:
         raise ModelError("the window noise is not positive")
     return noise["vn_window_uv"] * 1e-6
@@ -277,23 +264,20 @@ def main():
         load = comparator_input(header, netlist, os.path.join(folder, "comparator_input"))
         dac = dac_run(header, netlist, os.path.join(folder, "dac"), load)
         nominal = dac_parameters(dac)
-        nominal["pedestal"] = pedestal(pedestal_run(header, netlist, os.path.join(folder, "pedestal")),
-                                       dac, vref)
+        held = pedestal_run(header, netlist, os.path.join(folder, "pedestal"))
+        nominal["pedestal"] = pedestal(held, dac, vref)
+        nominal["pedestal_window"] = pedestal(held, dac, vref, "_window")
         switch_folder = os.path.join(folder, "sample_switch")
         block_run("sample_switch", header, netlist, switch_folder, ["ron_max_ohm"])
         nominal.update(switch_resistance(adc.read_record(
             os.path.join(switch_folder, "sample_switch_ron.txt"),
             ["v(dc_in)", "v(dc_vs)"], scale="v-sweep")))
-        noise = block_run("noise", header, netlist, os.path.join(folder, "noise"), ["vn_uv"])
+        noise = block_run("noise", header, netlist, os.path.join(folder, "noise"), ["vn_uv", "vn_window_uv"])
         startup = block_run("startup", header, netlist, os.path.join(folder, "startup"), ["settle_ns"])
         offset = block_run("offset", header, netlist, os.path.join(folder, "offset"), ["vos_mv"])
         nominal.update({"vref": vref, "temp_c": temp, "noise_rms": noise["vn_uv"] * 1e-6,
-                        "offset": offset["vos_mv"] * 1e-3, "wake_ns": startup["settle_ns"]})
-        with open(netlist) as handle:
-            window_bias = has_window_bias(handle.read())
-        noise_window = window_noise(noise, window_bias)
-        if window_bias:
-            nominal["noise_window"] = noise_window
+                        "noise_window": window_noise(noise), "offset": offset["vos_mv"] * 1e-3,
+                        "wake_ns": startup["settle_ns"]})
 
         # mismatch, the same seeds for capacitors and transistors
         # Each seed keeps the nominal pedestal. The pedestal is a common-mode
@@ -378,9 +362,9 @@ def main():
     adc.report("missing_codes", max(result["missing_codes"] for result in results))
     adc.report("gain_top", nominal["gain_top"])
     adc.report("pedestal_mv", nominal["pedestal"] * 1e3)
+    adc.report("pedestal_window_mv", nominal["pedestal_window"] * 1e3)
     adc.report("vn_uv", nominal["noise_rms"] * 1e6)
-    if noise_window is not None:
-        adc.report("vn_window_uv", noise_window * 1e6)
+    adc.report("vn_window_uv", nominal["noise_window"] * 1e6)
     adc.report("wake_ns", nominal["wake_ns"])
 
 

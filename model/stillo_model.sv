@@ -44,11 +44,13 @@ module stillo_model (
   real c_ref         = 1.0e-12;
   real temp_c        = 27.0;
 
-  // comparator, at its own input
-  real pedestal      = 0.0;        // top minus ref after sampling, charge injection
-  real offset        = 0.0;        // trip point of top minus ref
-  real noise_rms     = 0.0;
-  real latch_ns      = 2.0;
+  // comparator, at its own input, boosted and at the window bias
+  real pedestal        = 0.0;      // top minus ref after sampling, charge injection
+  real pedestal_window = 0.0;
+  real offset          = 0.0;      // trip point of top minus ref
+  real noise_rms       = 0.0;
+  real noise_window    = 0.0;
+  real latch_ns        = 2.0;
 
   // wake-up
   real wake_ns       = 0.0;        // bias settling after en rises
@@ -104,22 +106,24 @@ module stillo_model (
       weight[digit(name, 7)] = value;
     else if (name.len() == 6 && name.substr(0, 4) == "r_on_")
       r_on[digit(name, 5)] = value;
-    else if (name == "vref")          vref = value;
-    else if (name == "gain_top")      gain_top = value;
-    else if (name == "weight_window") weight_window = value;
-    else if (name == "r_source")      r_source = value;
-    else if (name == "c_bus")         c_bus = value;
-    else if (name == "step_ns")       step_ns = value;
-    else if (name == "c_top")         c_top = value;
-    else if (name == "c_ref")         c_ref = value;
-    else if (name == "temp_c")        temp_c = value;
-    else if (name == "pedestal")      pedestal = value;
-    else if (name == "offset")        offset = value;
-    else if (name == "noise_rms")     noise_rms = value;
-    else if (name == "latch_ns")      latch_ns = value;
-    else if (name == "wake_ns")       wake_ns = value;
-    else if (name == "noise_on")      noise_on = $rtoi(value);
-    else if (name == "seed")          seed = longint'($rtoi(value));
+    else if (name == "vref")              vref = value;
+    else if (name == "gain_top")          gain_top = value;
+    else if (name == "weight_window")     weight_window = value;
+    else if (name == "r_source")          r_source = value;
+    else if (name == "c_bus")             c_bus = value;
+    else if (name == "step_ns")           step_ns = value;
+    else if (name == "c_top")             c_top = value;
+    else if (name == "c_ref")             c_ref = value;
+    else if (name == "temp_c")            temp_c = value;
+    else if (name == "pedestal")          pedestal = value;
+    else if (name == "pedestal_window")   pedestal_window = value;
+    else if (name == "offset")            offset = value;
+    else if (name == "noise_rms")         noise_rms = value;
+    else if (name == "noise_window")      noise_window = value;
+    else if (name == "latch_ns")          latch_ns = value;
+    else if (name == "wake_ns")           wake_ns = value;
+    else if (name == "noise_on")          noise_on = $rtoi(value);
+    else if (name == "seed")              seed = longint'($rtoi(value));
     else $fatal(1, "stillo_model: unknown parameter %s", name);
   endfunction
 
@@ -228,14 +232,19 @@ module stillo_model (
   // ------------------------------------------------------------------------
 
   // Offset, pedestal and noise are measured at the comparator input, where
-  // the input is scaled by gain_top, so they are divided by it here.
+  // the input is scaled by gain_top, so they are divided by it here. The
+  // window decisions of a delta conversion are taken at the window bias,
+  // with its own pedestal and noise.
   realtime en_rise = 0;
   always @(posedge en) en_rise = $realtime;
 
   real error_in;
   logic decision;
   always @(posedge strobe) begin
-    error_in = (pedestal + top_noise - offset + draw(noise_rms)) / gain_top;
+    if (wbias)
+      error_in = (pedestal_window + top_noise - offset + draw(noise_window)) / gain_top;
+    else
+      error_in = (pedestal + top_noise - offset + draw(noise_rms)) / gain_top;
     if ($realtime - en_rise < wake_ns)
       decision = uniform() < 0.5;                 // bias still settling
     else

@@ -42,6 +42,22 @@ def test_pedestal_sign():
     assert model.pedestal(dict(held, top_held=-0.5e-3), dac, 0.9) == pytest.approx(-0.5e-3, abs=1e-9)
 
 
+def test_pedestal_window():
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    held = model.read_pairs(CASES / "pedestal_results.txt", model.PEDESTAL_NAMES)
+    # 10 mV above mid-scale takes 4.8 mV off the ideal top, so -0.3 mV held is +4.5 mV
+    assert model.pedestal(held, dac, 0.9, "_window") == pytest.approx(4.5e-3, abs=1e-9)
+    assert model.pedestal(dict(held, vs_held_window=0.44), dac, 0.9, "_window") == pytest.approx(
+        -5.1e-3, abs=1e-9)
+    with pytest.raises(model.ModelError):
+        model.pedestal(dict(held, nbias_window=0.01), dac, 0.9, "_window")
+
+
+def test_pedestal_window_missing():
+    with pytest.raises(model.ModelError):
+        model.read_pairs(CASES / "pedestal_boosted_only.txt", model.PEDESTAL_NAMES)
+
+
 def test_pedestal_needs_the_bias():
     dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
     held = model.read_pairs(CASES / "pedestal_results.txt", model.PEDESTAL_NAMES)
@@ -67,37 +83,12 @@ def test_bad_dac_results_fail():
 # Window bias
 # --------------------------------------------------------------------------
 
-BOOSTED = """.subckt preamp vdda vss inp inm outp outm nbias boost en clk
-XM1 o1m inp tail vss sg13_lv_nmos w=12u l=1u
-.ends preamp
-"""
-WINDOW = """.subckt comparator vdda vss inp inm nbias boost wbias en clk strobe q
-.ends comparator
-.SUBCKT preamp vdda vss inp inm outp outm
-+ nbias boost wbias en clk
-XM1 o1m inp tail vss sg13_lv_nmos w=12u l=1u
-.ends preamp
-"""
-
-
-def test_window_bias_pin():
-    assert not model.has_window_bias(BOOSTED)
-    assert model.has_window_bias(WINDOW)
-    # the comparator's own wbias is not the pre-amplifier's
-    assert not model.has_window_bias(WINDOW.split(".SUBCKT")[0] + BOOSTED)
-    with pytest.raises(model.ModelError):
-        model.has_window_bias(".subckt latch vdda vss inp inm strobe q\n.ends latch\n")
-
-
 def test_window_noise():
-    assert model.window_noise({"vn_uv": 98.0, "vn_window_uv": 180.0}, True) == pytest.approx(180e-6)
-    # without the pin the figure is the boosted estimate, and is left alone
-    assert model.window_noise({"vn_uv": 98.0, "vn_window_uv": 92.0}, False) is None
-    assert model.window_noise({"vn_uv": 98.0}, False) is None
+    assert model.window_noise({"vn_uv": 98.0, "vn_window_uv": 180.0}) == pytest.approx(180e-6)
     with pytest.raises(model.ModelError):
-        model.window_noise({"vn_uv": 98.0}, True)
+        model.window_noise({"vn_uv": 98.0})
     with pytest.raises(model.ModelError):
-        model.window_noise({"vn_uv": 98.0, "vn_window_uv": 0.0}, True)
+        model.window_noise({"vn_uv": 98.0, "vn_window_uv": 0.0})
 
 
 def sweep(resistance, top=0.9):

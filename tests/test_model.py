@@ -67,6 +67,37 @@ def test_delta_path(vvp, tmp_path):
     assert [code for _, code, _ in rows[:6]] == [code for _, code, _ in rows[6:]]
 
 
+def paths(rows):
+    return [delta for _, _, delta in rows]
+
+
+def test_window_pedestal_takes_only_the_window_decisions(vvp, tmp_path):
+    # The kept range is 576 to 607. A window pedestal of +20 LSB fails the
+    # low test below 596, and -20 LSB the high test above 588, so those
+    # conversions fall back to a full search and keep their codes.
+    plain = run(vvp, tmp_path, "delta")
+    raised = run(vvp, tmp_path, "delta", pedestal_window=20 * GAIN * LSB)
+    lowered = run(vvp, tmp_path, "delta", pedestal_window=-20 * GAIN * LSB)
+    half = run(vvp, tmp_path, "delta", pedestal_window=10 * GAIN * LSB)
+    assert delta_codes(raised) == delta_codes(plain) == delta_codes(lowered)
+    assert paths(raised)[:6] == [0, 0, 0, 0, 1, 1]
+    assert paths(lowered)[:6] == [0, 1, 0, 0, 0, 0]
+    assert paths(half)[:6] == [0, 0, 1, 1, 1, 1]
+
+
+def test_window_noise_takes_only_the_window_decisions(vvp, tmp_path):
+    # kT/C noise is off at 0 K, so only the comparator's own noise draws
+    silent = {"noise_on": 1, "seed": 3, "temp_c": -273.15}
+    plain = run(vvp, tmp_path, "delta")
+    window = run(vvp, tmp_path, "delta", noise_window=100 * GAIN * LSB, **silent)
+    boosted = run(vvp, tmp_path, "delta", noise_rms=100 * GAIN * LSB, **silent)
+    assert delta_codes(window) == delta_codes(plain)
+    assert paths(window) != paths(plain)
+    assert sum(a != b for a, b in zip(delta_codes(boosted), delta_codes(plain))) >= 10
+
+
 def test_unknown_parameter_fails(vvp, tmp_path):
     with pytest.raises(model.ModelError):
         run(vvp, tmp_path, "delta", weight_nine=0.25)
+    with pytest.raises(model.ModelError):
+        run(vvp, tmp_path, "delta", noise_windows=0.1e-3)
