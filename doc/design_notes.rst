@@ -1246,8 +1246,10 @@ Sampling              held input is vs when rst_top falls, plus         model/da
                       kT/c_ref
 DAC                   sum of weight_k b_k vref, window weight with      model/dac.sp, small-signal runs with
                       win, divided by gain_top                          the comparator's input as load
-Comparator            decides DAC level - held input + (pedestal +      noise bench (noise_rms), offset bench
-                      top-plate noise - offset + noise) / gain_top      (offset), model/pedestal.sp (pedestal)
+Comparator            decides DAC level - held input + (pedestal +      noise bench (noise_rms, noise_window),
+                      top-plate noise - offset + noise) / gain_top,     offset bench (offset), model/pedestal.sp
+                      with pedestal_window and noise_window while       (pedestal, pedestal_window)
+                      wbias is high
 Wake-up               random decisions until wake_ns after en rises     startup bench (settle_ns)
 ====================  ================================================  =======================================
 
@@ -1266,14 +1268,21 @@ generator in the model, never from the simulator.
 The pedestal is the held difference of top and ref at the first decision,
 less the DAC's ideal step (weight_9 vref - gain_top vs). model/pedestal.sp
 runs the sampling switch, the DAC, the bias generator and the comparator
-(extracted pre-amplifier and latch) from a settled low bias through one
-full conversion's first cycles: clk through 50 Ohm with 1 ns edges, boost
-rising at cycle 2, rst_top falling at 2.5, sample falling and b9 rising at
-3 and the strobe at 3.5, each control edge 0.67 ns after the clock source's
-edge with 200 ps ramps, as the controller's bridges give them. The input is
-0.45 V through 1 kOhm, so the top plate sits at vcm when the comparator
-decides. Every seed keeps the nominal pedestal, because the seed's
-comparator mismatch is already in its offset run.
+(extracted pre-amplifier and latch) from a settled trickle bias through the
+first cycles of a conversion: clk through 50 Ohm with 1 ns edges, rst_top
+falling at cycle 2.5, sample falling and b9 rising at 3 and the strobe at
+3.5, each control edge 0.67 ns after the clock source's edge with 200 ps
+ramps, as the controller's bridges give them. The deck holds two copies of
+these blocks, each with its own bias generator and input resistor. In the
+first, boost rises at cycle 2, as in a full search. In the second, wbias
+rises at cycle 2 and boost stays low, as in a delta conversion whose kept
+MSBs are 10000, so its strobe at 3.5 is the window-low decision on the
+same DAC code. The input is 0.45 V through 1 kOhm, so the top plate sits
+at vcm when the comparator decides. The model takes pedestal_window and
+noise_window for every decision with wbias high (the window tests at 3.5
+and 4.5) and the boosted pedestal and noise_rms for the rest, the LSB
+search from 5.5 included. Every seed keeps the nominal pedestals, because
+the seed's comparator mismatch is already in its offset run.
 
 The model and the transistors are compared on the first pass of the delta
 bench's ramp (model/ramp.sp), one full and five delta conversions, with the
@@ -1282,7 +1291,8 @@ neither mismatch nor noise in a transient. mean_diff_lsb is the mean of the
 transistor code less the model code over these six conversions.
 
 7.1 Figures
-  The table below gives the model bench's figures before and after the
+  The figures of the present bench, with the window bias, are in 7.5. The
+  table below gives the model bench's figures before and after the
   pedestal run and the cheaper block runs (``signoff sim
   signoff/stillo.toml model --corner C``, 2026-12-23, one corner a run).
   Before is commit d4da1d7, whose pedestal came from a transient of the DAC
@@ -1411,3 +1421,59 @@ transistor code less the model code over these six conversions.
   of which the transistor ramp takes 275. It was not run at ss_cold or
   ff_hot. The transistor ramp carries the same slip, so model_match (0)
   cannot see it.
+
+7.5 Window decisions
+  The model bench was run at each corner once the window bias, the equal
+  ref hold and the 0.6 us reset release had reached the converter
+  (``signoff sim signoff/stillo.toml model --corner C``, 2026-12-23, one
+  corner a run, 17:45 to 18:11 UTC). The figures are from the model, with
+  block runs on the schematic DAC, switch and bias and the extracted
+  comparator core. The table below gives them, and the CPU split is the
+  bench's own.
+
+  ====================  ======  =======  ======
+  Figure                tt      ss_cold  ff_hot
+  ====================  ======  =======  ======
+  sndr_db, worst seed   58.05   58.13    57.87
+  sndr_nyquist_db       57.78   50.35    57.51
+  max_diff_lsb          0       0        1
+  mean_diff_lsb         0       0        -0.17
+  path_diffs            0       0        0
+  dnl_max_lsb           0.50    0.50     0.56
+  inl_max_lsb           0.47    0.45     0.47
+  gain_top              0.473   0.473    0.472
+  pedestal_mv           -0.047  -0.017   -0.200
+  pedestal_window_mv    -0.048  -0.017   -0.202
+  vn_uv                 102.6   100.8    104.2
+  vn_window_uv          183.1   182.8    174.9
+  wake_ns               214     246      205
+  CPU, block runs       217 s   218 s    183 s
+  CPU, transistor ramp  199 s   225 s    180 s
+  CPU, model runs       81 s    77 s     61 s
+  CPU, whole run        500 s   523 s    427 s
+  ====================  ======  =======  ======
+
+  The whole run's CPU time is from ``/usr/bin/time -v`` around signoff
+  sim, on a machine shared with other simulations. The pedestal is now
+  about a third of the figure of 7.1 at tt, because the ref hold equals the
+  top plate's capacitance, so the common-mode charge of the bias edges
+  splits evenly. The window-low decision sees the same pedestal as the
+  boosted first decision within 2.1 uV at every corner, and its noise is
+  1.7 to 1.8 times vn_uv. The 1 LSB that 7.2 left unexplained at ss_cold
+  is gone.
+
+  At ff_hot the fourth conversion of the ramp (0.52140 V, both delta) is
+  592 on the transistors and 593 in the model. Its input lies 5 to 10 uV
+  at the comparator input above a code edge of the model, which is found
+  by shifting the boosted pedestal of the model's delta ramp in 5 uV steps.
+  The transistor codes of all six conversions are reproduced by any shift
+  from +10 to +45 uV. A variant of model/pedestal.sp, run by hand with
+  ngspice on the same corner headers and netlists, strobes every cycle from
+  3.5 with b9 held and hands the window copy over to boost at cycle 5 as
+  the controller does. At the first LSB decision (5.5) its held difference
+  lies 11.2, 8.4 and 17.4 uV above that of the copy boosted from cycle 2
+  at tt, ss_cold and ff_hot. The model applies the boosted pedestal of a
+  full search to the LSB search of a delta conversion, so it misses this
+  hand-over step, which is of the size the shift needs. At 17.4 uV the
+  step is 0.04 LSB at the converter input, so it moves only a code whose
+  input lies that close to an edge, and model_match holds at 1 LSB.
