@@ -255,11 +255,6 @@ def main():
         adc.fail("at least five seeds")
 
     try:
-        # the transistor ramp is the longest run and goes beside the blocks
-        ramp_folder = os.path.join(folder, "ramp")
-        ramp = blockrun.start(blockrun.assemble(os.path.join(ROOT, "model", "ramp.sp"), header, netlist),
-                              ramp_folder, "ramp")
-
         # nominal blocks
         load = comparator_input(header, netlist, os.path.join(folder, "comparator_input"))
         dac = dac_run(header, netlist, os.path.join(folder, "dac"), load)
@@ -296,8 +291,12 @@ def main():
             seeded.append((seed, parameters))
 
         # CPU time of the blocks, the ramp and the model, each once waited for
+        # The transistor ramp runs after the blocks, not beside them, so
+        # that the bench holds one core as signoff counts it.
         blocks_s = child_cpu_s()
-        blockrun.finish(ramp, ramp_folder)
+        ramp_folder = os.path.join(folder, "ramp")
+        blockrun.simulate(blockrun.assemble(os.path.join(ROOT, "model", "ramp.sp"), header, netlist),
+                          ramp_folder, "ramp")
         ramp_s = child_cpu_s() - blocks_s
         record = adc.read_record(os.path.join(ramp_folder, "ramp.txt"), RAMP_NAMES)
         transistor, abandoned = adc.conversions(record)
