@@ -5,11 +5,14 @@ Stillo design review
 ----------
 
 The architecture was reviewed before any circuit work, a second review of
-the plan added four cases, and the review of the first cut added D1 to D6.
-The table below holds each finding with its failing case, severity, fix and
-the run that covers it. Figures of R1 to S4 are from the first cut's CI run
-on the schematic, and those of D1 to D6 from the CI run of 2026-12-23 with
-the comparator core extracted and the rest on the schematic. The figures
+the plan added four cases, the review of the first cut added D1 to D6,
+and the review of the built converter added E1 to E7. The table below
+holds each finding with its failing case, severity, fix and the run that
+covers it. Figures of R1 to S4 are from the first cut's CI run on the
+schematic, those of D1 to D6 from the CI run of 2026-12-23 with the
+comparator core extracted and the rest on the schematic, and those of E1
+to E7 from the CI run of commit 20eed36 (README, Section 2) and from
+``make crossings`` on the same circuits, where a row says so. The figures
 of the model, the controller's bench and sleep in R4, R5, S1, S4 and D1
 are from the release run of 2026-12-23 07:12 UTC, which the README
 describes. "CI" is the
@@ -152,6 +155,69 @@ signoff/pending.
        bias, integrated over its measured integration time
      - noise at every corner on the extracted core, latch term 7.7 to 9.8 uV
        (CI)
+   * - E1
+     - The boost edge leaves a pedestal that the model does not see: the
+       top plate (5.8 pF) and ref (2.8 pF) hold an equal kick unequally
+     - high
+     - The ref hold equals the top plate's grounded capacitance, with the
+       top plate's reset switch; the model's pedestals come from a deck of
+       the DAC and the biased, extracted comparator under the converter's
+       boost, wbias, rst_top, equalize and strobe timing
+     - cdac kick_diff_uv 0.18 to -1.9 uV for a 0.4 mV common-mode kick
+       (CI); model pedestal_mv -0.017 to -0.200 mV and pedestal_window_mv
+       within 2.1 uV of it, max_diff_lsb 0, 0 and 1 at tt, ss_cold and
+       ff_hot (CI); the 1 LSB at ff_hot is explained in the design notes
+       (7.5) and listed
+   * - E2
+     - Recovery misses at ss, -40 C, 1.08 V with bcs passives, and the
+       equalize width follows the passive corner
+     - medium
+     - MOS-only equalize delay; recovery printed as a level from a ladder
+       of inputs after a 0.5 V step of either sign
+     - preamp recovery_level_uv 25 uV at every corner (CI) and at the
+       crossings, 100 uV at ss_cold_bcs; eq_width_ns 4.1 to 10.6 ns; convert
+       0 failures and dc 0.34 LSB at ss_cold_bcs (make crossings, 18:06 UTC)
+   * - E3
+     - The delay resistor's row has no substrate tap, so its floating body
+       net is not shown to be the extractor's
+     - medium
+     - The RC delay and its resistor are gone with the fix of E2, and so is
+       the 'tool:' row
+     - comparator configuration, DRC and LVS clean, extracted netlist with
+       the two Miller capacitors as its only passives (CI)
+   * - E4
+     - The DAC bench loads top and ref with 20 fF, and its gain_top
+       disagrees with the model's
+     - low
+     - The DAC bench loads top and ref with the comparator's measured input
+       pair (39.6, 40.5 and 69.7 fF between the inputs)
+     - cdac gain_top 0.4726 at every corner against the model's 0.4721 to
+       0.4733 (CI)
+   * - E5
+     - Start-up is timed with boost low
+     - low
+     - The startup bench also times the boosted state after en and after
+       the boost edge; settle_ns is the later, and the model's wake_ns
+       takes it
+     - startup settle_ns 205 to 246 ns against 400 (stretch 340) (CI);
+       235 ns worst at the crossings
+   * - E6
+     - Delta readout cannot pay its stretch row with decisions of equal
+       cost (0.761 to 0.764)
+     - high
+     - Window decisions at a window bias of 10 tail units, boost only from
+       cycle 5 of a delta conversion to its code, a trickle in place of the
+       low bias where no decision follows
+     - power delta_ratio 0.645 to 0.661 and full_uw 37.7 uW at tt (CI);
+       noise 100.8 to 104.2 uV; delta_match 0 LSB, delta_path 0;
+       window_decides and window_edges met (CI)
+   * - E7
+     - Near Nyquist the sampling switch costs 7 dB at ss_cold
+     - medium
+     - Not fixed here; the next work resizes the sampling switch for a lower
+       and flatter on-resistance at the slow corner and draws it
+     - model sndr_nyquist_db 50.4 dB at ss_cold, 57.5 to 57.8 dB elsewhere
+       (CI), listed
 
 2 Second review, by case
 ------------------------
@@ -163,7 +229,7 @@ The four cases of the second review of the plan are resolved as follows.
    SNDR.
 2. Still open and listed. The suggested a = 0.5 and vcm = 0.60 V are
    built, and the cdac bench runs at ff_hot with 1.08 V in CI, but the
-   reset PMOS still loses 0.26 LSB there.
+   reset PMOS still loses 0.21 LSB there (0.26 LSB before the equal holds).
 3. Fixed. The equalize pulse is generated in the preamp and its width is
    printed at every corner.
 4. Fixed. The controller updates the kept MSBs with dout, and the
