@@ -204,6 +204,28 @@ stretch row is printed and gates nothing.
 
 .. include:: characteristics.rst
 
+4.1 Power by mode
+  Delta readout pays in energy as well as in decisions. The table below
+  splits one conversion's energy from vdda at tt, 1.2 V and 1 MS/s, from
+  the power bench and the block benches of the CI run of commit 20eed36
+  (Stillo design notes, Section 1.41). The pre-amplifier is boosted for 11
+  cycles of a full search and 5 of a delta conversion, and takes the two
+  window decisions at about half that current.
+
+  =====================================  ==========  ==========
+  Term, pJ a conversion                  Full        Delta
+  =====================================  ==========  ==========
+  Boosted pre-amplifier                  29.29       13.31
+  Window bias                            0           3.85
+  Trickle between decisions              0.07        0.12
+  Bias generator                         1.88        1.88
+  Latch, bit drivers and logic buffers   6.46        5.28
+  Total (power bench)                    37.70       24.44
+  =====================================  ==========  ==========
+
+  The delta-mode energy is 0.648 of full mode at tt, 0.661 at ss_cold and
+  0.645 at ff_hot, under the 0.70 of the stretch row.
+
 5 Typical curves
 ----------------
 
@@ -259,12 +281,13 @@ DRC and LVS on both cells, extracts their wiring capacitance and runs the
 noise bench on the extracted netlists. In its run of 2026-12-23 03:02 UTC
 both cells were DRC clean and matched their schematics in LVS, and the
 planted layout fault (a gate of one input unit wired to the other input) was
-caught by LVS. The same extracted netlists replace the schematics of the
+caught by LVS. The CI run of commit 20eed36 gave the same result on the
+pre-amplifier with its window bias. The same extracted netlists replace the schematics of the
 pre-amplifier and latch in every bench of the converter configuration.
-Magic extracts the body of the equalize delay resistor as a net of its own,
-so its capacitance to vss is lost from the resistor's ends. LVS does not
-compare resistor bodies, and the pre-amplifier bench's equalize width on the
-extracted cell stands in for a check of that capacitance.
+The equalize delay is made of transistors and a MOS gate capacitor, so the
+extracted pre-amplifier holds no resistor, and its only passives are the two
+Miller capacitors. The pair trunks run at fixed offsets behind vss and vdda
+shields, away from the equalize lines.
 
 7 Verification status
 ---------------------

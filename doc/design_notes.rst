@@ -663,7 +663,63 @@ its cause and fix.
 
   The wider tail adds gate capacitance on nbias. The startup bench gives
   148 ns at tt and 179 ns at ss_cold (signoff sim, extracted), against
-  131 and 159 ns before.
+  131 and 159 ns before. With the boosted state timed too (1.34), the CI
+  run of commit 20eed36 gives 205 to 246 ns, against 400 ns and the
+  340 ns stretch bound. The controller takes schedule A (handover 5).
+
+1.41 Energy of each path
+  With the window bias and schedule A, delta_ratio reads 0.648 at tt,
+  0.661 at ss_cold and 0.645 at ff_hot, and full_uw 37.7 uW at tt against
+  38.6 uW before (power, signoff sim, one corner a run, 17:29 to 17:41 UTC
+  on 2026-12-23, commit 9c530c1). The table below splits one conversion's
+  energy from vdda at tt (1.2 V). The pre-amplifier terms are its bench's
+  currents (1.35) times the cycles that each level lasts, the bias
+  generator's is the startup bench's i_bias_ua (1.57 uA, CI run of commit
+  9c530c1 killed before its faults, at 18:20 UTC) over the microsecond,
+  and the last row is what the power bench leaves, which is the latch,
+  the DAC's bit drivers and the logic buffers.
+
+  =====================================  ==========  ==========  ==========
+  Term, pJ a conversion                  Full        Delta       Cycles
+  =====================================  ==========  ==========  ==========
+  Boosted pre-amplifier, 35.5 uA         29.29       13.31       11 and 5
+  Window bias, 17.1 uA                   0           3.85        0 and 3
+  Trickle, 0.197 uA                      0.07        0.12        5 and 8
+  Bias generator, 1.57 uA                1.88        1.88        16
+  Latch, bit drivers and logic buffers   6.46        5.28
+  Power bench, full_uw and delta_uw      37.70       24.44
+  =====================================  ==========  ==========  ==========
+
+  The delta path still takes seven decisions, but five of them boosted,
+  so the ratio of boosted energy alone is 5/11. Schedule B (boost from
+  cycle 4) would add one boosted cycle and give about 0.68.
+
+1.42 Delta bench cut by its time-out
+  A clean clone of commit d4da1d7 on this machine (.ci/run, 15:54 to
+  17:18 UTC on 2026-12-23, with the helpers' block simulations beside it)
+  ended in SIGNOFF FAIL. The delta bench (15.1 us of converter time) had
+  not finished at tt after the default 30-minute time-out, so delta_match
+  and delta_path gave no value, as on the slower machine where the fault
+  was first seen. Each converter bench now has ``minutes = 60``, and the
+  benches are cheaper (Section 2), so the delta bench takes about 6
+  minutes of CPU time here.
+
+1.43 A coarser step in the DAC bench
+  The 2 ns largest step that the converter benches now take was tried on
+  the cdac bench at tt too. charge_lost_lsb_low moved from 0.011 to 0.089
+  LSB, charge_lost_lsb_high from 0.006 to 0.016 LSB and kick_diff_uv from
+  0.18 to -1.6 uV, because the bench reads sub-LSB drifts of a floating top
+  plate over 10 us. The cdac bench keeps its 0.5 ns step.
+
+1.44 Offset samples drawn anew
+  offset_sigma reads 1.52 mV over 30 samples at tt in the CI run of commit
+  9c530c1, against 2.23 mV before. The kit's mismatch sections draw for each
+  device in netlist order from the fixed seed, and the pre-amplifier gained
+  devices with the window bias, so every sample after the change is a new
+  draw. The sample values differ one by one (1.63, 2.52, 3.70 mV against
+  -1.99, -2.37, 0.29 mV for samples 1 to 3). The input pair and its loads
+  are unchanged, and 30 samples give the sigma to about 13%, so part of
+  the move is the draw. The row is a stretch row and is met either way.
 
 2 Simulation cost
 -----------------

@@ -240,9 +240,30 @@ def seeded_header(header, seed, folder):
     return path
 
 
+def dac_only(header, netlist, folder, vref, temp):
+    """SNDR of the model on the corner's nominal DAC and sampling switch
+    alone: no noise, offset, pedestal or wake-up, so that a slip in the DAC
+    shows in a bench that is short at every corner."""
+    load = comparator_input(header, netlist, os.path.join(folder, "comparator_input"))
+    parameters = dac_parameters(dac_run(header, netlist, os.path.join(folder, "dac"), load))
+    switch_folder = os.path.join(folder, "sample_switch")
+    block_run("sample_switch", header, netlist, switch_folder, ["ron_max_ohm"])
+    parameters.update(switch_resistance(adc.read_record(
+        os.path.join(switch_folder, "sample_switch_ron.txt"),
+        ["v(dc_in)", "v(dc_vs)"], scale="v-sweep")))
+    parameters.update({"vref": vref, "temp_c": temp, "noise_on": 0, "step_ns": 2.0})
+    model_folder = os.path.join(folder, "model")
+    os.makedirs(model_folder, exist_ok=True)
+    vvp = compile_model(model_folder)
+    sine = last_codes(run_model(vvp, model_folder, "sine", parameters, "sine",
+                                [f"+bin={SINE_BIN}", f"+points={POINTS}"]), POINTS)
+    return spectrum.sndr_db(sine, SINE_BIN), parameters["gain_top"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=5)
+    parser.add_argument("--dac-only", action="store_true")
     args = parser.parse_args()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -253,6 +274,14 @@ def main():
     temp = adc.environment_value("SIGNOFF_TEMP")
     if args.seeds < 5:
         adc.fail("at least five seeds")
+    if args.dac_only:
+        try:
+            sndr, gain_top = dac_only(header, netlist, folder, vref, temp)
+        except (blockrun.RunError, ModelError, adc.RecordError, spectrum.SpectrumError) as error:
+            adc.fail(str(error))
+        adc.report("sndr_db", sndr)
+        adc.report("gain_top", gain_top)
+        return
 
     try:
         # nominal blocks

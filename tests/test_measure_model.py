@@ -162,3 +162,40 @@ def test_read_codes(tmp_path):
         path.write_text(text)
         with pytest.raises(model.ModelError):
             model.read_codes(path)
+
+
+# --------------------------------------------------------------------------
+# DAC-only bench
+# --------------------------------------------------------------------------
+
+def dac_only(monkeypatch, tmp_path, swap=False):
+    """dac_only() on the committed DAC result and a flat 200 Ohm switch."""
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    if swap:
+        dac["weight_7"], dac["weight_8"] = dac["weight_8"], dac["weight_7"]
+    monkeypatch.setattr(model, "comparator_input", lambda *arguments: {})
+    monkeypatch.setattr(model, "dac_run", lambda *arguments: dac)
+    monkeypatch.setattr(model, "block_run", lambda *arguments: {})
+    monkeypatch.setattr(model.adc, "read_record", lambda *arguments, **options: sweep(lambda v: 200.0 + 0 * v))
+    return model.dac_only("header", "netlist", str(tmp_path), 0.9, 27.0)
+
+
+def test_dac_only_binary_weights(monkeypatch, tmp_path):
+    # an ideal 10-bit quantiser at -1 dBFS gives 60.96 dB
+    sndr, gain_top = dac_only(monkeypatch, tmp_path)
+    assert sndr == pytest.approx(60.96, abs=0.3)
+    assert gain_top == pytest.approx(0.48)
+
+
+def test_dac_only_sees_swapped_bits(monkeypatch, tmp_path):
+    sndr, _ = dac_only(monkeypatch, tmp_path, swap=True)
+    assert sndr < 30
+
+
+def test_dac_only_fails_on_a_bad_weight(monkeypatch, tmp_path):
+    dac = model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES)
+    dac["weight_3"] = 0.0
+    monkeypatch.setattr(model, "comparator_input", lambda *arguments: {})
+    monkeypatch.setattr(model, "dac_run", lambda *arguments: dac)
+    with pytest.raises(model.ModelError):
+        model.dac_only("header", "netlist", str(tmp_path), 0.9, 27.0)
