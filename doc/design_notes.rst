@@ -1481,6 +1481,17 @@ transistor code less the model code over these six conversions.
   ff_hot. The transistor ramp carries the same slip, so model_match (0)
   cannot see it.
 
+  Rerun at three corners, the model bench made the fault cost about 25
+  CPU minutes of every CI run. The fault is now aimed at the dacmodel
+  bench, which runs the model on the corner's DAC weights and sampling
+  switch alone, with no noise, offset, pedestal or wake-up, and prints its
+  SNDR as dacmodel.sndr_db under the binding row dac_sndr (at least 55 dB,
+  the DAC's share of the sndr row). The clean design gives 60.98, 60.89 and
+  60.97 dB at tt, ss_cold and ff_hot, and the patched copy 15.22, 15.22
+  and 15.22 dB, in about 14 s of wall time a corner (``signoff sim
+  signoff/stillo.toml dacmodel --corner C``, 18:40 UTC, 2026-12-23). The
+  sndr row still sees the same slip, as above.
+
 7.5 Window decisions
   The model bench was run at each corner once the window bias, the equal
   ref hold and the 0.6 us reset release had reached the converter
