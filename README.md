@@ -15,8 +15,12 @@ The converter is single-ended, with bottom-plate sampling on a binary DAC in
 MSB, LSB and window sections. An attenuation capacitor keeps the top plate
 between 0.17 and 1.02 V on every path, so the transmission-gate reset to vcm
 (0.60 V) never conducts in a window test. The comparator is a two-stage
-Miller pre-amplifier, equalized after each clock edge and boosted only while
-deciding, followed by a StrongARM latch. The pre-amplifier and latch are
+Miller pre-amplifier, equalized after each clock edge, followed by a
+StrongARM latch. The pre-amplifier is boosted for the decisions of a full
+search and of the LSB search, takes the two window decisions of a delta
+conversion at a window bias of about half that current, and trickles while
+no decision follows, so a delta conversion costs about two thirds of a full
+one. The pre-amplifier and latch are
 drawn by one KLayout script with the kit's PCells, with a common-centroid
 input pair, and every converter bench simulates their extracted netlists.
 A SystemVerilog controller runs the search and is co-simulated in ngspice
@@ -144,10 +148,11 @@ and signs off every configuration in signoff/, as CI does (.ci/run).
     make test
 
 `make layout` draws the comparator core alone, and `make crossings` runs
-every block bench at the six crossing corners and writes
-build/crossings/summary.txt. `make model CORNER=ss_cold` runs the model
-bench at one corner (its block runs, the model in Icarus and the
-transistor ramp, about 15 CPU minutes), `make flow` runs the controller
+every block bench at the six crossing corners, and convert and dc at ss,
+-40 C, 1.08 V with bcs passives, and writes build/crossings/summary.txt
+(about 30 minutes on 8 cores). `make model CORNER=ss_cold` runs the model
+bench at one corner (its block runs, the transistor ramp and the model in
+Icarus, about 8 CPU minutes), `make flow` runs the controller
 through the kit's stock OpenROAD flow into build/flow and prints its
 violations and slacks, and `make datasheet` draws the datasheet's figures
 and writes its characteristics table from the last sign-off run in
