@@ -292,20 +292,15 @@ shields, away from the equalize lines.
 7 Verification status
 ---------------------
 
-The comparator core is signed off. Its configuration ended in SIGNOFF PASS
-in the release run of 2026-12-23 07:12 UTC (``signoff run
-signoff/comparator.toml --release``), with DRC and LVS clean on both cells,
-the noise row met on the extracted netlists and the layout fault caught by
-LVS. In the release run of the converter configuration of the same day,
-which made the figures of Sections 4 and 5, every row of the specification
-was met at every corner, and the controller's bench, its reset test and its
-flow met their rows. That run ended in SIGNOFF FAIL on one item only: the
-model fault, then planted in the DAC generator's table of unit counts, was
-refused by the generator's own unit check, which the sign-off counts as no
-catch. The fault is now a port-order slip in the DAC's subcircuit line
-(Stillo design notes, Section 1.30). The README gives
-the verdict of the last CI run. Only a last line of SIGNOFF PASS counts as
-signed off.
+The comparator core and the converter are signed off in CI. In the CI run
+of commit 1d14df7 on a clean clone (.ci/run, 2026-12-23, which made the
+figures of Sections 4 and 5), both configurations ended in SIGNOFF PASS.
+Every row of the specification was met at every corner, the controller's
+bench, its reset test and its flow met their rows, and every planted fault
+was caught. The README gives the verdict of the last CI run, and only a
+last line of SIGNOFF PASS counts as signed off. The last release run
+(``signoff run --release``) was made before the window bias and is not
+repeated here.
 
 Four planted faults are run by the sign-off, each a slip that a designer
 could make and each aimed at the row in the table below.
@@ -314,30 +309,26 @@ could make and each aimed at the row in the table below.
 Fault               Slip                                                    Aimed at
 ==================  ======================================================  ==================
 dac_lsb_swap        driver inputs of DAC bits 4 and 3 crossed               function_typical
-dac_port_order      port list of the DAC names b7 before b8                 sndr (model)
+dac_port_order      port list of the DAC names b7 before b8                 dac_sndr (model)
 window_inverted     low window decision of the controller inverted          logic_bench
 gate swap (layout)  gate of one input unit wired to the other input         LVS of the preamp
 ==================  ======================================================  ==================
 
 The items below stay in the pending list. They are block budgets and
-stretch rows of the converter configuration, which gate nothing, a flow
-count that is left out, one item of the sign-off tool and a table of the
-architecture that the design has left behind. None of them failed a row
-of the specification. The circuit items are recorded in the Stillo design
-notes, Sections 1 and 5.
+stretch rows of the converter configuration, which gate nothing, one model
+term, a flow count that is left out, a table of the architecture that the
+design has left behind and the sampling switch's figure near Nyquist. None
+of them failed a row of the specification. The circuit items are recorded
+in the Stillo design notes, Sections 1, 5 and 7.
 
 ==========================  ===============================================================
 Open item                   Reason
 ==========================  ===============================================================
 reset leak at 85 C          The reset PMOS leaks at ff, 85 C and 1.08 V with the top plate
                             near the supply (cdac_charge_lost_low_1v08). The dc and convert
-                            benches hold at that crossing, and a smaller PMOS fails convert
-                            at ss_cold.
+                            benches hold, and a smaller PMOS fails convert at ss_cold.
 charge lost, cold with bcs  Top-plate charge lost at 0.05 V misses at -40 C with bcs
                             capacitors at two crossings. The cause was not examined.
-delta energy                delta_energy misses its bound. With decisions of equal cost the
-                            ratio has a floor above the bound, and cheaper window decisions
-                            are not built.
 pre-amplifier off current   With en low the pre-amplifier draws more than its budget at
                             ff_hot, from leakage of its 0.13u logic devices.
 vcm wake                    500 ns after en rises, vcm is further from its settled value
@@ -346,18 +337,20 @@ vcm wake                    500 ns after en rises, vcm is further from its settl
                             divider restores it slowly.
 vref current                The vcm divider draws more than the budget at ff_hot and at the
                             bcs crossings.
-delay resistor body         Magic extracts the resistor body as a floating net (Section 6).
-                            This item is the sign-off tool's, and the pre-amplifier bench's
-                            equalize width on the extracted cell stands in.
-recovery at ss_cold_bcs     The pre-amplifier's first decision after the positive overdrive
-                            is wrong at ss, -40 C, 1.08 V with bcs passives.
-gain at ss_hot_1v08         The pre-amplifier's integrated gain is just under its budget at
-                            ss, 85 C, 1.08 V.
+gain at ss_hot_1v08         The pre-amplifier's integrated gain is under its budget at ss,
+                            85 C, 1.08 V, where the MOS-only equalize delay is longest,
+                            and the boosted noise estimate is 154 uV there against the
+                            150 uV stretch bound.
+hand-over pedestal          The model gives the LSB search of a delta conversion the full
+                            search's pedestal, and misses a step of 8 to 17 uV at the
+                            hand-over from window bias to boost; model_match holds.
 flow density rules          The flow's violation count leaves out the chip-level density
                             and coverage markers of the kit's KLayout deck, which are judged
                             on the filled chip and which a block alone cannot meet.
 architecture table          The timing table of the Stillo architecture (Section 3) still
-                            parks the DAC and updates the kept MSBs at cycle 15, where the
-                            controller does both on the edge of the code (review finding
-                            S4). Section 3 of this datasheet follows the controller.
+                            parks the DAC and updates the kept MSBs at cycle 15 and boosts
+                            the pre-amplifier from cycle 2 with a low bias otherwise.
+                            Section 3 of this datasheet follows the controller.
+Nyquist SNDR                The model's SNDR near Nyquist is 50.4 dB at ss_cold, from the
+                            sampling switch's resistance; the switch is not yet resized.
 ==========================  ===============================================================

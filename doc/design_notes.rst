@@ -724,38 +724,80 @@ its cause and fix.
 2 Simulation cost
 -----------------
 
-The convert bench simulates 12.45 us of the whole converter at tt in 316 s
-of wall time on one ngspice thread (signoff sim, 2026-12-22), about 25 s per
-simulated microsecond, and in 371 s inside the CI run, where eight runs
-share the machine (30 s per microsecond).
+2.1 Baseline
+  A clean clone of commit d4da1d7 ran .ci/run once on this machine (8
+  cores of an AMD EPYC at 2.45 GHz, empty HOME, CI=true, 15:54 to 17:18
+  UTC on 2026-12-23) under /usr/bin/time. It took 84 min 4 s of wall time
+  and 298.6 CPU minutes (17764 s user, 152 s system), and ended in SIGNOFF
+  PASS for the comparator and SIGNOFF FAIL for the converter, because the
+  delta bench ran into its 30-minute time-out (1.42). Block simulations of
+  other work ran beside it, with a load average of 9 to 18, so its wall
+  time is longer than the machine alone would give. Its CPU time is less
+  affected, because the run alone already keeps the eight cores busy, but
+  it may be a few percent high, and the three delta runs that were cut
+  short would have added to it.
 
-The whole CI run (.ci/run on a clean clone, 2026-12-22) took 22 min 49 s
-of wall time and 127 CPU minutes on 8 cores. With the sleep and offset
-benches added at every corner, a later run took 26 min and 135 CPU minutes
-while other simulations shared the machine. The converter benches simulated
-236 us of converter time in all (convert 3 x 12.45 us, dc 8 x 9.1 us, delta
-3 x 15.1 us, wake 3 x 10.2 us, power 3 x 10.9 us, sleep 5.1 us and the
-planted fault's convert run of 12.45 us). The 30 samples of the offset bench and the five dc samples
-are the largest shares after the converter benches.
+  The table below gives each bench's and fault's share of the run, as the
+  sum of its runs' wall times (each from the first command file of its run
+  folder to the last file written) over the sum for all runs. The delta
+  runs, cut by the time-out, are left out of the sums.
 
-With the comparator core extracted, the convert bench at tt took 6 min 44 s
-for 12.45 us (signoff sim, 2026-12-23), about 32 s per simulated
-microsecond. The CI run of 2026-12-23 on a clean clone (.ci/run, commit
-ebf43ff, empty HOME) took 32 min 5 s of wall time and 185 CPU minutes on 8
-cores, and gave SIGNOFF PASS for comparator and SIGNOFF OPEN for stillo.
-Its spec check took 24 minutes and the DAC fault's convert run at tt
-8 minutes after it, alone. The comparator configuration (DRC, LVS,
-extraction, the noise bench at three corners and the layout fault) takes
-under a minute. An earlier run of the same circuits, whose DAC fault patch
-did not apply, took 25 min 7 s and 168 CPU minutes with ``make crossings``
-beside it, and gave the same figures. With the model bench, the controller's bench and the flow, and two more
-faults, the release run of 2026-12-23 (``signoff run signoff/stillo.toml
---release``, from 06:20 to 07:12 UTC on 8 cores) took 52 minutes: 41
-minutes for its spec group and 11 for the faults, of which the model
-fault's model bench at three corners and the DAC fault's convert run at tt
-run side by side. The model bench adds about 15 CPU minutes at each corner
-(section 7), and its fault as much again, so CI now takes about 50 minutes
-against the 30 it aims at.
+  =====================  ====  ==========  =====
+  Bench or fault         Runs  Sum, min    Share
+  =====================  ====  ==========  =====
+  dc                     8     119.2       24.8%
+  model                  3     79.1        16.5%
+  power                  3     60.8        12.7%
+  convert                3     57.7        12.0%
+  wake                   3     56.7        11.8%
+  offset                 33    46.2        9.6%
+  fault dac_port_order   3     21.4        4.5%
+  sleep                  3     11.7        2.4%
+  cdac                   4     9.5         2.0%
+  fault dac_lsb_swap     1     7.1         1.5%
+  every other bench      18    10.4        2.2%
+  =====================  ====  ==========  =====
+
+2.2 Changes and their checks
+  No row is judged on fewer conversions, corners, seeds or samples. Each
+  change to the transient options was checked on the convert bench at tt,
+  ss_cold and ff_hot against the run before it, on its codes and paths,
+  its printed figures and the top-plate waveform (interpolated on a 0.25
+  ns grid over the whole record), as the table below gives. All the runs
+  are ``signoff sim signoff/stillo.toml convert --corner C`` of
+  2026-12-23.
+
+  ==========================  ===========================================  ==========
+  Change                      Convert bench, three corners                 Points
+  ==========================  ===========================================  ==========
+  xtrtol=7 for the XSPICE     codes and paths the same, max_err within     0.70
+  devices (in place of 1)     0.02 LSB, top plate median under 1.4 uV
+  vcm network and holds       codes and paths the same, top_min_v 10 to    0.87
+  started by .ic, reset at    20 mV higher, because the old runs began
+  0.6 us in place of 3.1 us   with vcm still settling (about 30 mV low
+                              at 3.1 us by its 1 us time constant,
+                              worked by hand), max_err 0.81 to 0.75 LSB
+                              at ss_cold
+  largest step 2 ns           codes and paths the same, max_err within     0.70
+  (from the 0.5 ns tstep)     0.005 LSB, top plate median under 10 uV
+  reltol 3e-4 in the          codes and paths the same, max_err within     0.73
+  converter benches only      0.02 LSB, top plate median under 6 uV
+  ==========================  ===========================================  ==========
+
+  The last column is the ratio of time points to the run before. Two more
+  changes were tried and not kept. KLU in place of the Sparse solver gave
+  258 s against 241 s of CPU time on convert at tt, so the solve is not
+  where the time goes, and the 2 ns step on the cdac bench moved its
+  sub-LSB figures (1.43). The model bench's block runs are operating-point
+  and small-signal runs where the figure allows, its offset search takes
+  12 decisions on a 0.4 ns step, and its transistor ramp now runs after the
+  block runs, so that each bench holds one core (Section 7). The model
+  fault is aimed at the short dacmodel bench (7.4). The tails after the
+  last code were cut, and each converter bench and the model bench have a
+  60-minute time-out.
+
+2.3 Final CI run
+  RUN3_TEXT
 
 3 Block benches at corners
 --------------------------

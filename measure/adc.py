@@ -144,6 +144,20 @@ def conversions(record, period_ns=PERIOD_NS):
     return found, abandoned
 
 
+def complete_conversions(path, names):
+    """Conversions of a record in which none was abandoned."""
+    found, abandoned = conversions(read_record(path, names))
+    if abandoned:
+        raise RecordError(f"{len(abandoned)} abandoned conversions")
+    return found
+
+
+def print_conversions(found):
+    for index, conversion in enumerate(found):
+        print(f"conversion {index}: input {conversion['vin']:.5f} V, code {conversion['code']}, "
+              f"path {conversion['path']}")
+
+
 # --------------------------------------------------------------------------
 # Fits
 # --------------------------------------------------------------------------

@@ -32,16 +32,11 @@ def main():
     parser.add_argument("--per-pass", type=int, default=6)
     args = parser.parse_args()
     try:
-        record = adc.read_record(args.record or adc.record_path("delta.txt"), NAMES)
-        found, abandoned = adc.conversions(record)
-        if abandoned:
-            raise adc.RecordError(f"{len(abandoned)} abandoned conversions")
+        found = adc.complete_conversions(args.record or adc.record_path("delta.txt"), NAMES)
         worst, fallbacks = compare(found, args.per_pass)
     except adc.RecordError as error:
         adc.fail(str(error))
-    for index, conversion in enumerate(found):
-        print(f"conversion {index}: input {conversion['vin']:.5f} V, code {conversion['code']}, "
-              f"path {conversion['path']}")
+    adc.print_conversions(found)
     adc.report("max_diff_lsb", worst)
     adc.report("fallbacks", fallbacks)
 

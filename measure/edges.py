@@ -41,16 +41,11 @@ def main():
     args = parser.parse_args()
     vref = adc.vref_value()
     try:
-        record = adc.read_record(args.record or adc.record_path("edges.txt"), NAMES)
-        found, abandoned = adc.conversions(record)
-        if abandoned:
-            raise adc.RecordError(f"{len(abandoned)} abandoned conversions")
+        found = adc.complete_conversions(args.record or adc.record_path("edges.txt"), NAMES)
         worst, misses = compare(found, vref)
     except adc.RecordError as error:
         adc.fail(str(error))
-    for index, conversion in enumerate(found):
-        print(f"conversion {index}: input {conversion['vin']:.5f} V, code {conversion['code']}, "
-              f"path {conversion['path']}")
+    adc.print_conversions(found)
     adc.report("max_diff_lsb", worst)
     adc.report("path_misses", misses)
 
