@@ -721,6 +721,17 @@ its cause and fix.
   are unchanged, and 30 samples give the sigma to about 13%, so part of
   the move is the draw. The row is a stretch row and is met either way.
 
+1.45 Linearity at ss_cold
+  linearity (dc.max_err_lsb) reads 0.86 LSB at ss_cold in the CI run of
+  commit 1d14df7, against 0.61 LSB before the equal holds and the window
+  bias. Three of the six inputs, each within 0.3 LSB of a code edge by the
+  bench's design (256.3, 511.7 and 967.1 LSB), now give the code above
+  (256, 511 and 967 against 255, 510 and 966), and the best-fit line then
+  leaves 0.86 LSB at the input of 682.5 LSB. The change is a shift of a
+  fraction of an LSB in the converter's offset, as the pedestal moved with
+  the equal holds (7.5) and the transient options changed (Section 2). The
+  two were not separated by a run, and the row holds at every corner.
+
 2 Simulation cost
 -----------------
 
@@ -797,7 +808,54 @@ its cause and fix.
   60-minute time-out.
 
 2.3 Final CI run
-  RUN3_TEXT
+  A clean clone of commit 1d14df7 ran .ci/run on the same machine (empty
+  HOME, CI=true, 19:07 to 19:28 UTC on 2026-12-23), with nothing else
+  running. It ended in SIGNOFF PASS for both configurations and exit 0, in
+  20 min 59 s of wall time and 108.8 CPU minutes (6460 s user, 70 s
+  system), which is 36.4% of the baseline's 298.6. Its spec group took
+  943 s and its faults 238 s. The table below gives the shares as in 2.1.
+
+  =====================  ====  ==========  =====
+  Bench or fault         Runs  Sum, min    Share
+  =====================  ====  ==========  =====
+  dc                     8     18.2        17.3%
+  model                  3     17.2        16.3%
+  delta                  3     13.1        12.4%
+  convert                3     9.3         8.8%
+  power                  3     8.3         7.9%
+  offset                 33    7.7         7.3%
+  cdac                   4     6.0         5.6%
+  wake                   3     5.6         5.4%
+  fault dac_lsb_swap     1     3.9         3.7%
+  edges                  1     3.8         3.6%
+  sleep                  3     2.8         2.6%
+  every other bench      27    9.6         9.1%
+  =====================  ====  ==========  =====
+
+  The longest single run was the model bench at ss_cold, 5.9 minutes, so
+  the 60-minute time-outs cover a machine ten times slower on each run. On
+  two cores of this machine its CPU time alone would take about 55 minutes.
+
+2.4 CI budget
+  The yardstick is the convert bench at tt alone, ``/usr/bin/time signoff
+  sim signoff/stillo.toml convert --corner tt`` on a quiet machine. On
+  commit 1d14df7 it took 245.6 CPU seconds (19:35 UTC), and on commit
+  d4da1d7 585.7 CPU seconds (19:40 UTC). The same run of commit 9c530c1's
+  converter had taken 180 s at 19:04 UTC, so this machine's speed moved by
+  about a third within the hour, and each figure below is good to that.
+
+  ====================  ==========  ==========  ===========  ==========
+  Run                   Wall        CPU, min    Yardsticks   Baseline
+  ====================  ==========  ==========  ===========  ==========
+  Baseline, d4da1d7     84 min 4 s  298.6       30.6         100%
+  Final, 1d14df7        20 min 59 s 108.8       26.6         36.4%
+  Budget                            119.4       29           40%
+  ====================  ==========  ==========  ===========  ==========
+
+  The budget of a clean-clone CI run is 29 yardsticks of the present
+  design: later work measures the yardstick beside its CI on its own
+  machine and keeps the CI's CPU time under 29 times it. The baseline's
+  yardsticks are counted in its own, slower convert bench.
 
 3 Block benches at corners
 --------------------------

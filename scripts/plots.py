@@ -38,7 +38,8 @@ WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
 COLOURS = ["#1f77b4", "#2ca02c", "#d62728", "#9467bd", "#8c564b"]
 
 # benches that run a command rather than a deck
-COMMAND_SOURCES = {"model": "model", "rtl": "controller RTL", "flow": "routed controller"}
+COMMAND_SOURCES = {"model": "model", "dacmodel": "model", "rtl": "controller RTL",
+                   "flow": "routed controller"}
 
 # the last commits searched for the sources of a run
 COMMIT_SEARCH = 400
@@ -777,7 +778,7 @@ def plot_wake(folder, corners, limit_ns, label):
         record_path = os.path.join(folder, "spec", "startup", corner, "startup.txt")
         try:
             record = adc.read_record(record_path, startup.NAMES)
-            _, _, rise = startup.events(record)
+            rise = startup.events(record)["rise"]
             figures, _ = startup.measure(record, tolerance)
         except adc.RecordError as error:
             raise PlotError(f"{record_path}: {error}") from None

@@ -64,27 +64,22 @@ The sources are laid out as follows.
 
 ## 2 Results
 
-Every row of the specification is met at every corner. The release run of
-2026-12-23 (`signoff run signoff/stillo.toml --release`, ended 07:12 UTC,
-report in build/signoff/stillo/report.json) met all 18 binding items of its
-spec group, and ended in SIGNOFF FAIL on one item: the model fault, then
-planted in the DAC generator's table of unit counts, was refused by the
-generator's own check of 1023 units, which is no catch. As an extra unit in
-the netlist it moved SNDR only to 55.0 dB, above the row, so the model fault
-is now a port list of the DAC that names b7 before b8. The release run was
-not repeated after that change, and the CI run of the landing is the first
-to run it.
-The drawn comparator core is signed off in its own configuration: its
-release run (`signoff run signoff/comparator.toml --release`, 07:12 UTC)
-ended in SIGNOFF PASS, with DRC and LVS clean on both cells, the noise row
-met on the extracted netlists at every corner, and the planted layout fault
-caught by LVS. Only a last line of SIGNOFF PASS is signed off, and the CI
-run of each landing gives the verdict that stands.
+Every row of the specification is met at every corner. The CI run of
+commit 1d14df7 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-23
+19:07 to 19:28 UTC, report in build/signoff/stillo/report.json) ended in
+SIGNOFF PASS for the converter and for the drawn comparator core, with
+every planted fault caught. It took 20 min 59 s of wall time and 108.8 CPU
+minutes on 8 cores, 36.4% of the 298.6 CPU minutes that the same run of
+the previous design took on this machine, and 26.6 times the convert bench
+at tt alone (the design notes, Section 2, give the budget of 29 such runs).
+Only a last line of SIGNOFF PASS is signed off, and the CI run of each
+landing gives the verdict that stands. The last release run
+(`signoff run --release`) predates the window bias and was not repeated.
 
-The table below gives each row of the specification as the release run
-measured it. Transistor rows simulate the pre-amplifier and latch as the
-extracted netlists of the drawn core, and the sampling switch, DAC and bias
-generator as schematics with estimated wire loads. Model rows come from the
+The table below gives each row of the specification as that run measured
+it. Transistor rows simulate the pre-amplifier and latch as the extracted
+netlists of the drawn core, and the sampling switch, DAC and bias generator
+as schematics with estimated wire loads. Model rows come from the
 real-number model with parameters from block runs at the same corner. Where
 a row holds at every corner, the worst of tt, ss_cold and ff_hot is given.
 The datasheet (doc/datasheet.rst) gives every row with its minimum, typical
@@ -94,41 +89,45 @@ and maximum, from the same run.
 |---|---|---|---|---|
 | function_typical | convert.failures | 0 | 0 of 9 conversions, tt | transistors |
 | function | convert.failures | 0 | 0 of 9 conversions | transistors |
-| linearity | dc.max_err_lsb | 1 LSB | 0.61 LSB | transistors |
-| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.47 LSB, 5 samples at tt | transistors |
-| delta_match | delta.max_diff_lsb | 1 LSB | 1 LSB | transistors |
+| linearity | dc.max_err_lsb | 1 LSB | 0.86 LSB, ss_cold | transistors |
+| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.46 LSB, 5 samples at tt | transistors |
+| delta_match | delta.max_diff_lsb | 1 LSB | 1 LSB, ff_hot | transistors |
 | delta_path | delta.fallbacks | 0 | 0 | transistors |
 | wake | wake.max_diff_lsb | 1 LSB | 0 LSB | transistors |
-| noise | noise.vn_uv | 260 uV | 102.8 uV, .noise estimate | extracted core |
-| sndr | model.sndr_db | 55 dB | 57.95 dB, worst of 5 seeds | model |
-| power | power.full_uw | 150 uW | 38.6 uW, tt | transistors |
-| sleep | sleep.i_ua | 0.5 uA | 0.088 uA, tt | transistors |
-| model_match | model.max_diff_lsb | 1 LSB | 1 LSB | model and transistors |
-| startup | startup.settle_ns | 400 ns | 157 ns | transistors |
-| logic_bench | rtl.failures | 0 | 0 of 137274 checks | controller RTL around the model |
+| noise | noise.vn_uv | 260 uV | 104.2 uV, .noise estimate | extracted core |
+| sndr | model.sndr_db | 55 dB | 57.87 dB, worst of 5 seeds | model |
+| power | power.full_uw | 150 uW | 37.7 uW, tt | transistors |
+| sleep | sleep.i_ua | 0.5 uA | 0.078 uA, tt | transistors |
+| model_match | model.max_diff_lsb | 1 LSB | 1 LSB, ff_hot (0 at tt and ss_cold) | model and transistors |
+| startup | startup.settle_ns | 400 ns | 246 ns, boosted state | transistors |
+| logic_bench | rtl.failures | 0 | 0 of 151081 checks | controller RTL around the model |
 | logic_reset | rtl.reset_unknowns | 0 | 0 | controller RTL |
 | flow_violations | flow.violations | 0 | 0 | routed controller |
-| flow_slack_slow | flow.slack_slow_ns | 0 ns | 0.435 ns | routed controller |
-| flow_slack_fast | flow.slack_fast_ns | 0 ns | 0.183 ns | routed controller |
-| delta_energy (stretch) | power.delta_ratio | 0.70 | 0.764, missed | transistors |
-| offset_sigma (stretch) | offset.vos_mv | 3 mV | 2.23 mV, 30 samples at tt | transistors |
+| flow_slack_slow | flow.slack_slow_ns | 0 ns | 0.426 ns | routed controller |
+| flow_slack_fast | flow.slack_fast_ns | 0 ns | 0.180 ns | routed controller |
+| dac_sndr (project row) | dacmodel.sndr_db | 55 dB | 60.89 dB | model, DAC and switch alone |
+| delta_energy (stretch) | power.delta_ratio | 0.70 | 0.661, ss_cold (0.648 at tt) | transistors |
+| offset_sigma (stretch) | offset.vos_mv | 3 mV | 1.52 mV, 30 samples at tt | transistors |
+| window_edges (stretch) | edges.max_diff_lsb | 1 LSB | 0 LSB, tt | transistors |
 
-The delta-energy ratio has a floor. When every decision costs the same
-energy, seven decisions and a fixed share F per conversion give
-(7a + F)/(10a + F), which is above 0.70 for any F. Only cheaper window
-decisions can go below it.
+Delta readout now pays in energy. The two window decisions of a delta
+conversion are taken at a window bias of about half the boosted current,
+the pre-amplifier is boosted only over the five LSB decisions that follow,
+and a trickle replaces the low bias where no decision follows, so a delta
+conversion costs 24.4 pJ against 37.7 pJ for a full one at tt. The design
+notes (Sections 1.35 to 1.41) give the energy of each path.
 
 The flow's violation count takes routing DRC and antenna violations from
 the flow's reports and every marker of the kit's KLayout deck but its
 chip-level density and coverage rules, which a block alone cannot meet and
 which are listed in signoff/pending. signoff/pending holds the block
-budgets that are missed at some corner or crossing, the stretch row above,
-one item of the sign-off tool and a stale timing table of the architecture
-document, each with its reason. Four planted
-faults are run: two DAC slips (crossed driver inputs of bits 4 and 3,
-caught by function_typical, and a DAC port list that names b7 before b8,
-caught by sndr through the model), the inverted window test in the controller
-(logic_bench) and a gate swap in the drawn core (LVS).
+budgets that are missed at some corner or crossing, a model term that
+model_match does not need, the sampling switch's SNDR near Nyquist, and a
+stale timing table of the architecture document, each with its reason.
+Four planted faults are run: two DAC slips (crossed driver inputs of bits
+4 and 3, caught by function_typical, and a DAC port list that names b7
+before b8, caught by dac_sndr through the model), the inverted window test
+in the controller (logic_bench) and a gate swap in the drawn core (LVS).
 
 ## 3 Tools
 
@@ -156,8 +155,8 @@ Icarus, about 8 CPU minutes), `make flow` runs the controller
 through the kit's stock OpenROAD flow into build/flow and prints its
 violations and slacks, and `make datasheet` draws the datasheet's figures
 and writes its characteristics table from the last sign-off run in
-build/signoff/stillo; the committed ones are from the release run named
-in the datasheet. The plots need matplotlib, pinned in requirements.txt. The block budgets of the architecture are
+build/signoff/stillo; the committed ones are from the CI run named in
+the datasheet. The plots need matplotlib, pinned in requirements.txt. The block budgets of the architecture are
 stretch rows of the project's own configuration, printed at every corner.
 The design notes keep each failure met on the way, the SNDR budget, the
 crossing results and the simulation cost.
