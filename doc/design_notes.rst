@@ -1386,6 +1386,12 @@ mismatch figure, with no run of their own, and the model's mismatch seeds
 will replace the latter. The comparator term is now below the quantization
 noise, where the first cut's 444 uV at ff_hot was above it.
 
+The table predates the equal holds and the DAC bench's comparator load
+(1.32, 1.33). cdac.gain_top now reads 0.473 at every corner, which puts the
+comparator term at 213 to 220 uV for the present noise of 100.8 to 104.2
+uV, and the 5.8 pF ref hold lowers the kT/C term. The model's sndr_db of
+57.87 to 58.13 dB (CI run of commit 1d14df7) is the figure of the row.
+
 7 Model
 -------
 
