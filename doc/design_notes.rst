@@ -832,6 +832,12 @@ its cause and fix.
   every other bench      27    9.6         9.1%
   =====================  ====  ==========  =====
 
+  The run of commit f2c68c1 (19:49 to 20:11 UTC), whose changes after
+  1d14df7 are documents, the datasheet script and a shared helper of two
+  post scripts, gave the same verdicts and every figure of its report
+  equal, in 21 min 33 s and 115.6 CPU minutes (38.7% of the baseline,
+  28.2 yardsticks), which shows the run-to-run spread of this machine.
+
   The longest single run was the model bench at ss_cold, 5.9 minutes, so
   the 60-minute time-outs cover a machine ten times slower on each run. On
   two cores of this machine its CPU time alone would take about 55 minutes.

@@ -72,6 +72,8 @@ every planted fault caught. It took 20 min 59 s of wall time and 108.8 CPU
 minutes on 8 cores, 36.4% of the 298.6 CPU minutes that the same run of
 the previous design took on this machine, and 26.6 times the convert bench
 at tt alone (the design notes, Section 2, give the budget of 29 such runs).
+The run of the documents that followed (commit f2c68c1) gave the same
+verdicts and figures in 21 min 33 s and 115.6 CPU minutes (38.7%).
 Only a last line of SIGNOFF PASS is signed off, and the CI run of each
 landing gives the verdict that stands. The last release run
 (`signoff run --release`) predates the window bias and was not repeated.
