@@ -211,6 +211,13 @@ def comparator_input(header, netlist, folder):
     return {name: found[name] for name in INPUT_NAMES[1:]}
 
 
+def switch_run(header, netlist, folder):
+    """Switch resistance table from the sample_switch bench's sweep."""
+    block_run("sample_switch", header, netlist, folder, ["ron_max_ohm"])
+    return switch_resistance(adc.read_record(os.path.join(folder, "sample_switch_ron.txt"),
+                                             ["v(dc_in)", "v(dc_vs)"], scale="v-sweep"))
+
+
 def pedestal_run(header, netlist, folder):
     deck = os.path.join(ROOT, "model", "pedestal.sp")
     blockrun.simulate(blockrun.assemble(deck, header, netlist), folder, "pedestal")
@@ -246,11 +253,7 @@ def dac_only(header, netlist, folder, vref, temp):
     shows in a bench that is short at every corner."""
     load = comparator_input(header, netlist, os.path.join(folder, "comparator_input"))
     parameters = dac_parameters(dac_run(header, netlist, os.path.join(folder, "dac"), load))
-    switch_folder = os.path.join(folder, "sample_switch")
-    block_run("sample_switch", header, netlist, switch_folder, ["ron_max_ohm"])
-    parameters.update(switch_resistance(adc.read_record(
-        os.path.join(switch_folder, "sample_switch_ron.txt"),
-        ["v(dc_in)", "v(dc_vs)"], scale="v-sweep")))
+    parameters.update(switch_run(header, netlist, os.path.join(folder, "sample_switch")))
     parameters.update({"vref": vref, "temp_c": temp, "noise_on": 0, "step_ns": 2.0})
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
@@ -291,11 +294,7 @@ def main():
         held = pedestal_run(header, netlist, os.path.join(folder, "pedestal"))
         nominal["pedestal"] = pedestal(held, dac, vref)
         nominal["pedestal_window"] = pedestal(held, dac, vref, "_window")
-        switch_folder = os.path.join(folder, "sample_switch")
-        block_run("sample_switch", header, netlist, switch_folder, ["ron_max_ohm"])
-        nominal.update(switch_resistance(adc.read_record(
-            os.path.join(switch_folder, "sample_switch_ron.txt"),
-            ["v(dc_in)", "v(dc_vs)"], scale="v-sweep")))
+        nominal.update(switch_run(header, netlist, os.path.join(folder, "sample_switch")))
         noise = block_run("noise", header, netlist, os.path.join(folder, "noise"), ["vn_uv", "vn_window_uv"])
         startup = block_run("startup", header, netlist, os.path.join(folder, "startup"), ["settle_ns"])
         offset = block_run("offset", header, netlist, os.path.join(folder, "offset"), ["vos_mv"])
@@ -319,9 +318,9 @@ def main():
             parameters["offset"] = trip["vos_mv"] * 1e-3
             seeded.append((seed, parameters))
 
-        # CPU time of the blocks, the ramp and the model, each once waited for
         # The transistor ramp runs after the blocks, not beside them, so
-        # that the bench holds one core as signoff counts it.
+        # that the bench holds one core as signoff counts it. The CPU time
+        # of blocks, ramp and model runs is taken between them.
         blocks_s = child_cpu_s()
         ramp_folder = os.path.join(folder, "ramp")
         blockrun.simulate(blockrun.assemble(os.path.join(ROOT, "model", "ramp.sp"), header, netlist),
