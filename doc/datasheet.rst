@@ -316,8 +316,7 @@ gate swap (layout)  gate of one input unit wired to the other input         LVS 
 
 The items below stay in the pending list. They are block budgets and
 stretch rows of the converter configuration, which gate nothing, one model
-term, a flow count that is left out, a table of the architecture that the
-design has left behind and the sampling switch's figure near Nyquist. None
+term, a flow count that is left out and the sampling switch's figure near Nyquist. None
 of them failed a row of the specification. The circuit items are recorded
 in the Stillo design notes, Sections 1, 5 and 7.
 
@@ -347,10 +346,6 @@ hand-over pedestal          The model gives the LSB search of a delta conversion
 flow density rules          The flow's violation count leaves out the chip-level density
                             and coverage markers of the kit's KLayout deck, which are judged
                             on the filled chip and which a block alone cannot meet.
-architecture table          The timing table of the Stillo architecture (Section 3) still
-                            parks the DAC and updates the kept MSBs at cycle 15 and boosts
-                            the pre-amplifier from cycle 2 with a low bias otherwise.
-                            Section 3 of this datasheet follows the controller.
 Nyquist SNDR                The model's SNDR near Nyquist is 50.4 dB at ss_cold, from the
                             sampling switch's resistance; the switch is not yet resized.
 ==========================  ===============================================================

@@ -713,13 +713,18 @@ its cause and fix.
 
 1.44 Offset samples drawn anew
   offset_sigma reads 1.52 mV over 30 samples at tt in the CI run of commit
-  9c530c1, against 2.23 mV before. The kit's mismatch sections draw for each
-  device in netlist order from the fixed seed, and the pre-amplifier gained
-  devices with the window bias, so every sample after the change is a new
-  draw. The sample values differ one by one (1.63, 2.52, 3.70 mV against
-  -1.99, -2.37, 0.29 mV for samples 1 to 3). The input pair and its loads
-  are unchanged, and 30 samples give the sigma to about 13%, so part of
-  the move is the draw. The row is a stretch row and is met either way.
+  9c530c1, against 2.23 mV before the window bias. The kit's mismatch
+  sections draw for each device in netlist order from the fixed seed, and
+  the pre-amplifier gained devices with the window bias, so every sample
+  after the change is a new draw of the same distributions. The offset
+  bench at tt gives 1.625, 2.521 and 3.699 mV for samples 1 to 3 on commit
+  2a86c2d, before the window bias, and -1.989, -2.366 and 0.292 mV on
+  commit 823e9a9, after it (``signoff sim signoff/stillo.toml offset
+  --corner tt --samples 3``, 2026-12-23), as do the model's seeds 1 to 3
+  at tt. The input pair and its loads did not change, and 30 samples give
+  the sigma to about 13%, so the move from 2.23 to 1.52 mV is taken as the
+  new draw. No run separates it further, and the row is a stretch row that
+  is met either way.
 
 1.45 Linearity at ss_cold
   linearity (dc.max_err_lsb) reads 0.86 LSB at ss_cold in the CI run of
@@ -731,6 +736,35 @@ its cause and fix.
   fraction of an LSB in the converter's offset, as the pedestal moved with
   the equal holds (7.5) and the transient options changed (Section 2). The
   two were not separated by a run, and the row holds at every corner.
+
+1.46 Noise rise with the longer equalize pulse
+  The noise row read 98.7 uV at tt and 98.3 uV at ff_hot before the window
+  bias and 102.6 and 104.2 uV after it. The noise bench on both designs
+  (``signoff sim signoff/comparator.toml noise``, commits 2a86c2d and
+  823e9a9, extracted, 2026-12-23) gives the figures below. The
+  pre-amplifier's integrated output noise, vn_pre_uv times gain_int, is
+  the same within 0.2% at both corners, so neither the window tail on
+  nbias, the trickle nor the redrawn trunks added noise. The decision
+  window is shorter, because the MOS-only equalize delay of 1.36 gives a
+  longer pulse (5.28 to 6.50 ns at tt and 4.05 to 6.27 ns at ff_hot), and
+  the integrated gain falls with it. The estimate divides the same output
+  noise by a smaller gain.
+
+  ==============  ========  ========  ========  ========
+  Figure          tt,       tt,       ff_hot,   ff_hot,
+                  before    after     before    after
+  ==============  ========  ========  ========  ========
+  vn_uv           98.69     102.55    98.27     104.22
+  vn_pre_uv       98.28     102.12    97.77     103.69
+  gain_int        27.71     26.64     33.32     31.39
+  window_ns       25.49     24.20     27.01     24.75
+  vn_pre x gain   2723      2720      3258      3254
+  ==============  ========  ========  ========  ========
+
+  A shorter pulse would win the noise back, but the pulse is already
+  4.13 ns at ff, -40 C, 1.32 V against its 4 ns floor, where recovery
+  needs it. The rise is kept. The noise row holds with 2.5 times margin,
+  and the SNDR row moved by 0.19 dB at ff_hot.
 
 2 Simulation cost
 -----------------
