@@ -14,13 +14,16 @@ XMB4 ena  enb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 * --------------------------------------------------------------------------
 * The core runs at half the output current, at the current density of the
 * 2u/2u mirror units, and carries no load on its own nodes.
-XMN1 ncore ncore vss   vss  sg13_lv_nmos w=1u   l=2u   ng=1       $ half a 2u/2u unit
-XMN2 pdrn  ncore rsrc  vss  sg13_lv_nmos w=1u   l=2u   ng=1 m=4
-XMN3 pgate ena   pdrn  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1      $ power-down stack
-XMR  shift shift ncore vss  sg13_lv_nmos w=1u   l=2u   ng=1       $ replica of one XMH finger
-XMP1 shift pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
-XMP2 pgate pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
-XR1  rsrc  vss   vss   rppd w=0.5u l=376u b=0                     $ 0.83 uA per unit at tt
+XMN1   ncore ncore vss   vss  sg13_lv_nmos w=1u   l=2u   ng=1     $ half a 2u/2u unit
+XMN2_1 pdrn  ncore rsrc  vss  sg13_lv_nmos w=1u   l=2u   ng=1     $ four units about XMN1
+XMN2_2 pdrn  ncore rsrc  vss  sg13_lv_nmos w=1u   l=2u   ng=1
+XMN2_3 pdrn  ncore rsrc  vss  sg13_lv_nmos w=1u   l=2u   ng=1
+XMN2_4 pdrn  ncore rsrc  vss  sg13_lv_nmos w=1u   l=2u   ng=1
+XMN3   pgate ena   pdrn  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1    $ power-down stack
+XMR    shift shift ncore vss  sg13_lv_nmos w=1u   l=2u   ng=1     $ replica of one XMH unit
+XMP1   shift pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
+XMP2   pgate pgate vdda  vdda sg13_lv_pmos w=1u   l=4u   ng=1
+XR1    rsrc  vss   vss   rppd w=0.5u l=11.05u b=31 ps=0.18u       $ 376 um in 32 strips, 0.83 uA per unit at tt
 
 * --------------------------------------------------------------------------
 * Output
@@ -28,9 +31,10 @@ XR1  rsrc  vss   vss   rppd w=0.5u l=376u b=0                     $ 0.83 uA per 
 * XMH sits one XMR drop below shift, so nbias equals ncore and XMN4 carries
 * twice the core current. The tail gates on nbias settle through XMH and
 * XMN4, outside the core loop.
-XMC  fdrn  enb   vdda  vdda sg13_lv_pmos w=1u   l=0.13u ng=1      $ XMH leaks 17 nA without it
-XMH  fdrn  shift nbias vss  sg13_lv_nmos w=2u   l=2u   ng=2       $ two 1u fingers
-XMN4 nbias nbias vss   vss  sg13_lv_nmos w=2u   l=2u   ng=1       $ one mirror unit
+XMC    fdrn  enb   vdda  vdda sg13_lv_pmos w=1u   l=0.13u ng=1    $ XMH leaks 17 nA without it
+XMH_1  fdrn  shift nbias vss  sg13_lv_nmos w=1u   l=2u   ng=1     $ two XMR units
+XMH_2  fdrn  shift nbias vss  sg13_lv_nmos w=1u   l=2u   ng=1
+XMN4   nbias nbias vss   vss  sg13_lv_nmos w=2u   l=2u   ng=1     $ one mirror unit, as the tail units
 
 * --------------------------------------------------------------------------
 * Start-up
@@ -49,10 +53,4 @@ XMD1 nbias enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD3 ncore enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD4 shift enb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMD2 pgate ena  vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* wire load estimate
-Cw1 nbias vss 5f
-Cw2 pgate vss 3f
-Cw3 ncore vss 2f
-Cw4 shift vss 2f
 .ends bias
