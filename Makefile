@@ -37,6 +37,7 @@ signoff: rtl layout
 .PHONY: layout
 layout:
 	$(or $(PYTHON_EXE),python3) scripts/layout_comparator.py
+	$(or $(PYTHON_EXE),python3) scripts/layout_sample_switch.py
 
 # Model bench at one corner: block runs, model runs and the transistor ramp
 .PHONY: model
