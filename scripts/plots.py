@@ -28,7 +28,12 @@ import model  # noqa: E402
 import spectrum  # noqa: E402
 import startup  # noqa: E402
 
-CONFIGS = {"stillo": "signoff/stillo.toml", "comparator": "signoff/comparator.toml"}
+CONFIGS = {"stillo": "signoff/stillo.toml", "comparator": "signoff/comparator.toml",
+           "sample_switch": "signoff/sample_switch.toml", "bias": "signoff/bias.toml"}
+
+# drawn blocks, each with its own configuration and section of the table
+DRAWN = [("comparator", "4.2 Comparator core"), ("sample_switch", "4.3 Sampling switch"),
+         ("bias", "4.4 Bias generator")]
 FIGURES = "doc/figures"
 TABLE = "doc/characteristics.rst"
 
@@ -830,41 +835,52 @@ def model_records(folder, corners, every=True):
     return records
 
 
-def check_comparator(stillo_report, comparator_report):
-    """Both runs must have drawn the same comparator core."""
+def check_drawn(stillo_report, block_report):
+    """A block's run must have drawn the same layouts as the converter's."""
     for path, digest in stillo_report["inputs"].items():
-        if path.startswith("build/gds/") and comparator_report["inputs"].get(path, digest) != digest:
-            raise PlotError(f"the comparator run was made with another {path}")
+        if path.startswith("build/gds/") and block_report["inputs"].get(path, digest) != digest:
+            raise PlotError(f"the {block_report['name']} run was made with another {path}")
+
+
+def block_runs(run, given):
+    """Folder of each drawn block's run: NAME=FOLDER, else beside the run."""
+    folders = {name: os.path.join(os.path.dirname(run), name) for name, _ in DRAWN}
+    for text in given or []:
+        name, _, folder = text.partition("=")
+        if name not in folders or not folder:
+            raise PlotError(f"--block-run {text}: NAME=FOLDER with NAME one of {' '.join(folders)}")
+        folders[name] = os.path.normpath(folder)
+    return folders
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Datasheet figures and table from a sign-off run")
     parser.add_argument("run", nargs="?", default="build/signoff/stillo")
-    parser.add_argument("--comparator-run", default=None,
-                        help="run of signoff/comparator.toml (default: comparator beside the run)")
+    parser.add_argument("--block-run", action="append", default=None, metavar="NAME=FOLDER",
+                        help="run of a drawn block's configuration (default: NAME beside the run)")
     parser.add_argument("--model-run", action="append", default=None,
                         help="take the model records from this folder in place of the run (repeatable)")
     parser.add_argument("--figures", default=os.path.join(ROOT, FIGURES))
     parser.add_argument("--table", default=os.path.join(ROOT, TABLE))
     args = parser.parse_args(arguments)
     run = os.path.normpath(args.run)
-    comparator_run = args.comparator_run or os.path.join(os.path.dirname(run), "comparator")
 
     try:
         stillo = read_config(CONFIGS["stillo"])
-        comparator = read_config(CONFIGS["comparator"])
         corners = [corner["name"] for corner in stillo["corners"]]
 
         # runs and their labels
         report = read_report(run)
         if report["name"] != "stillo":
             raise PlotError(f"{run}: a run of {report['name']}, stillo expected")
-        comparator_report = read_report(comparator_run)
-        if comparator_report["name"] != "comparator":
-            raise PlotError(f"{comparator_run}: a run of {comparator_report['name']}, comparator expected")
-        check_comparator(report, comparator_report)
         label = run_label(run)
-        comparator_label = run_label(comparator_run)
+        blocks = []
+        for (name, title), folder in zip(DRAWN, block_runs(run, args.block_run).values()):
+            block_report = read_report(folder)
+            if block_report["name"] != name:
+                raise PlotError(f"{folder}: a run of {block_report['name']}, {name} expected")
+            check_drawn(report, block_report)
+            blocks.append((title, folder, read_config(CONFIGS[name]), run_label(folder), block_report))
 
         # model records, from the run unless other folders are given
         if args.model_run:
@@ -882,9 +898,8 @@ def main(arguments=None):
 
         # table
         sections = []
-        for title, folder, config, run_words, this_report in (
-                ("4.1 Converter", run, stillo, label, report),
-                ("4.2 Comparator core", comparator_run, comparator, comparator_label, comparator_report)):
+        for title, folder, config, run_words, this_report in [
+                ("4.1 Converter", run, stillo, label, report)] + blocks:
             values = read_values(folder)
             rows, netlists = table_rows(config, folder, values, this_report)
             words = " and ".join(sorted({entry["netlist"] for entry in values})) or "nothing"

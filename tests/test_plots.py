@@ -374,3 +374,23 @@ def test_main_fails_without_comparator_run(tmp_path, capsys):
     assert plots.main([str(tmp_path / "stillo"), "--figures", str(tmp_path / "figures"),
                        "--table", str(tmp_path / "table.rst")]) == 1
     assert "comparator" in capsys.readouterr().err
+
+
+def test_block_runs_beside_the_run_and_given():
+    folders = plots.block_runs("build/signoff/stillo", ["bias=elsewhere/bias"])
+    assert list(folders) == ["comparator", "sample_switch", "bias"]
+    assert folders["comparator"] == "build/signoff/comparator"
+    assert folders["bias"] == "elsewhere/bias"
+
+
+@pytest.mark.parametrize("text", ["latch=build/x", "bias", "bias="])
+def test_block_runs_refuses_an_unknown_or_empty_name(text):
+    with pytest.raises(plots.PlotError):
+        plots.block_runs("build/signoff/stillo", [text])
+
+
+def test_check_drawn_refuses_another_layout():
+    stillo = {"inputs": {"build/gds/bias.gds": "aa", "spice/cdac.sp": "bb"}}
+    plots.check_drawn(stillo, {"name": "bias", "inputs": {"build/gds/bias.gds": "aa", "spice/cdac.sp": "cc"}})
+    with pytest.raises(plots.PlotError, match="bias run"):
+        plots.check_drawn(stillo, {"name": "bias", "inputs": {"build/gds/bias.gds": "ab"}})
