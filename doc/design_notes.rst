@@ -1273,10 +1273,63 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   The pre-amplifier holds no resistor since the equalize delay became
   MOS-only (1.36). The poly delay resistor it had extracted with a body net
   of its own, 13 fF to vss and no device, and no substrate tap beside it.
-  The bias cell is not drawn. The noise deck includes
-  spice/bias.sp and spice/comparator.sp, which signoff simulates from their
-  schematics, with their estimated wire loads, beside the extracted preamp
-  and latch.
+  The bias generator's rppd resistor (4.5) extracts the same way although a
+  substrate tap strip runs beside both of its heads: its body is a net of
+  its own with 26.7 fF to vss and no device. The floating body is therefore
+  the extractor's, and not a missing tap. The noise deck includes
+  spice/comparator.sp, which signoff simulates from its schematic, beside
+  the extracted preamp, latch and bias generator.
+
+4.5 Bias generator
+  The bias generator is drawn by scripts/layout_bias.py (make layout) and
+  checked by its own configuration, signoff/bias.toml, which runs DRC, LVS,
+  the extraction and the startup bench on the extracted cell at tt, ss_cold
+  and ff_hot. Its one row is settle_core_ns of the bias generator alone
+  (at most 300 ns).
+
+  The netlist was changed to the drawn form first. XMN2 is four 1u by 2u
+  units and XMH two, each the size of the core's XMN1 and XMR, and the
+  rppd resistor is 32 strips (b = 31) of 0.5 um by 11.05 um. The estimated
+  wire loads (Cw lines) are gone, because LVS refuses ideal elements and the
+  extraction now carries the wiring.
+
+  The resistor lies at the bottom of the cell with both heads facing a
+  substrate tap strip above it. The core row places the four XMN2 units two
+  on each side of XMN1, with dummies at the ends, so XMN1 sees the same
+  surroundings as the mirror it sets. The output row places the two XMH
+  units about XMR on one gate bar, with dummies. The PMOS mirror (XMP1 and
+  XMP2) has dummies that share its sources. The enable buffer, start-up and
+  clamps take a row of their own between the two NMOS rows, and shared
+  diffusion joins devices in series. The cell is 21.98 um by 24.15 um
+  (530.7 um2), and carries 62.6 fF of wiring. ``signoff run
+  signoff/bias.toml`` on commit fbb33a6 ended in SIGNOFF PASS, with 27
+  devices and 4 ports matched and settle_core_ns at 138.6, 168.9 and 123.8
+  ns at tt, ss_cold and ff_hot.
+
+  A first drawing with a Metal2 track channel above each row passed DRC
+  and LVS at 24.5 um by 39.9 um (977.6 um2, 75.4 fF of wiring). It was
+  redrawn with shared diffusion and via stacks over the devices. The table
+  below gives the extracted capacitance of the core nodes against the
+  estimated wire loads of the schematic, in fF.
+
+  ======  ========  ==============  ==========
+  Net     Estimate  First drawing   As drawn
+  ======  ========  ==============  ==========
+  nbias   5         6.08            3.26
+  pgate   3         5.80            5.01
+  ncore   2         10.55           9.58
+  shift   2         7.28            3.42
+  ======  ========  ==============  ==========
+
+  The startup bench of the converter configuration (``signoff sim
+  signoff/stillo.toml startup --corner ss_cold``, commits 1880ab7 and
+  fbb33a6 with the switch merged) gives a settle_ns of
+  245.6 ns on the schematic, 237.2 ns with the first drawing and 275.9 ns
+  as drawn, against 400 ns and the 340 ns of the startup_margin row. The
+  core settles in 185.3 and 180.5 ns on the two drawings, and the later
+  figure is the boosted state after the boost edge, where nbias carries
+  3.3 fF against 6.1 fF before. The dip of nbias at the boost edge was not
+  compared between the two drawings.
 
 5 Crossings
 -----------
