@@ -1324,7 +1324,7 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   The startup bench of the converter configuration (``signoff sim
   signoff/stillo.toml startup --corner ss_cold``) gives a settle_ns of
   245.6 ns on the schematic (commit 823e9a9), 237.2 ns with the first
-  drawing (commit 1880ab7) and 275.9 ns as drawn (commit fbb33a6 with the
+  drawing (commit 1880ab7) and 275.9 ns as drawn (commit f3b6a40, with the
   resized switch), against 400 ns and the 340 ns of the startup_margin row. The
   core settles in 178.9, 185.3 and 180.5 ns on the three, and the later
   figure is the boosted state after the boost edge, where nbias carries
