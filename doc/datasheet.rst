@@ -18,8 +18,8 @@ Its distinguishing technique is delta readout, which follows Section 2.2 of
 "Low-Power CMOS Image Sensor with Multi-Column-Parallel SAR ADC". After each
 conversion the controller keeps the five MSBs of the code. The next
 conversion switches the MSB section straight back to the kept code and tests
-the new sample against the bottom and the top of the kept 32-LSB range with
-two window decisions. When both pass, only the five LSBs are searched, for
+the new sample against the kept 32-LSB range with two window decisions,
+each guarded by one LSB inside the range. When both pass, only the five LSBs are searched, for
 seven decisions in place of ten. When either fails, a full search follows in
 the same 16 cycles, so the conversion rate never changes. The kept MSBs
 survive power-down, and the first conversion after a wake-up can already take
@@ -46,7 +46,7 @@ The block diagram below shows the five analog blocks and the controller.
                            clk  rst_n   en   start    full_only           dout[9:0] valid delta
 
 The input is sampled through a transmission gate onto the 1024 units of the
-MSB and LSB sections, while the 32-unit window section sits at vss, so full
+MSB and LSB sections, while the 31-unit window section sits at vss, so full
 scale is vref whatever the parasitics. A fixed MIM capacitor from the top
 plate to vss attenuates the top-plate swing (the array is about 49% of the
 top-plate capacitance). Even a window test against a far kept code then keeps
@@ -108,8 +108,8 @@ delta          output     logic           high when the last code came from the 
   ========  ===================================  ==========================  ==========================
   0 to 2    track (sample and rst_top high)      track                       track
   2.5       rst_top falls, top plate opens       same                        same
-  3         sample falls, bit 9                  window low (LSBs at 0)      window low
-  4         bit 8                                window high (window on)     window high
+  3         sample falls, bit 9                  window low at 32M + 1       window low
+  4         bit 8                                window high at 32M + 31     window high
   5 to 9    bits 7 to 3                          LSB bits 4 to 0             bits 9 to 5
   10        bit 2                                code out, tracking          bit 4
   11, 12    bits 1 and 0                         tracking                    bits 3 and 2
@@ -126,8 +126,8 @@ delta          output     logic           high when the last code came from the 
 
   The pre-amplifier's bias follows the path, as the table below gives. The
   path is chosen on the edge that starts cycle 2, so full_only is read
-  there. The window bias serves the two window decisions, whose error
-  within the noise only ends the LSB search at the edge of the kept range.
+  there. The window bias serves the two window decisions, whose error is
+  covered by the guard of Section 3.4.
 
   ==============  =============================  =============================
   Cycles          Full search                    Delta (in window or fallback)
@@ -144,12 +144,13 @@ delta          output     logic           high when the last code came from the 
   cycle, from bit 9 to bit 0, and the code is given at cycle 13.
 
   When the kept MSBs are valid and full_only is low, the conversion takes
-  the delta path. In cycle 3 the MSB section is set to the kept code and the
-  LSB section to zero, and the comparator tests the sample against the
-  bottom of the kept range. In cycle 4 the window section adds 32 LSB and
-  the sample is tested against the top. When the sample lies inside, the
-  LSB search starts from the middle of the range, resolves bits 4 to 0 in
-  cycles 5 to 9, and gives the code at cycle 10 with delta high.
+  the delta path. With M the kept MSBs, in cycle 3 the MSB section is set
+  to the kept code and the LSB section to one, and the comparator tests the
+  sample against 32M + 1. In cycle 4 the LSB section returns to zero, the
+  31-unit window section is switched in, and the sample is tested against
+  32M + 31. When the sample lies between the two, the LSB search starts
+  from the middle of the range, resolves bits 4 to 0 in cycles 5 to 9, and
+  gives the code at cycle 10 with delta high.
 
   When either window decision fails, the conversion falls back. The DAC
   returns to mid-scale and a full search of ten decisions runs in cycles 5
@@ -196,9 +197,10 @@ The source of a row is model, schematic or extracted. A model row comes from
 the real-number SystemVerilog model. Its DAC weights with fixed-seed capacitor
 mismatch, the comparator's noise and offset, the sampling switch's resistance
 and the wake-up time are taken from block runs at the same corner. A
-transistor row is simulated in ngspice with the drawn comparator core
-(pre-amplifier and latch) as its capacitance-only extraction and every other
-block as its schematic with estimated wire loads. The noise row is an
+transistor row is simulated in ngspice with four of the five analog blocks
+drawn (the pre-amplifier, latch, sampling switch and bias generator), each as
+its capacitance-only extraction, and the DAC as its schematic with estimated
+wire loads. The noise row is an
 estimate from .noise, because ngspice has no periodic noise analysis. A
 stretch row is printed and gates nothing.
 
@@ -256,38 +258,65 @@ same sign-off run as Section 4, and each names that run in its last line.
 
    Bias generator current after en rises, against the 2% band of the startup row, |run|.
 
-6 Comparator layout
--------------------
+6 Layout
+--------
 
-The pre-amplifier and latch are drawn by one KLayout script with the kit's
-PCells and are pictured below. The pre-amplifier's input pair is a
-common-centroid quad of four units a device, placed ABBA on the left of the
-axis and BAAB on the right, with dummies. Its diode and cross-coupled loads
-are common-centroid groups too (ABBA CDDC in each half), and the cell is mirrored
-about its axis, with the equalize generator and the logic buffers in rows of
-their own (Stillo design notes, Section 4.3). The latch is mirrored too, with
-its input pair in two units a side.
+Four of the five analog blocks are drawn, each by a short KLayout script
+with the kit's PCells (make layout), and each has its own sign-off
+configuration of kind analog that checks DRC and LVS, extracts the wiring
+capacitance and runs one bench of the block on the extracted netlist at
+tt, ss_cold and ff_hot. The same extracted netlists replace the schematics
+in every bench of the converter configuration. The DAC is not drawn yet.
+The table below gives each drawn cell @@LAYOUT_RUN@@.
 
-.. figure:: layout_preamp.png
+@@LAYOUT_TABLE@@
 
-   Pre-amplifier layout.
+6.1 Comparator core
+  The pre-amplifier's input pair is a common-centroid quad of four units a
+  device, placed ABBA on the left of the axis and BAAB on the right, with
+  dummies. Its diode and cross-coupled loads are common-centroid groups
+  too (ABBA CDDC in each half), and the cell is mirrored about its axis,
+  with the equalize generator and the logic buffers in rows of their own
+  (Stillo design notes, Section 4.3). The latch is mirrored too, with its
+  input pair in two units a side. The planted layout fault (a gate of one
+  input unit wired to the other input) is caught by LVS. The equalize delay
+  is made of transistors and a MOS gate capacitor, so the extracted
+  pre-amplifier holds no resistor, and its only passives are the two Miller
+  capacitors. The pair trunks run at fixed offsets behind vss and vdda
+  shields, away from the equalize lines. The comparator is routed by its
+  script's own row-and-track router, and its redraw with explicit wires and
+  a folded tail array is later work (review finding F5).
 
-.. figure:: layout_latch.png
+  .. figure:: layout_preamp.png
 
-   Latch layout.
+     Pre-amplifier layout.
 
-The core has its own sign-off configuration of kind analog, which checks
-DRC and LVS on both cells, extracts their wiring capacitance and runs the
-noise bench on the extracted netlists. In its run of 2026-12-23 03:02 UTC
-both cells were DRC clean and matched their schematics in LVS, and the
-planted layout fault (a gate of one input unit wired to the other input) was
-caught by LVS. The CI run of commit 20eed36 gave the same result on the
-pre-amplifier with its window bias. The same extracted netlists replace the schematics of the
-pre-amplifier and latch in every bench of the converter configuration.
-The equalize delay is made of transistors and a MOS gate capacitor, so the
-extracted pre-amplifier holds no resistor, and its only passives are the two
-Miller capacitors. The pair trunks run at fixed offsets behind vss and vdda
-shields, away from the equalize lines.
+  .. figure:: layout_latch.png
+
+     Latch layout.
+
+6.2 Sampling switch
+  The transmission gate (200 um of NMOS in 20 fingers and 400 um of PMOS in
+  40, all at the minimum length) stands between a vin spine on the left and
+  a vs spine on the right, joined by Metal2 combs across the fingers. Its
+  three-inverter driver sits beside it, and each gate bar is fed on Metal3
+  from the driver. The configuration's row is the main gate's largest
+  resistance over 0 to 0.9 V at ss_cold, at most 2 kOhm.
+
+  .. figure:: layout_sample_switch.png
+
+     Sampling switch layout.
+
+6.3 Bias generator
+  The rppd resistor lies at the bottom of the cell with both heads facing a
+  substrate tap strip. The four XMN2 units stand two on each side of XMN1
+  and the two XMH units about XMR, each row with dummies at its ends, and
+  the PMOS mirror has dummies that share its sources. The configuration's
+  row is the settling of the core current after en rises, at most 300 ns.
+
+  .. figure:: layout_bias.png
+
+     Bias generator layout.
 
 7 Verification status
 ---------------------

@@ -20,9 +20,12 @@ StrongARM latch. The pre-amplifier is boosted for the decisions of a full
 search and of the LSB search, takes the two window decisions of a delta
 conversion at a window bias of about half that current, and trickles while
 no decision follows, so a delta conversion costs about two thirds of a full
-one. The pre-amplifier and latch are
-drawn by one KLayout script with the kit's PCells, with a common-centroid
-input pair, and every converter bench simulates their extracted netlists.
+one. The two window tests sit one LSB inside the kept range (at 32M + 1 and
+32M + 31), so a window decision that errs by less than 2 LSB costs a
+fallback and never a code. The pre-amplifier and latch (one KLayout script,
+with a common-centroid input pair), the sampling switch and the bias
+generator are drawn with the kit's PCells, and every converter bench
+simulates their extracted netlists. The DAC is still a schematic.
 A SystemVerilog controller runs the search and is co-simulated in ngspice
 through d_cosim.
 
@@ -50,12 +53,13 @@ The sources are laid out as follows.
 |---|---|
 | spice/ | leaf blocks sample_switch, cdac, preamp, latch, bias; comparator and stillo above them |
 | scripts/make_cdac.py | generator of spice/cdac.sp, which is committed |
-| scripts/layout_comparator.py | drawing of the comparator core (build/gds) and its pictures in doc/ |
+| scripts/layout_*.py | drawings of the comparator core, sampling switch and bias generator (build/gds), their pictures in doc/, and the kit's drawing primitives that they share (layout_ihp.py) |
 | rtl/ | controller and its d_cosim wrapper |
 | model/ | real-number model of the converter, its stimuli and the block decks of the model bench |
 | benches/ | ngspice decks of the benches of signoff/stillo.toml and signoff/comparator.toml, and the controller's Icarus benches (benches/rtl) |
 | flow/ | the controller's stock OpenROAD flow: configuration, SDC and the script that prints its figures |
-| signoff/ | the converter's configuration (kind models) and the drawn core's (kind analog), with the locked limits |
+| signoff/ | the converter's configuration (kind models) and one of kind analog for each drawn block (comparator, sample_switch, bias), with the locked limits |
+| mismatch/ | converter runs on mismatch samples, outside CI (make edges-mismatch) |
 | crossings/ | block benches at the supply, temperature and passive crossings, outside CI |
 | measure/ | post scripts that make the figures from the bench records, and the model and controller bench commands |
 | scripts/plots.py | datasheet figures and characteristics table from a sign-off run |
@@ -148,7 +152,9 @@ and signs off every configuration in signoff/, as CI does (.ci/run).
     make sim BENCH=convert CORNER=tt
     make test
 
-`make layout` draws the comparator core alone, and `make crossings` runs
+`make layout` draws the comparator core, the sampling switch and the bias
+generator, `make edges-mismatch` runs the window-edge sequence on the
+transistors for five mismatch samples at tt, and `make crossings` runs
 every block bench at the six crossing corners, and convert and dc at ss,
 -40 C, 1.08 V with bcs passives, and writes build/crossings/summary.txt
 (about 30 minutes on 8 cores). `make model CORNER=ss_cold` runs the model
