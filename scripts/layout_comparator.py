@@ -9,16 +9,9 @@ pictures doc/layout_preamp.png and doc/layout_latch.png from them.
 """
 
 import os
-import sys
 
-KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                          "ihp-sg13g2/libs.tech/klayout/python")
-sys.path.append(KIT_PYTHON)
-sys.path.append(os.path.join(KIT_PYTHON, "pycell4klayout-api/source/python"))
-
-import klayout.db as db
-import klayout.lay as lay
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+import layout_ihp
+from layout_ihp import db
 
 # --------------------------------------------------------------------------
 # Matched devices
@@ -435,28 +428,10 @@ class Block:
         self.cell.shapes(self.layout.layer(*TEXT[layer])).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
 
     def write(self, path):
-        self.cell.flatten(-1, True)
-        for index in self.layout.layer_indexes():
-            if self.layout.get_info(index).datatype == 25:
-                continue
-            shapes = self.cell.shapes(index)
-            for shape in list(shapes.each()):
-                if shape.is_text():
-                    shapes.erase(shape)
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        self.layout.write(path)
+        layout_ihp.write_flat(self.layout, self.cell, path)
 
     def picture(self, gds, png, width=1400, height=800):
-        view = lay.LayoutView()
-        view.load_layout(gds, True)
-        view.load_layer_props(os.path.join(KIT_PYTHON, "../tech/sg13g2.lyp"))
-        view.set_config("background-color", "#ffffff")
-        view.set_config("grid-visible", "false")
-        view.max_hier()
-        view.zoom_fit()
-        box = self.cell.dbbox()
-        width = min(width, int(height * box.width() / box.height()))
-        view.save_image(png, width, int(width * box.height() / box.width()) + 40)
+        layout_ihp.save_picture(self.cell, gds, png, width, height)
 
 
 # --------------------------------------------------------------------------

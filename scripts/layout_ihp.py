@@ -39,6 +39,34 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def write_flat(layout, cell, path):
+    """Flattened GDS with only the port labels as text."""
+    cell.flatten(-1, True)
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            continue
+        shapes = cell.shapes(index)
+        for shape in list(shapes.each()):
+            if shape.is_text():
+                shapes.erase(shape)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+
+
+def save_picture(cell, gds, png, width, height):
+    """PNG of a written GDS in the kit's layer colours, at most width by height."""
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KIT_PYTHON, "../tech/sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.max_hier()
+    view.zoom_fit()
+    box = cell.dbbox()
+    width = min(width, int(height * box.width() / box.height()))
+    view.save_image(png, width, int(width * box.height() / box.width()) + 40)
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -91,26 +119,7 @@ class Drawing:
             db.DText(net, db.DTrans(snap(x), snap(y))))
 
     def write(self, path):
-        """Flattened GDS with only the port labels as text."""
-        self.cell.flatten(-1, True)
-        for index in self.layout.layer_indexes():
-            if self.layout.get_info(index).datatype == 25:
-                continue
-            shapes = self.cell.shapes(index)
-            for shape in list(shapes.each()):
-                if shape.is_text():
-                    shapes.erase(shape)
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        self.layout.write(path)
+        write_flat(self.layout, self.cell, path)
 
     def picture(self, gds, png, width=1000, height=700):
-        view = lay.LayoutView()
-        view.load_layout(gds, True)
-        view.load_layer_props(os.path.join(KIT_PYTHON, "../tech/sg13g2.lyp"))
-        view.set_config("background-color", "#ffffff")
-        view.set_config("grid-visible", "false")
-        view.max_hier()
-        view.zoom_fit()
-        box = self.cell.dbbox()
-        width = min(width, int(height * box.width() / box.height()))
-        view.save_image(png, width, int(width * box.height() / box.width()) + 40)
+        save_picture(self.cell, gds, png, width, height)
