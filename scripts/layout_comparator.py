@@ -223,13 +223,7 @@ class Block:
         return variant, trans
 
     def shapes_of(self, variant, trans, layer):
-        found = set()
-        for item in variant.begin_shapes_rec(self.layer[layer]):
-            if item.shape().is_text():
-                continue
-            box = item.shape().dbbox().transformed(item.dtrans()).transformed(trans)
-            found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
-        return sorted(found)
+        return layout_ihp.placed_boxes(variant, trans, self.layer[layer])
 
     # ---- MOS with its gate contact on the right, or on the left if flipped --
     def mos(self, x, y, spec, flip=False):

@@ -39,6 +39,17 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def placed_boxes(variant, trans, layer):
+    """Boxes of one layer of a placed PCell, in the cell's coordinates."""
+    found = set()
+    for item in variant.begin_shapes_rec(layer):
+        if item.shape().is_text():
+            continue
+        box = item.shape().dbbox().transformed(item.dtrans()).transformed(trans)
+        found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+    return sorted(found)
+
+
 def write_flat(layout, cell, path):
     """Flattened GDS with only the port labels as text."""
     cell.flatten(-1, True)
@@ -106,13 +117,7 @@ class Drawing:
 
     def shapes_of(self, variant, trans, layer):
         """Boxes of one layer of a placed PCell, in the cell's coordinates."""
-        found = set()
-        for item in variant.begin_shapes_rec(self.layer[layer]):
-            if item.shape().is_text():
-                continue
-            box = item.shape().dbbox().transformed(item.dtrans()).transformed(trans)
-            found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
-        return sorted(found)
+        return placed_boxes(variant, trans, self.layer[layer])
 
     def label(self, layer, x, y, net):
         self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(
