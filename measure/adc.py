@@ -179,11 +179,14 @@ def fit_errors(vins, codes, vref):
 
 
 def expected_path(previous_code, vin, vref, full_only=False):
-    """Path that the step calls for, from the kept MSBs of the last code."""
+    """Path that the step calls for, from the kept MSBs of the last code.
+
+    The window tests are guarded by one LSB, so codes 32M and 32M + 31 of
+    the kept range fall back as well."""
     if full_only or previous_code is None:
         return "full"
-    kept = previous_code >> 5
-    if ideal_code(vin, vref) >> 5 == kept:
+    low = 32 * (previous_code >> 5)
+    if low + 1 <= ideal_code(vin, vref) <= low + 30:
         return "delta"
     return "fallback"
 

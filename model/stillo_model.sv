@@ -149,7 +149,7 @@ module stillo_model (
     end
     for (int k = 0; k < 10; k++)
       if (weight[k] < 0.0) weight[k] = gain_top * (2.0 ** k) / 1024.0;
-    if (weight_window < 0.0) weight_window = gain_top * 32.0 / 1024.0;
+    if (weight_window < 0.0) weight_window = gain_top * 31.0 / 1024.0;
     if (seed == 0) seed = 64'd1;
   end
 

@@ -142,16 +142,20 @@ module sar_ctrl (
         decide <= 1'b1;
         if (path == DELTA) begin
           code <= {kept, 5'd0};
-          b    <= {kept, 5'd0};
+          b    <= {kept, 5'd1};
         end else begin
           {code, b} <= {2{MIDSCALE}};
         end
       end
 
-      // window tests
+      // window tests, guarded by one LSB at each end
+      // The low test is at 32M + 1 and the high test at 32M + 31, so that a
+      // window decision off by less than 2 LSB either falls back or leaves
+      // a code that the LSB search still takes within 1 LSB.
       if (path == DELTA && cycle == 4'd3) begin
         low_ok <= ~cmp;
         win    <= 1'b1;
+        b      <= {kept, 5'd0};
       end
       if (path == DELTA && cycle == 4'd4) begin
         win <= 1'b0;

@@ -29,14 +29,14 @@ def test_committed_netlist_is_generated(make_cdac):
 def test_top_plate_by_hand(make_cdac):
     unit = 1.5 * 1.3 * 1.3 + 0.04 * 4 * 1.3
     plate = 1.5 * 21.6 * 21.6 + 0.04 * 4 * 21.6
-    assert make_cdac.top_plate_ff() == pytest.approx(1056 * unit + 4 * plate + 30 + 39.6, abs=0.01)
+    assert make_cdac.top_plate_ff() == pytest.approx(1055 * unit + 4 * plate + 30 + 39.6, abs=0.01)
 
 
 def test_holds_equal(make_cdac):
     netlist = make_cdac.build()
     top = sum(make_cdac.mim_ff(width, length) for _, width, length in plates(netlist, "top"))
     ref = sum(make_cdac.mim_ff(width, length) for _, width, length in plates(netlist, "ref"))
-    assert len(plates(netlist, "top")) == 1023 + 1 + 32 + 4
+    assert len(plates(netlist, "top")) == 1023 + 1 + 31 + 4
     assert all(bottom == "vss" for bottom, _, _ in plates(netlist, "ref"))
     assert ref + 10 + 40.5 == pytest.approx(top + 30 + 39.6, abs=2)
 

@@ -214,3 +214,11 @@ def test_expected_path():
     assert adc.expected_path(967, records.centre(975), VREF) == "delta"
     assert adc.expected_path(967, records.centre(959), VREF) == "fallback"
     assert adc.expected_path(967, records.centre(975), VREF, full_only=True) == "full"
+
+
+@pytest.mark.parametrize("code,path", [(959, "fallback"), (960, "fallback"), (961, "delta"),
+                                       (990, "delta"), (991, "fallback"), (992, "fallback")])
+def test_expected_path_at_guarded_edges(code, path):
+    # kept MSBs 30, so the guarded tests sit at 961 and 991
+    assert adc.expected_path(975, records.centre(code), VREF) == path
+    assert adc.expected_path(975, code * LSB + 1e-9, VREF) == path

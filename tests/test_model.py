@@ -72,15 +72,16 @@ def paths(rows):
 
 
 def test_window_pedestal_takes_only_the_window_decisions(vvp, tmp_path):
-    # The kept range is 576 to 607. A window pedestal of +20 LSB fails the
-    # low test below 596, and -20 LSB the high test above 588, so those
-    # conversions fall back to a full search and keep their codes.
+    # The kept range is 576 to 607, with the window tests at 577 and 607. A
+    # window pedestal of +20 LSB fails the low test below 597, and -20 LSB
+    # the high test above 587, so those conversions fall back to a full
+    # search and keep their codes.
     plain = run(vvp, tmp_path, "delta")
     raised = run(vvp, tmp_path, "delta", pedestal_window=20 * GAIN * LSB)
     lowered = run(vvp, tmp_path, "delta", pedestal_window=-20 * GAIN * LSB)
     half = run(vvp, tmp_path, "delta", pedestal_window=10 * GAIN * LSB)
     assert delta_codes(raised) == delta_codes(plain) == delta_codes(lowered)
-    assert paths(raised)[:6] == [0, 0, 0, 0, 1, 1]
+    assert paths(raised)[:6] == [0, 0, 0, 0, 0, 1]
     assert paths(lowered)[:6] == [0, 1, 0, 0, 0, 0]
     assert paths(half)[:6] == [0, 0, 1, 1, 1, 1]
 

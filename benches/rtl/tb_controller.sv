@@ -81,6 +81,13 @@ module tb_controller;
     return $rtoi(level);
   endfunction
 
+  // path of an input, in LSB, against kept MSBs that are valid
+  function automatic int window_path(input real position, input int msbs);
+    int level;
+    level = ideal(position * lsb);
+    return (level >= 32 * msbs + 1 && level <= 32 * msbs + 30) ? DELTA : FALLBACK;
+  endfunction
+
   function automatic bit close(input real first, input real second);
     return first - second < 1.0e-3 && second - first < 1.0e-3;
   endfunction
@@ -112,11 +119,14 @@ module tb_controller;
   endfunction
 
   // DAC word while the decision of cycle `at` is taken
+  // The window-low test is at 32M + 1, and the window-high test adds the
+  // 31 window units to 32M.
   function automatic logic [9:0] trial(input int route, input int at, input int word,
                                        input int msbs);
     int index;
     if (at < 3) return 10'd0;
-    if (route != FULL && at <= 4) return 10'(msbs << 5);
+    if (route != FULL && at == 3) return 10'((msbs << 5) | 1);
+    if (route != FULL && at == 4) return 10'(msbs << 5);
     index = last_cycle(route) - at;
     if (index < 0) return 10'd0;
     return 10'(((word >> (index + 1)) << (index + 1)) | (1 << index));
@@ -149,8 +159,10 @@ module tb_controller;
   int resets_in_flight = 0;
   int drops [16];
   int converted [3];
+  int guarded [4];
   initial for (int k = 0; k < 16; k++) drops[k] = 0;
   initial for (int k = 0; k < 3; k++) converted[k] = 0;
+  initial for (int k = 0; k < 4; k++) guarded[k] = 0;
 
   always @(negedge rst_n) begin
     if (state == BUSY) resets_in_flight++;
@@ -197,6 +209,14 @@ module tb_controller;
         code_out   = 1'b1;
         dout_want  = code;
         delta_want = (path == DELTA);
+        if (path != FULL && (code >> 5) == kept)
+          case (code & 31)
+            0:  guarded[0]++;
+            1:  guarded[1]++;
+            30: guarded[2]++;
+            31: guarded[3]++;
+            default: ;
+          endcase
         kept       = code >> 5;
         kept_valid = 1'b1;
         converted[path]++;
@@ -227,7 +247,7 @@ module tb_controller;
       held_number = number;
       code        = ideal(held);
       level       = $floor(held / lsb);
-      in_window   = level >= 32.0 * kept && level < 32.0 * kept + 32.0;
+      in_window   = level >= 32.0 * kept + 1.0 && level < 32.0 * kept + 31.0;
     end
   end
 
@@ -433,7 +453,7 @@ module tb_controller;
   int   stop_cycle;
 
   real  burst_inputs [12] = '{455.5, 456.5, 470.5, 480.5, 479.5, 478.5,
-                              100.5, 101.5, 1023.5, 1000.5, 0.5, 31.5};
+                              100.5, 101.5, 1023.5, 1000.5, 0.5, 30.5};
   int   burst_paths [12]  = '{FULL, DELTA, DELTA, FALLBACK, FALLBACK, DELTA,
                               FALLBACK, DELTA, FALLBACK, DELTA, FALLBACK, DELTA};
 
@@ -471,14 +491,15 @@ module tb_controller;
     convert(20.5, DELTA, 1'b0);
     convert(1000.5, FALLBACK, 1'b0);
     convert(1020.5, DELTA, 1'b0);
-    convert(1023.5, DELTA, 1'b0);
+    convert(1022.5, DELTA, 1'b0);
+    convert(1023.5, FALLBACK, 1'b0);
     convert(980.5, FALLBACK, 1'b0);
     convert(5.5, FALLBACK, 1'b0);
-    convert(0.5, DELTA, 1'b0);
+    convert(1.5, DELTA, 1'b0);
+    convert(0.5, FALLBACK, 1'b0);
     for (int i = 0; i < 60; i++) begin
       position = (dout + 1024 + ($urandom(seed) % 97) - 48) % 1024 + 0.5;
-      want     = ((dout >> 5) == ($rtoi(position) >> 5)) ? DELTA : FALLBACK;
-      convert(position, want, 1'b0);
+      convert(position, window_path(position, dout >> 5), 1'b0);
     end
 
     // full_only with the kept MSBs valid
@@ -488,16 +509,28 @@ module tb_controller;
     convert(302.5, FULL, 1'b1);
     convert(303.5, DELTA, 1'b0);
 
-    // both window edges
+    // guarded window edges and kept range edges
+    // Codes 32M and 32M + 31 fall back and keep M, so the centre that
+    // follows them takes the delta path again.
     foreach (edges[i]) begin
       msbs   = edges[i];
       centre = 32.0 * msbs + 16.5;
       scene  = $sformatf("window edges of kept MSBs %0d", msbs);
       convert(centre, ANY, 1'b0);
-      convert(32.0 * msbs + 0.02, DELTA, 1'b0);
-      convert(32.0 * msbs + 31.98, DELTA, 1'b0);
+      convert(32.0 * msbs + 1.02, DELTA, 1'b0);
+      convert(32.0 * msbs + 30.98, DELTA, 1'b0);
+      convert(32.0 * msbs + 1.5, DELTA, 1'b0);
+      convert(32.0 * msbs + 30.5, DELTA, 1'b0);
       convert(32.0 * msbs + 3.5, DELTA, 1'b0);
       convert(32.0 * msbs + 28.5, DELTA, 1'b0);
+      convert(32.0 * msbs + 0.98, FALLBACK, 1'b0);
+      convert(32.0 * msbs + 0.5, FALLBACK, 1'b0);
+      convert(32.0 * msbs + 0.02, FALLBACK, 1'b0);
+      convert(centre, DELTA, 1'b0);
+      convert(32.0 * msbs + 31.02, FALLBACK, 1'b0);
+      convert(32.0 * msbs + 31.5, FALLBACK, 1'b0);
+      convert(32.0 * msbs + 31.98, FALLBACK, 1'b0);
+      convert(centre, DELTA, 1'b0);
       convert(32.0 * msbs - 0.02, FALLBACK, 1'b0);
       convert(centre, (msbs == 0) ? DELTA : FALLBACK, 1'b0);
       convert(32.0 * msbs - 0.5, FALLBACK, 1'b0);
@@ -536,7 +569,7 @@ module tb_controller;
       for (int at = 0; at < 16; at++)
         for (int phase = 0; phase < 2; phase++) begin
           base   = (37 + 61 * (32 * kind + 2 * at + phase)) % 1024;
-          near   = (base & 10'h3e0) + ((7 * at + 3 * phase + 5) % 32) + 0.5;
+          near   = (base & 10'h3e0) + ((7 * at + 3 * phase + 5) % 30) + 1.5;
           far    = (base + 512) % 1024 + 0.5;
           length = 1 + (at % 4) * 5;
           case (kind)
@@ -563,7 +596,7 @@ module tb_controller;
     for (int kind = 0; kind < 3; kind++)
       for (int at = 0; at < 16; at++) begin
         base     = (101 + 83 * (16 * kind + at)) % 1024;
-        near     = (base & 10'h3e0) + ((11 * at + 2) % 32) + 0.5;
+        near     = (base & 10'h3e0) + ((11 * at + 2) % 30) + 1.5;
         far      = (base + 512) % 1024 + 0.5;
         position = (kind == FALLBACK) ? far : near;
         scene    = $sformatf("rst_n in cycle %0d of a %s conversion", at,
@@ -608,6 +641,9 @@ module tb_controller;
     for (int route = 0; route < 3; route++)
       check(converted[route] >= 50, $sformatf("%0d %s conversions", converted[route],
                                               route_name(route)));
+    foreach (guarded[k])
+      check(guarded[k] >= 10, $sformatf("%0d conversions at guarded edge code %0d", guarded[k],
+                                        (k < 2) ? k : k + 28));
 
     $display("conversions_full = %0d", converted[FULL]);
     $display("conversions_delta = %0d", converted[DELTA]);
