@@ -1,5 +1,5 @@
 # ==========================================================================
-# offset.py    Comparator trip point from a clocked binary search
+# offset.py    Comparator trip points from two clocked binary searches
 # ==========================================================================
 import argparse
 
@@ -13,8 +13,16 @@ NAMES = ["v(top)", "v(ref)", "v(strobe)", "v(q)"]
 # the input moves again
 READ_DELAY_S = 10e-9
 
+PER_SEARCH = 12
+SETTLE = 1
 
-def decisions(record, skip):
+# One LSB at the comparator is vref/1024 through the DAC's top-plate gain,
+# model.gain_top at tt (0.473; 0.472 to 0.473 at the three corners).
+LSB_V = 0.9 / 1024
+GAIN_TOP = 0.473
+
+
+def decisions(record, skip=0):
     """Differential input at each strobe and the decision that followed."""
     time, strobe, result = record["time"], record["v(strobe)"], record["v(q)"]
     high = float(np.max(strobe))
@@ -28,6 +36,16 @@ def decisions(record, skip):
     inputs = np.interp(edges, time, difference)
     ones = np.interp(edges + READ_DELAY_S, time, result) > high / 2
     return inputs, ones
+
+
+def searches(inputs, ones, per_search=PER_SEARCH, settle=SETTLE):
+    """The boosted search and the window search, with the settling
+    decisions between them left out."""
+    expected = 2 * per_search + settle
+    if len(inputs) != expected:
+        raise adc.RecordError(f"{len(inputs)} decisions, {expected} expected")
+    second = per_search + settle
+    return (inputs[:per_search], ones[:per_search]), (inputs[second:], ones[second:])
 
 
 def trip_point(inputs, ones, tolerance):
@@ -48,17 +66,24 @@ def trip_point(inputs, ones, tolerance):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", default=None)
-    parser.add_argument("--skip", type=int, default=0, help="decisions left out at the start")
     parser.add_argument("--tolerance-uv", type=float, default=20)
+    parser.add_argument("--gain-top", type=float, default=GAIN_TOP)
     args = parser.parse_args()
+    if not 0 < args.gain_top < 1:
+        adc.fail(f"top-plate gain {args.gain_top} is not between 0 and 1")
     try:
         record = adc.read_record(args.record or adc.record_path("offset.txt"), NAMES)
-        inputs, ones = decisions(record, args.skip)
-        trip, bracket = trip_point(inputs, ones, args.tolerance_uv * 1e-6)
+        boosted, window = searches(*decisions(record))
+        trip, bracket = trip_point(*boosted, args.tolerance_uv * 1e-6)
+        trip_window, bracket_window = trip_point(*window, args.tolerance_uv * 1e-6)
     except adc.RecordError as error:
         adc.fail(str(error))
+    difference = trip_window - trip
     adc.report("vos_mv", trip * 1e3)
-    adc.report("bracket_uv", bracket * 1e6)
+    adc.report("vos_window_mv", trip_window * 1e3)
+    adc.report("vos_diff_mv", difference * 1e3)
+    adc.report("diff_lsb", abs(difference) / (LSB_V * args.gain_top))
+    adc.report("bracket_uv", max(bracket, bracket_window) * 1e6)
 
 
 if __name__ == "__main__":
