@@ -6,11 +6,13 @@ bit weights, gain and capacitances (model/dac.sp) loaded by the comparator's
 input (model/comparator_input.sp), the held pedestal at the first boosted
 decision and at the first window decision with the comparator in place
 (model/pedestal.sp), the comparator's noise, boosted and at the window bias
-(noise bench) and offset (offset bench), the sampling switch's resistance
-(sample_switch bench) and the bias settling time (startup bench). Capacitor
-and MOS mismatch come from the kit's mismatch sections with fixed seeds. The
-model then converts a coherent sine and a ramp for each seed, and the delta
-ramp with the nominal parameters against the same ramp on the transistors."""
+(noise bench) and offset, boosted and at the window bias (offset bench),
+the sampling switch's resistance (sample_switch bench) and the bias settling
+time (startup bench). Capacitor and MOS mismatch come from the kit's
+mismatch sections with fixed seeds. The model then converts a coherent sine
+and a ramp for each seed, inputs just outside the edges of each seed's own
+kept range, and the delta ramp with the nominal parameters against the same
+ramp on the transistors."""
 
 import argparse
 import json
@@ -39,6 +41,9 @@ SINE_BIN = 13
 NYQUIST_BIN = 499
 POINTS = 1024
 RAMP_CONVERSIONS = 6
+
+# inputs outside each edge of the kept range, in LSB, as model_bench.sv places them
+EDGE_DISTANCES = [1.1, 1.2, 1.3, 1.4, 1.5]
 
 
 class ModelError(Exception):
@@ -97,6 +102,14 @@ def window_noise(noise):
     if noise["vn_window_uv"] <= 0:
         raise ModelError("the window noise is not positive")
     return noise["vn_window_uv"] * 1e-6
+
+
+def trip_points(offset):
+    """Model offsets, in volts, from the offset bench's trip points."""
+    missing = [name for name in ("vos_mv", "vos_window_mv") if name not in offset]
+    if missing:
+        raise ModelError(f"the offset bench prints no {' '.join(missing)}")
+    return {"offset": offset["vos_mv"] * 1e-3, "offset_window": offset["vos_window_mv"] * 1e-3}
 
 
 def switch_resistance(record):
@@ -164,6 +177,24 @@ def read_codes(path):
     if not rows:
         raise ModelError(f"{path}: no codes")
     return rows
+
+
+def edge_differences(rows, count=len(EDGE_DISTANCES)):
+    """Delta-allowed code less full code of each input outside the kept
+    range, low and high edge in turn for each distance, and the number of
+    those inputs that took the delta path.
+
+    The edge sequence ends with an anchor and an edge input for each of the
+    2 count inputs, then the same inputs in full searches."""
+    inputs = 2 * count
+    if len(rows) < 3 * inputs:
+        raise ModelError(f"{len(rows)} codes, at least {3 * inputs} expected for the edge sequence")
+    tail = rows[-3 * inputs:]
+    allowed, full = tail[1:2 * inputs:2], tail[2 * inputs:]
+    if any(delta for _, _, delta in full):
+        raise ModelError("a full search of the edge sequence took the delta path")
+    differences = [a[1] - b[1] for a, b in zip(allowed, full)]
+    return differences, sum(delta for _, _, delta in allowed)
 
 
 def last_codes(rows, count):
@@ -297,10 +328,11 @@ def main():
         nominal.update(switch_run(header, netlist, os.path.join(folder, "sample_switch")))
         noise = block_run("noise", header, netlist, os.path.join(folder, "noise"), ["vn_uv", "vn_window_uv"])
         startup = block_run("startup", header, netlist, os.path.join(folder, "startup"), ["settle_ns"])
-        offset = block_run("offset", header, netlist, os.path.join(folder, "offset"), ["vos_mv"])
+        offset = block_run("offset", header, netlist, os.path.join(folder, "offset"),
+                           ["vos_mv", "vos_window_mv"])
         nominal.update({"vref": vref, "temp_c": temp, "noise_rms": noise["vn_uv"] * 1e-6,
-                        "noise_window": window_noise(noise), "offset": offset["vos_mv"] * 1e-3,
-                        "wake_ns": startup["settle_ns"]})
+                        "noise_window": window_noise(noise), "wake_ns": startup["settle_ns"]})
+        nominal.update(trip_points(offset))
 
         # mismatch, the same seeds for capacitors and transistors
         # Each seed keeps the nominal pedestal. The pedestal is a common-mode
@@ -314,8 +346,8 @@ def main():
             parameters.update(dac_parameters(dac_run(seed_header, netlist,
                                                      os.path.join(seed_folder, "dac"), load)))
             trip = block_run("offset", seed_header, netlist, os.path.join(seed_folder, "offset"),
-                             ["vos_mv"])
-            parameters["offset"] = trip["vos_mv"] * 1e-3
+                             ["vos_mv", "vos_window_mv"])
+            parameters.update(trip_points(trip))
             seeded.append((seed, parameters))
 
         # The transistor ramp runs after the blocks, not beside them, so
@@ -339,6 +371,14 @@ def main():
         model_ramp = run_model(vvp, model_folder, "delta", quiet, "delta")
         max_diff, mean_diff, path_diffs = compare(transistor, model_ramp)
 
+        # inputs outside each part's own kept range, silent, offsets and weights kept
+        edges = []
+        for seed, parameters in [(0, nominal)] + seeded:
+            rows = run_model(vvp, model_folder, f"edges_{seed}", dict(parameters, noise_on=0, step_ns=1.0),
+                             "edges")
+            differences, deltas = edge_differences(rows)
+            edges.append({"seed": seed, "differences": differences, "deltas": deltas})
+
         # sine and ramp for each seed, with noise
         results = []
         for seed, parameters in seeded:
@@ -358,6 +398,7 @@ def main():
                             "inl_max_lsb": float(np.max(np.abs(inl))),
                             "missing_codes": missing, "sine": sine, "dnl": dnl.tolist(),
                             "inl": inl.tolist(), "offset_mv": parameters["offset"] * 1e3,
+                            "offset_window_mv": parameters["offset_window"] * 1e3,
                             "gain_top": parameters["gain_top"]})
     except (blockrun.RunError, ModelError, adc.RecordError, spectrum.SpectrumError) as error:
         adc.fail(str(error))
@@ -368,7 +409,7 @@ def main():
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER"), "nominal": nominal,
                    "transistor_ramp": [c["code"] for c in transistor],
                    "model_ramp": [row[1] for row in model_ramp[:RAMP_CONVERSIONS]],
-                   "worst_seed": worst["seed"], "seeds": results}, handle)
+                   "worst_seed": worst["seed"], "seeds": results, "edges": edges}, handle)
 
     for conversion, row in zip(transistor, model_ramp):
         print(f"ramp input {conversion['vin']:.5f} V: transistors {conversion['code']} "
@@ -376,12 +417,19 @@ def main():
     for result in results:
         print(f"seed {result['seed']}: sndr {result['sndr_db']:.2f} dB, nyquist "
               f"{result['sndr_nyquist_db']:.2f} dB, dnl {result['dnl_max_lsb']:.3f}, inl "
-              f"{result['inl_max_lsb']:.3f} LSB, offset {result['offset_mv']:.3f} mV")
+              f"{result['inl_max_lsb']:.3f} LSB, offset {result['offset_mv']:.3f} mV, "
+              f"window {result['offset_window_mv']:.3f} mV")
+    for edge in edges:
+        print(f"edges of seed {edge['seed']} (0 nominal): delta less full "
+              f"{' '.join(f'{d:+d}' for d in edge['differences'])}, {edge['deltas']} of "
+              f"{len(edge['differences'])} on the delta path")
     print(f"cpu time: block runs {blocks_s:.0f} s, transistor ramp {ramp_s:.0f} s, "
           f"model runs {model_s:.0f} s")
     adc.report("sndr_db", worst["sndr_db"])
     adc.report("sndr_nyquist_db", min(result["sndr_nyquist_db"] for result in results))
     adc.report("max_diff_lsb", max_diff)
+    adc.report("edge_diff_lsb", max(max(abs(d) for d in edge["differences"]) for edge in edges))
+    adc.report("edge_deltas", sum(edge["deltas"] for edge in edges))
     adc.report("mean_diff_lsb", mean_diff)
     adc.report("path_diffs", path_diffs)
     adc.report("dnl_max_lsb", max(result["dnl_max_lsb"] for result in results))

@@ -8,6 +8,10 @@
 //                (+per_code conversions a code)
 // +mode=delta    the delta bench's ramp, one full and five delta conversions,
 //                then the same ramp in full_only mode
+// +mode=edges    the part's own kept range 576 to 607, found by bisection in
+//                full searches, then inputs 1.1 to 1.5 LSB outside both of
+//                its edges, each after an anchor in the range, with delta
+//                conversions allowed, then the same inputs in full_only mode
 // Each valid code is written to +out as "time_ns code delta".
 module model_bench;
 
@@ -24,12 +28,17 @@ module model_bench;
 
   stillo_model dut (.*);
 
-  localparam int SINE = 0, RAMP = 1, DELTA = 2;
+  localparam int SINE = 0, RAMP = 1, DELTA = 2, EDGES = 3;
 
   string mode, out_path;
   int    kind = DELTA;
   int    bin, points, per_code, out;
   real   level_dbfs, vref, stop_ns, lsb;
+
+  // input of the edge sequence, in LSB
+  real   position = 592.5;
+  real   edge_low, edge_high;
+  real   distances [5] = '{1.1, 1.2, 1.3, 1.4, 1.5};
 
   // clock as in the transistor benches: 1 ns edges, mid-swing 0.5 ns in
   initial begin
@@ -71,6 +80,7 @@ module model_bench;
         if (t < start_ns) return -16.0 * lsb;
         return -16.0 * lsb + 1056.0 * lsb * (t - start_ns) / span;
       end
+      EDGES:   return position * lsb;
       default: return delta_ramp(t) * lsb;
     endcase
   endfunction
@@ -83,6 +93,58 @@ module model_bench;
       #(dut.step_ns);
     end
   end
+
+  // ------------------------------------------------------------------------
+  // Edge sequence
+  // ------------------------------------------------------------------------
+
+  // One conversion of an input in LSB. It is called at a valid edge or
+  // before the first conversion, so the next code belongs to a conversion
+  // that samples this input.
+  task automatic convert_at(input real at, input bit only, output int code);
+    position  = at;
+    full_only = only;
+    @(posedge valid);
+    #1 code = dout;
+  endtask
+
+  // lowest input, in LSB, that the full search codes as `code_edge` or above
+  task automatic find_edge(input int code_edge, input real low, input real high,
+                           output real found);
+    int code;
+    convert_at(low, 1'b1, code);
+    if (code >= code_edge) $fatal(1, "model_bench: %0.3f LSB coded %0d, not below %0d", low, code,
+                                  code_edge);
+    convert_at(high, 1'b1, code);
+    if (code < code_edge) $fatal(1, "model_bench: %0.3f LSB coded %0d, not %0d or above", high,
+                                 code, code_edge);
+    repeat (16) begin
+      convert_at((low + high) / 2.0, 1'b1, code);
+      if (code >= code_edge) high = (low + high) / 2.0;
+      else low = (low + high) / 2.0;
+    end
+    found = (low + high) / 2.0;
+  endtask
+
+  task automatic edge_sequence();
+    int  code;
+    real anchor;
+    find_edge(576, 560.0, 592.0, edge_low);
+    find_edge(608, 592.0, 624.0, edge_high);
+    anchor = (edge_low + edge_high) / 2.0;
+    $display("edge_low = %0.4f", edge_low);
+    $display("edge_high = %0.4f", edge_high);
+    foreach (distances[k]) begin
+      convert_at(anchor, 1'b0, code);
+      convert_at(edge_low - distances[k], 1'b0, code);
+      convert_at(anchor, 1'b0, code);
+      convert_at(edge_high + distances[k], 1'b0, code);
+    end
+    foreach (distances[k]) begin
+      convert_at(edge_low - distances[k], 1'b1, code);
+      convert_at(edge_high + distances[k], 1'b1, code);
+    end
+  endtask
 
   // ------------------------------------------------------------------------
   // Sequence
@@ -110,6 +172,9 @@ module model_bench;
       stop_ns   = 4000.0 + (1056.0 * per_code + 2) * 1000.0;
     end else if (mode == "delta") begin
       stop_ns   = 15100.0;
+    end else if (mode == "edges") begin
+      kind      = EDGES;
+      full_only = 1'b1;
     end else begin
       $fatal(1, "model_bench: unknown mode %s", mode);
     end
@@ -121,7 +186,12 @@ module model_bench;
     if (kind == DELTA) begin
       #5750.0 full_only = 1'b1;
     end
-    #(stop_ns - $realtime);
+    if (kind == EDGES) begin
+      edge_sequence();
+      #1000.0;
+    end else begin
+      #(stop_ns - $realtime);
+    end
     $fclose(out);
     $finish;
   end

@@ -48,6 +48,7 @@ module stillo_model (
   real pedestal        = 0.0;      // top minus ref after sampling, charge injection
   real pedestal_window = 0.0;
   real offset          = 0.0;      // trip point of top minus ref
+  real offset_window   = 0.0;
   real noise_rms       = 0.0;
   real noise_window    = 0.0;
   real latch_ns        = 2.0;
@@ -118,6 +119,7 @@ module stillo_model (
     else if (name == "pedestal")          pedestal = value;
     else if (name == "pedestal_window")   pedestal_window = value;
     else if (name == "offset")            offset = value;
+    else if (name == "offset_window")     offset_window = value;
     else if (name == "noise_rms")         noise_rms = value;
     else if (name == "noise_window")      noise_window = value;
     else if (name == "latch_ns")          latch_ns = value;
@@ -234,7 +236,7 @@ module stillo_model (
   // Offset, pedestal and noise are measured at the comparator input, where
   // the input is scaled by gain_top, so they are divided by it here. The
   // window decisions of a delta conversion are taken at the window bias,
-  // with its own pedestal and noise.
+  // with its own pedestal, offset and noise.
   realtime en_rise = 0;
   always @(posedge en) en_rise = $realtime;
 
@@ -242,7 +244,7 @@ module stillo_model (
   logic decision;
   always @(posedge strobe) begin
     if (wbias)
-      error_in = (pedestal_window + top_noise - offset + draw(noise_window)) / gain_top;
+      error_in = (pedestal_window + top_noise - offset_window + draw(noise_window)) / gain_top;
     else
       error_in = (pedestal + top_noise - offset + draw(noise_rms)) / gain_top;
     if ($realtime - en_rise < wake_ns)

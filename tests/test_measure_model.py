@@ -91,6 +91,51 @@ def test_window_noise():
         model.window_noise({"vn_uv": 98.0, "vn_window_uv": 0.0})
 
 
+def test_trip_points():
+    found = model.trip_points({"vos_mv": 1.5, "vos_window_mv": -0.25, "bracket_uv": 9})
+    assert found == {"offset": pytest.approx(1.5e-3), "offset_window": pytest.approx(-0.25e-3)}
+    with pytest.raises(model.ModelError):
+        model.trip_points({"vos_mv": 1.5})
+
+
+def edge_rows(allowed, full, deltas=None, head=3):
+    """Codes of an edge sequence: bisection codes, anchor and edge pairs,
+    then the full searches."""
+    deltas = deltas or [0] * len(allowed)
+    rows = [(1000.0 * k, 580, 0) for k in range(head)]
+    for code, delta in zip(allowed, deltas):
+        rows += [(0.0, 592, 0), (0.0, code, delta)]
+    return rows + [(0.0, code, 0) for code in full]
+
+
+FULL = [574, 609] * 5
+
+
+def test_edge_differences():
+    assert model.edge_differences(edge_rows(FULL, FULL)) == ([0] * 10, 0)
+    allowed = list(FULL)
+    allowed[2] = 576
+    differences, deltas = model.edge_differences(edge_rows(allowed, FULL, [0, 0, 1] + [0] * 7))
+    assert differences == [0, 0, 2] + [0] * 7
+    assert deltas == 1
+
+
+def test_edge_differences_sign_both_ways():
+    allowed = list(FULL)
+    allowed[1], allowed[6] = 607, 575
+    differences, _ = model.edge_differences(edge_rows(allowed, FULL))
+    assert differences[1] == -2 and differences[6] == 1
+
+
+def test_edge_differences_refuses():
+    with pytest.raises(model.ModelError):
+        model.edge_differences(edge_rows(FULL, FULL, head=0)[1:])
+    rows = edge_rows(FULL, FULL)
+    rows[-1] = (0.0, 609, 1)
+    with pytest.raises(model.ModelError):
+        model.edge_differences(rows)
+
+
 def sweep(resistance, top=0.9):
     bus = np.linspace(0, top, 91)
     return {"v(dc_vs)": bus, "v(dc_in)": bus + resistance(bus) * 1e-6}

@@ -86,6 +86,37 @@ def test_window_pedestal_takes_only_the_window_decisions(vvp, tmp_path):
     assert paths(half)[:6] == [0, 0, 1, 1, 1, 1]
 
 
+def test_window_offset_takes_only_the_window_decisions(vvp, tmp_path):
+    # A trip point above zero moves the window tests down, so a window offset
+    # of +20 LSB fails the high test above 587 and -20 LSB the low test below
+    # 597, while the boosted decisions keep every code.
+    plain = run(vvp, tmp_path, "delta")
+    raised = run(vvp, tmp_path, "delta", offset_window=20 * GAIN * LSB)
+    lowered = run(vvp, tmp_path, "delta", offset_window=-20 * GAIN * LSB)
+    assert delta_codes(raised) == delta_codes(plain) == delta_codes(lowered)
+    assert paths(raised)[:6] == [0, 1, 0, 0, 0, 0]
+    assert paths(lowered)[:6] == [0, 0, 0, 0, 0, 1]
+    boosted = run(vvp, tmp_path, "delta", offset=3.5 * GAIN * LSB, offset_window=0.0)
+    assert all(b - a in (3, 4) for a, b in zip(delta_codes(plain), delta_codes(boosted)))
+
+
+@pytest.mark.parametrize("window_lsb,worst", [(0.0, 0), (1.5, 0), (-1.5, 0), (3.0, 2), (-3.0, 2)])
+def test_edges_of_an_offset_part(vvp, tmp_path, window_lsb, worst):
+    # A boosted offset of 4.2 LSB moves the kept range away from the ideal
+    # one. Inputs 1.1 to 1.5 LSB outside it stay out of the window unless the
+    # window trip point lies 2 LSB or more from the boosted one, and then the
+    # LSB search gives code 576 or 607 for a full code 574 or 609.
+    offset = 4.2 * GAIN * LSB
+    rows = run(vvp, tmp_path, "edges", offset=offset, offset_window=offset + window_lsb * GAIN * LSB)
+    differences, deltas = model.edge_differences(rows)
+    assert max(abs(d) for d in differences) == worst
+    assert (deltas > 0) == (worst > 0)
+    if window_lsb > 0:
+        assert all(d >= 0 for d in differences[0::2]) and differences[1::2] == [0] * 5
+    if window_lsb < 0:
+        assert all(d <= 0 for d in differences[1::2]) and differences[0::2] == [0] * 5
+
+
 def test_window_noise_takes_only_the_window_decisions(vvp, tmp_path):
     # kT/C noise is off at 0 K, so only the comparator's own noise draws
     silent = {"noise_on": 1, "seed": 3, "temp_c": -273.15}
