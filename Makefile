@@ -57,3 +57,12 @@ flow:
 .PHONY: datasheet
 datasheet: build/python.stamp
 	$(PYTHON) scripts/plots.py build/signoff/stillo
+
+# Window edges on five mismatch samples at tt, outside CI; each sample's
+# codes and paths follow the figures.
+.PHONY: edges-mismatch
+edges-mismatch: rtl layout build/python.stamp
+	signoff sim mismatch/stillo_mismatch.toml edges_mismatch --corner tt --samples 5 -j 2 \
+	    --out build/edges_mismatch
+	@for log in build/edges_mismatch/spec/edges_mismatch/*/post.log; do \
+	    echo "== $$log"; cat $$log; done

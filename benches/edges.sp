@@ -8,8 +8,8 @@
 
 * control
 * Five conversions from reset, then the four edge inputs again in full_only
-* mode. full_only rises after the fifth code and before the sixth
-* conversion reads its path.
+* mode. full_only rises during the fifth conversion, after it has read its
+* path, and before the sixth reads its own.
 Vrst   rst_n     0 PWL(0 0 0.600u 0 0.601u {vdd})
 Ven    en        0 PWL(0 0 100n {vdd})
 Vstart start     0 PWL(0 0 0.650u 0 0.651u {vdd})
