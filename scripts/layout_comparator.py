@@ -113,9 +113,9 @@ PREAMP = {
     "XMO2":  ("p", 0.3, 0.13, 1, "o1p",  "ena",   "vdda"),
 }
 
-# XMT2 is m=24 and XMT3 m=9 in the netlist, drawn as single devices
+# XMT2 is m=24 and XMT3 m=14 in the netlist, drawn as single devices
 TAIL_UNITS = 24
-WINDOW_UNITS = 9
+WINDOW_UNITS = 14
 for index in range(TAIL_UNITS):
     PREAMP[f"XMT2_{index}"] = ("n", 2.0, 2.0, 1, "tb", "nbias", "vss")
 for index in range(WINDOW_UNITS):

@@ -62,7 +62,7 @@ XMG14 eq    eqn   vdda vdda sg13_lv_pmos w=2u   l=0.13u
 * the first stage biased so that no node floats while idle.
 XMT0  tail  nbias vss  vss  sg13_lv_nmos w=0.5u l=8u
 XMT1  tl    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=1
-XMT3  tw    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=9   $ window, 10 units with XMT1, noise under 0.5 LSB
+XMT3  tw    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=14  $ window, 15 units with XMT1, trip point within 1 LSB of boost under mismatch
 XMT2  tb    nbias vss  vss  sg13_lv_nmos w=2u l=2u m=24  $ boost, 25 units with XMT1
 XMS1  tail  act   tl   vss  sg13_lv_nmos w=2u l=0.13u
 XMS3  tail  wba   tw   vss  sg13_lv_nmos w=2u l=0.13u
