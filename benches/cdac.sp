@@ -7,12 +7,23 @@
 .include ../spice/cdac.sp
 .param T    = 62.5n
 .param lsb  = {0.9/1024}
+.param slope = 0.45e6
+.param lead  = 100n
 
 Vdd  vdda 0 {vdd}
 Vref vref 0 {vref}
 
-* input, 0.05 V, then 0 V, then a full-scale step into the third conversion
-Vin vin_src 0 pwl(0 0.05 {16*T} 0.05 {16*T+1n} 0 {32*T} 0 {32*T+1n} 0.9)
+* input, 0.05 V, then 0 V, then a full-scale step into the third conversion,
+* and from 16 us each of five levels held twice, then a ramp through it
+Vin vin_src 0 pwl(0 0.05 {16*T} 0.05 {16*T+1n} 0 {32*T} 0 {32*T+1n} 0.9
++ {255*T} 0.9 {255*T+1n} 0.05 {271*T} 0.05 {271*T+1n} {0.05-slope*lead}
++ {272*T+5.5*T-lead} {0.05-slope*lead} {279*T} {0.05+slope*1.5*T} {279*T+1n} 0.25
++ {295*T} 0.25 {295*T+1n} {0.25-slope*lead} {296*T+5.5*T-lead} {0.25-slope*lead} {303*T} {0.25+slope*1.5*T}
++ {303*T+1n} 0.45 {319*T} 0.45 {319*T+1n} {0.45-slope*lead}
++ {320*T+5.5*T-lead} {0.45-slope*lead} {327*T} {0.45+slope*1.5*T} {327*T+1n} 0.65
++ {343*T} 0.65 {343*T+1n} {0.65-slope*lead} {344*T+5.5*T-lead} {0.65-slope*lead} {351*T} {0.65+slope*1.5*T}
++ {351*T+1n} 0.85 {367*T} 0.85 {367*T+1n} {0.85-slope*lead}
++ {368*T+5.5*T-lead} {0.85-slope*lead} {375*T} {0.85+slope*1.5*T})
 Rin vin_src vin 1k
 
 * enable, power-down from 4 us to 10 us
@@ -20,14 +31,47 @@ Ven en_src 0 pwl(0 {vdd} {64*T} {vdd} {64*T+1n} 0 10u 0 {10u+1n} {vdd})
 Ren en_src en 50
 
 * conversions A (0.05 V, code 992 and window), B (0 V, full search),
-* C (step to 0.9 V, code 0 and window), D (0.9 V, long track, code 0 and window)
+* C (step to 0.9 V, code 0 and window), D (0.9 V, long track, code 0 and window),
+* then from 16 us fifteen samples on the full search's schedule, every bit low:
+* sample rises at the code edge, rst_top closes 2.5 cycles later and opens
+* 3 cycles after that, and sample falls half a cycle after it
 Vsample sample_src 0 pwl(0 {vdd} {3*T} {vdd} {3*T+1n} 0 {16*T} 0 {16*T+1n} {vdd} {19*T} {vdd} 
 + {19*T+1n} 0 {32*T} 0 {32*T+1n} {vdd} {35*T} {vdd} {35*T+1n} 0 {48*T} 0 {48*T+1n} {vdd} 
-+ {58*T} {vdd} {58*T+1n} 0)
++ {58*T} {vdd} {58*T+1n} 0
++ {256*T} 0 {256*T+1n} {vdd} {262*T} {vdd} {262*T+1n} 0
++ {264*T} 0 {264*T+1n} {vdd} {270*T} {vdd} {270*T+1n} 0
++ {272*T} 0 {272*T+1n} {vdd} {278*T} {vdd} {278*T+1n} 0
++ {280*T} 0 {280*T+1n} {vdd} {286*T} {vdd} {286*T+1n} 0
++ {288*T} 0 {288*T+1n} {vdd} {294*T} {vdd} {294*T+1n} 0
++ {296*T} 0 {296*T+1n} {vdd} {302*T} {vdd} {302*T+1n} 0
++ {304*T} 0 {304*T+1n} {vdd} {310*T} {vdd} {310*T+1n} 0
++ {312*T} 0 {312*T+1n} {vdd} {318*T} {vdd} {318*T+1n} 0
++ {320*T} 0 {320*T+1n} {vdd} {326*T} {vdd} {326*T+1n} 0
++ {328*T} 0 {328*T+1n} {vdd} {334*T} {vdd} {334*T+1n} 0
++ {336*T} 0 {336*T+1n} {vdd} {342*T} {vdd} {342*T+1n} 0
++ {344*T} 0 {344*T+1n} {vdd} {350*T} {vdd} {350*T+1n} 0
++ {352*T} 0 {352*T+1n} {vdd} {358*T} {vdd} {358*T+1n} 0
++ {360*T} 0 {360*T+1n} {vdd} {366*T} {vdd} {366*T+1n} 0
++ {368*T} 0 {368*T+1n} {vdd} {374*T} {vdd} {374*T+1n} 0)
 Rsample sample_src sample 50
 Vrst_top rst_top_src 0 pwl(0 {vdd} {2.5*T} {vdd} {2.5*T+1n} 0 {16*T} 0 {16*T+1n} {vdd} 
 + {18.5*T} {vdd} {18.5*T+1n} 0 {32*T} 0 {32*T+1n} {vdd} {34.5*T} {vdd} {34.5*T+1n} 0 {48*T} 0 
-+ {48*T+1n} {vdd} {57.5*T} {vdd} {57.5*T+1n} 0)
++ {48*T+1n} {vdd} {57.5*T} {vdd} {57.5*T+1n} 0
++ {258.5*T} 0 {258.5*T+1n} {vdd} {261.5*T} {vdd} {261.5*T+1n} 0
++ {266.5*T} 0 {266.5*T+1n} {vdd} {269.5*T} {vdd} {269.5*T+1n} 0
++ {274.5*T} 0 {274.5*T+1n} {vdd} {277.5*T} {vdd} {277.5*T+1n} 0
++ {282.5*T} 0 {282.5*T+1n} {vdd} {285.5*T} {vdd} {285.5*T+1n} 0
++ {290.5*T} 0 {290.5*T+1n} {vdd} {293.5*T} {vdd} {293.5*T+1n} 0
++ {298.5*T} 0 {298.5*T+1n} {vdd} {301.5*T} {vdd} {301.5*T+1n} 0
++ {306.5*T} 0 {306.5*T+1n} {vdd} {309.5*T} {vdd} {309.5*T+1n} 0
++ {314.5*T} 0 {314.5*T+1n} {vdd} {317.5*T} {vdd} {317.5*T+1n} 0
++ {322.5*T} 0 {322.5*T+1n} {vdd} {325.5*T} {vdd} {325.5*T+1n} 0
++ {330.5*T} 0 {330.5*T+1n} {vdd} {333.5*T} {vdd} {333.5*T+1n} 0
++ {338.5*T} 0 {338.5*T+1n} {vdd} {341.5*T} {vdd} {341.5*T+1n} 0
++ {346.5*T} 0 {346.5*T+1n} {vdd} {349.5*T} {vdd} {349.5*T+1n} 0
++ {354.5*T} 0 {354.5*T+1n} {vdd} {357.5*T} {vdd} {357.5*T+1n} 0
++ {362.5*T} 0 {362.5*T+1n} {vdd} {365.5*T} {vdd} {365.5*T+1n} 0
++ {370.5*T} 0 {370.5*T+1n} {vdd} {373.5*T} {vdd} {373.5*T+1n} 0)
 Rrst_top rst_top_src rst_top 50
 Vwin win_src 0 pwl(0 0 {4*T} 0 {4*T+1n} {vdd} {16*T} {vdd} {16*T+1n} 0 {36*T} 0 {36*T+1n} {vdd} 
 + {48*T} {vdd} {48*T+1n} 0 {59*T} 0 {59*T+1n} {vdd} {64*T} {vdd} {64*T+1n} 0)
@@ -78,8 +122,8 @@ XCkick_ref kick ref cap_cmim w=1.14u l=1.14u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(top) v(ref) v(xdut.vcm) i(Vref)
-tran 0.5n 16u
-wrdata cdac.txt v(top) v(ref) v(xdut.vcm) i(Vref)
+save v(top) v(ref) v(xdut.vcm) i(Vref) v(vin_src)
+tran 0.5n 23.5u
+wrdata cdac.txt v(top) v(ref) v(xdut.vcm) i(Vref) v(vin_src)
 .endc
 .end
