@@ -2,7 +2,8 @@
 # model.py    Model bench: block runs, model runs, figures
 # ==========================================================================
 """Runs at one corner. The block runs give the model its parameters: the DAC's
-bit weights, gain and capacitances (model/dac.sp) loaded by the comparator's
+bit weights, gain, capacitances, tracking-gate resistance and reset delay
+(model/dac.sp) loaded by the comparator's
 input (model/comparator_input.sp), the held pedestal at the first boosted
 decision and at the first window decision with the comparator in place
 (model/pedestal.sp), the comparator's noise, boosted and at the window bias
@@ -28,12 +29,15 @@ import spectrum
 
 ROOT = blockrun.ROOT
 SOURCES = ["rtl/sar_ctrl.sv", "model/stillo_model.sv", "model/model_bench.sv"]
+TABLE_POINTS = 37
+TABLE_STEP = 0.025
+TRACK_NAMES = [f"r_trk_{index}" for index in range(TABLE_POINTS)] + ["reset_delay"]
 DAC_NAMES = [f"weight_{bit}" for bit in range(10)] + [
-    "weight_window", "gain_top", "c_top", "c_ref", "c_bus"]
+    "weight_window", "gain_top", "c_top", "c_ref", "c_bus"] + TRACK_NAMES
 INPUT_NAMES = ["nbias", "c_in_top", "c_in_ref", "c_in_cross"]
 PEDESTAL_NAMES = ["nbias", "vs_held", "top_held", "nbias_window", "vs_held_window", "top_held_window"]
 NBIAS_ALIVE_V = 0.1
-RON_POINTS = np.arange(10) * 0.1
+RON_POINTS = np.arange(TABLE_POINTS) * TABLE_STEP
 RAMP_NAMES = ["v(vin)", "v(xadc.sample)", "v(valid)", "v(delta)", "v(en)"] + adc.CODE_BITS
 SINE_BIN = 13
 NYQUIST_BIN = 499
@@ -75,8 +79,11 @@ def dac_parameters(dac):
     weights = [dac[f"weight_{bit}"] for bit in range(10)]
     if min(weights) <= 0 or dac["gain_top"] <= 0 or min(dac["c_top"], dac["c_ref"], dac["c_bus"]) <= 0:
         raise ModelError("a DAC weight, gain or capacitance is not positive")
+    if min(dac[name] for name in TRACK_NAMES) <= 0:
+        raise ModelError("a tracking-gate resistance or the reset delay is not positive")
     parameters = {f"weight_{bit}": weights[bit] for bit in range(10)}
     parameters.update({name: dac[name] for name in ("weight_window", "gain_top", "c_top", "c_ref", "c_bus")})
+    parameters.update({name: dac[name] for name in TRACK_NAMES})
     return parameters
 
 
@@ -100,7 +107,7 @@ def window_noise(noise):
 
 
 def switch_resistance(record):
-    """Switch resistance at 0, 0.1 ... 0.9 V on the bus."""
+    """Switch resistance at 0, 25 mV ... 0.9 V on the bus."""
     bus = record["v(dc_vs)"]
     resistance = sample_switch.resistance(record)
     if np.any(np.diff(bus) <= 0):

@@ -110,6 +110,7 @@ alter @vin[acmag] = 1
 ac lin 1 1meg 1meg
 let g = real((v(top) - v(ref))/v(vs))
 echo "gain_top $&g" >> dac.txt
+set gain = "$&g"
 alter @vin[acmag] = 0
 
 * bus capacitance while tracking, top plate at vcm and the switch open
@@ -120,6 +121,36 @@ ac lin 1 1meg 1meg
 let c = -1/(omega*imag(v(vs)))
 echo "c_bus $&c" >> dac.txt
 alter @ibus[acmag] = 0
+
+* tracking gates on a 25 mV grid, bus driven, top plate open
+* With the top plate floating the bus sees each section's gate in series
+* with its capacitors, and every MSB section has the same time constant, so
+* the real part of the bus impedance is the gates' resistance for the whole
+* array at any frequency.
+alter vrst dc = 0
+alter rtie_bus = 1
+alter @vtie_bus[acmag] = 1
+set point = 0
+foreach level 0 0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.425 0.45 0.475 0.5 0.525 0.55 0.575 0.6 0.625 0.65 0.675 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9
+  alter vtie_bus dc = $level
+  ac lin 1 10meg 10meg
+  let r = real(v(vs)/(-i(vtie_bus)))
+  echo "r_trk_$point $&r" >> dac.txt
+  let next = $point + 1
+  set point = "$&next"
+end
+
+* reset drop, tracking at mid-scale
+* The array's current holds the top plate off vcm through the reset switch
+* while the ref hold carries almost none, so the held input lags by the
+* drop over gain_top per volt a second of input slope.
+alter vtie_bus dc = 0.45
+alter vrst dc = $high
+ac lin 1 1meg 1meg
+let delay = imag((v(top) - v(ref))/v(vs))/(omega*$gain)
+echo "reset_delay $&delay" >> dac.txt
+alter @vtie_bus[acmag] = 0
+alter rtie_bus = 1g
 alter vsmp dc = 0
 alter vrst dc = 0
 

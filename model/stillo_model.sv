@@ -33,9 +33,14 @@ module stillo_model (
   real weight [0:9];
   real weight_window;
 
-  // sampling switch, resistance at 0.0, 0.1 ... 0.9 V
+  // Sampling switch and the DAC's tracking gates, resistance on a 25 mV
+  // grid from 0 to 0.9 V, because both peak within 50 mV at ss_cold.
+  localparam int  TABLE_POINTS = 37;
+  localparam real TABLE_STEP   = 0.025;
   real r_source      = 1.0e3;
-  real r_on [0:9];
+  real r_on [0:TABLE_POINTS-1];
+  real r_trk [0:TABLE_POINTS-1];  // bus to bottom plates, for the whole array
+  real reset_delay   = 0.0;        // held input behind the bottom plates, s
   real c_bus         = 2.9e-12;    // sampled array on vs
   real step_ns       = 2.0;        // tracking integration step
 
@@ -101,11 +106,27 @@ module stillo_model (
     return name[position] - "0";
   endfunction
 
+  // table index after a prefix, one or two digits
+  function automatic int point(input string name, input int position);
+    int index;
+    if (name.len() - position == 1)
+      index = digit(name, position);
+    else if (name.len() - position == 2)
+      index = 10 * digit(name, position) + digit(name, position + 1);
+    else
+      $fatal(1, "stillo_model: unknown parameter %s", name);
+    if (index >= TABLE_POINTS) $fatal(1, "stillo_model: unknown parameter %s", name);
+    return index;
+  endfunction
+
   function automatic void set_parameter(input string name, input real value);
     if (name.len() == 8 && name.substr(0, 6) == "weight_")
       weight[digit(name, 7)] = value;
-    else if (name.len() == 6 && name.substr(0, 4) == "r_on_")
-      r_on[digit(name, 5)] = value;
+    else if (name.len() > 5 && name.substr(0, 4) == "r_on_")
+      r_on[point(name, 5)] = value;
+    else if (name.len() > 6 && name.substr(0, 5) == "r_trk_")
+      r_trk[point(name, 6)] = value;
+    else if (name == "reset_delay")       reset_delay = value;
     else if (name == "vref")              vref = value;
     else if (name == "gain_top")          gain_top = value;
     else if (name == "weight_window")     weight_window = value;
@@ -132,9 +153,11 @@ module stillo_model (
     real   value;
     int    handle, count;
     // weights left out of the file stay binary at the file's gain_top
-    for (int k = 0; k < 10; k++) begin
+    for (int k = 0; k < 10; k++)
       weight[k] = -1.0;
-      r_on[k]   = 0.0;
+    for (int k = 0; k < TABLE_POINTS; k++) begin
+      r_on[k]  = 0.0;
+      r_trk[k] = 0.0;
     end
     weight_window = -1.0;
     if ($value$plusargs("stillo_params=%s", path)) begin
@@ -178,28 +201,38 @@ module stillo_model (
   // Sampling switch and bus
   // ------------------------------------------------------------------------
 
-  function automatic real switch_resistance(input real v);
-    real position;
+  // linear between the points of r_on or r_trk
+  function automatic real table_at(input bit tracking_gates, input real v);
+    real position, low, high;
     int  index;
-    position = v / 0.1;
-    if (position <= 0.0) return r_on[0];
-    if (position >= 9.0) return r_on[9];
+    position = v / TABLE_STEP;
+    if (position <= 0.0) position = 0.0;
+    if (position >= TABLE_POINTS - 1) position = TABLE_POINTS - 1.000001;
     index = $rtoi(position);
-    return r_on[index] + (position - index) * (r_on[index + 1] - r_on[index]);
+    low   = tracking_gates ? r_trk[index] : r_on[index];
+    high  = tracking_gates ? r_trk[index + 1] : r_on[index + 1];
+    return low + (position - index) * (high - low);
   endfunction
 
-  // vs follows vin through the source and the switch while tracking
-  real vs = 0.0;
+  // vs and the bottom plates follow vin through the source, the switch and
+  // the tracking gates while tracking. The bus is mostly the array, so one
+  // time constant carries both resistances.
+  real vs      = 0.0;
+  real vs_rate = 0.0;              // V/ns over the last step
   initial begin : track
-    real tau;
+    real tau, last;
     #0 vs = vin;
     forever begin
       wait (sample === 1'b1);
       while (sample === 1'b1) begin
         #(step_ns);
-        tau = (r_source + switch_resistance(vs)) * c_bus * 1.0e9;
-        vs  = vin + (vs - vin) * $exp(-step_ns / tau);
+        tau = ((r_source + table_at(1'b0, vs)) * c_bus
+               + table_at(1'b1, vs) * gain_top * c_top) * 1.0e9;
+        last    = vs;
+        vs      = vin + (vs - vin) * $exp(-step_ns / tau);
+        vs_rate = (vs - last) / step_ns;
       end
+      vs_rate = 0.0;
     end
   end
 
@@ -208,13 +241,15 @@ module stillo_model (
   // ------------------------------------------------------------------------
 
   // The charge on the array freezes when the top plate opens, half a cycle
-  // before sample falls, so the held input is vs at that edge.
+  // before sample falls, so the held input is vs at that edge. The array's
+  // current through the reset switch holds the top plate off vcm while the
+  // ref hold carries almost none, which delays the held input by reset_delay.
   real v_held     = 0.0;
   real top_noise  = 0.0;
   real kt;
   always @(negedge rst_top) begin
     kt         = BOLTZMANN * (temp_c + 273.15);
-    v_held     = vs + draw($sqrt(kt / c_bus));
+    v_held     = vs - reset_delay * 1.0e9 * vs_rate + draw($sqrt(kt / c_bus));
     top_noise  = draw($sqrt(kt / c_top)) - draw($sqrt(kt / c_ref));
   end
 

@@ -25,6 +25,10 @@ def test_dac_results():
     assert parameters["weight_9"] == pytest.approx(0.24)
     assert parameters["gain_top"] == pytest.approx(0.48)
     assert parameters["c_ref"] == pytest.approx(2.9e-12)
+    assert parameters["r_trk_0"] == pytest.approx(100)
+    assert parameters["r_trk_22"] == pytest.approx(2100)
+    assert parameters["r_trk_36"] == pytest.approx(100)
+    assert parameters["reset_delay"] == pytest.approx(2e-9)
 
 
 def test_pedestal():
@@ -67,6 +71,15 @@ def test_pedestal_needs_the_bias():
         model.read_pairs(CASES / "dac_results.txt", model.PEDESTAL_NAMES)
 
 
+def test_dac_results_without_tracking_gates_fail(tmp_path):
+    lines = (CASES / "dac_results.txt").read_text().splitlines()
+    for dropped in ("r_trk_36", "reset_delay"):
+        path = tmp_path / "dac.txt"
+        path.write_text("\n".join(line for line in lines if not line.startswith(dropped + " ")) + "\n")
+        with pytest.raises(model.ModelError):
+            model.read_pairs(path, model.DAC_NAMES)
+
+
 def test_bad_dac_results_fail():
     with pytest.raises(model.ModelError):
         model.read_pairs(CASES / "dac_garbled.txt", model.DAC_NAMES)
@@ -77,6 +90,10 @@ def test_bad_dac_results_fail():
         model.read_pairs(CASES / "dac_results.txt", model.DAC_NAMES + ["weight_10"])
     with pytest.raises(model.ModelError):
         model.dac_parameters(dict(dac, weight_3=-0.00375))
+    with pytest.raises(model.ModelError):
+        model.dac_parameters(dict(dac, r_trk_12=0.0))
+    with pytest.raises(model.ModelError):
+        model.dac_parameters(dict(dac, reset_delay=-1e-9))
 
 
 # --------------------------------------------------------------------------
@@ -97,10 +114,19 @@ def sweep(resistance, top=0.9):
 
 
 def test_switch_resistance():
+    # points every 25 mV, so r_on_16 is at 0.4 V
     table = model.switch_resistance(sweep(lambda v: 500 + 1000 * v))
+    assert len(table) == 37
     assert table["r_on_0"] == pytest.approx(500)
-    assert table["r_on_4"] == pytest.approx(900)
-    assert table["r_on_9"] == pytest.approx(1400)
+    assert table["r_on_16"] == pytest.approx(900)
+    assert table["r_on_36"] == pytest.approx(1400)
+
+
+def test_switch_resistance_keeps_a_narrow_peak():
+    # 2 kOhm over 50 mV at 0.55 V, as the switch at ss_cold
+    table = model.switch_resistance(sweep(lambda v: 100 + 1900 * (np.abs(v - 0.55) < 0.026)))
+    assert table["r_on_22"] == pytest.approx(2000)
+    assert table["r_on_20"] == pytest.approx(100)
 
 
 def test_switch_resistance_fails_on_short_sweep():

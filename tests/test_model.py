@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 import records
@@ -101,3 +102,50 @@ def test_unknown_parameter_fails(vvp, tmp_path):
         run(vvp, tmp_path, "delta", weight_nine=0.25)
     with pytest.raises(model.ModelError):
         run(vvp, tmp_path, "delta", noise_windows=0.1e-3)
+    with pytest.raises(model.ModelError):
+        run(vvp, tmp_path, "delta", r_trk_37=100.0)
+    with pytest.raises(model.ModelError):
+        run(vvp, tmp_path, "delta", r_on_123=100.0)
+
+
+# --------------------------------------------------------------------------
+# Tracking
+# --------------------------------------------------------------------------
+
+def phase(codes, bin_index):
+    return float(np.angle(np.fft.rfft(np.asarray(codes, dtype=float))[bin_index]))
+
+
+def sine_phase(vvp, tmp_path, **parameters):
+    codes = model.last_codes(run(vvp, tmp_path, "sine", step_ns=1.0, **parameters), 1024)
+    return phase(codes, 13)
+
+
+def flat(name, value):
+    return {f"{name}_{index}": value for index in range(model.TABLE_POINTS)}
+
+
+def test_tracking_gates_and_reset_delay_the_held_input(vvp, tmp_path):
+    # 10 kOhm of tracking gates on 0.5 of 8 pF, not on the 2.9 pF bus, is
+    # 40 ns, and the reset adds its own 25 ns; at 12.7 kHz each lags the sine
+    # by omega times the delay
+    omega = 2 * math.pi * 13 / 1024e-6
+    plain = sine_phase(vvp, tmp_path, c_top=8e-12)
+    gates = sine_phase(vvp, tmp_path, c_top=8e-12, **flat("r_trk", 10e3))
+    reset = sine_phase(vvp, tmp_path, c_top=8e-12, reset_delay=25e-9)
+    assert plain - gates == pytest.approx(omega * 40e-9, rel=0.1)
+    assert plain - reset == pytest.approx(omega * 25e-9, rel=0.1)
+
+
+def test_peaked_tracking_gates_cost_the_nyquist_sine(vvp, tmp_path):
+    # 7 kOhm within 50 mV of 0.55 V, as the DAC's gates at ss_cold
+    peak = {f"r_trk_{index}": 7e3 if abs(index * model.TABLE_STEP - 0.55) < 0.03 else 100.0
+            for index in range(model.TABLE_POINTS)}
+    nyquist = dict(step_ns=1.0, c_top=6.4e-12)
+    plain = model.last_codes(model.run_model(vvp, str(tmp_path), "plain", dict({"gain_top": GAIN}, **nyquist),
+                                             "sine", ["+bin=499", "+points=1024"]), 1024)
+    peaked = model.last_codes(model.run_model(vvp, str(tmp_path), "peaked",
+                                              dict({"gain_top": GAIN}, **nyquist, **peak),
+                                              "sine", ["+bin=499", "+points=1024"]), 1024)
+    assert spectrum.sndr_db(plain, 499) > 58
+    assert spectrum.sndr_db(peaked, 499) < 45
