@@ -60,7 +60,7 @@ followed by a StrongARM latch and an SR latch that holds the result for the
 controller. Both pre-amplifier stages are equalized for a few nanoseconds
 after every clock edge. The pre-amplifier has three bias levels: boosted
 for the decisions of a full search and of the LSB search, a window bias of
-about half that current for the two window decisions of a delta
+about two thirds of that current for the two window decisions of a delta
 conversion, and a trickle while no decision follows. Boosting only while
 the conversion decides follows Section 2.3 of the same paper. A
 self-biased constant-gm generator on a kit poly resistor, with its own
@@ -176,6 +176,27 @@ delta          output     logic           high when the last code came from the 
   controller stops after the conversion in flight and the array tracks the
   input until start rises again.
 
+3.4 Window error budget
+  The window decisions are taken at the window bias, so under mismatch
+  they trip at a point of their own, a fixed offset of the part from the
+  boosted search, and with more noise. The guard of one LSB at each end of
+  the kept range covers both. When the low test errs high, an input just
+  above 32M + 1 falls back to a full search, which costs energy and no
+  code. When it errs low by e LSB, an input down to 32M + 1 - e is let
+  through, and the LSB search stops at 32M. Its full code is then 32M - 1
+  or above as long as e is under 2 LSB, so the delta code stays within 1
+  LSB of it. The high test at 32M + 31 is the mirror case. Every window
+  error under 2 LSB therefore costs a fallback at most.
+
+  The 2 LSB are shared as the table below gives, in LSB at the comparator
+  (0.416 mV). The offset share is the worst difference between the window
+  and boosted trip points of the same part over 30 samples at tt, which the
+  window tail of 15 units (against 25 boosted) keeps under 1 LSB. The noise
+  share is the rms noise of a window decision, whose other LSB is then two
+  sigma.
+
+@@BUDGET_TABLE@@
+
 4 Electrical characteristics
 ----------------------------
 
@@ -212,7 +233,7 @@ stretch row is printed and gates nothing.
   the power bench and the block benches of the CI run of commit 20eed36
   (Stillo design notes, Section 1.41). The pre-amplifier is boosted for 11
   cycles of a full search and 5 of a delta conversion, and takes the two
-  window decisions at about half that current.
+  window decisions at a lower current.
 
   =====================================  ==========  ==========
   Term, pJ a conversion                  Full        Delta

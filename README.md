@@ -18,7 +18,7 @@ between 0.17 and 1.02 V on every path, so the transmission-gate reset to vcm
 Miller pre-amplifier, equalized after each clock edge, followed by a
 StrongARM latch. The pre-amplifier is boosted for the decisions of a full
 search and of the LSB search, takes the two window decisions of a delta
-conversion at a window bias of about half that current, and trickles while
+conversion at a window bias of about two thirds of that current, and trickles while
 no decision follows, so a delta conversion costs about two thirds of a full
 one. The two window tests sit one LSB inside the kept range (at 32M + 1 and
 32M + 31), so a window decision that errs by less than 2 LSB costs a
@@ -117,7 +117,7 @@ and maximum, from the same run.
 | window_edges (stretch) | edges.max_diff_lsb | 1 LSB | 0 LSB, tt | transistors |
 
 Delta readout now pays in energy. The two window decisions of a delta
-conversion are taken at a window bias of about half the boosted current,
+conversion are taken at a window bias of about two thirds of the boosted current,
 the pre-amplifier is boosted only over the five LSB decisions that follow,
 and a trickle replaces the low bias where no decision follows, so a delta
 conversion costs 24.4 pJ against 37.7 pJ for a full one at tt. The design
