@@ -16,12 +16,12 @@ import layout_ihp as ihp
 # Devices of spice/sample_switch.sp
 # --------------------------------------------------------------------------
 # (kind, w, ng), all at l = 0.13u; each inverter of the driver as NMOS, PMOS
-MAIN_N = ("n", 200.0, 20)   # XMSn
-MAIN_P = ("p", 400.0, 40)   # XMSp
+MAIN_N = ("n", 100.0, 10)   # XMSn
+MAIN_P = ("p", 200.0, 20)   # XMSp
 DRIVER = [
     (("n", 3.0, 1), ("p", 6.0, 2)),      # XMI1, sample to sample_b
-    (("n", 16.0, 4), ("p", 32.0, 8)),    # XMI2, sample_b to gate_n
-    (("n", 16.0, 4), ("p", 32.0, 8)),    # XMI3, gate_n to gate_p
+    (("n", 8.0, 2), ("p", 16.0, 4)),     # XMI2, sample_b to gate_n
+    (("n", 8.0, 2), ("p", 16.0, 4)),     # XMI3, gate_n to gate_p
 ]
 PORTS = ["vdda", "vss", "sample", "vin", "vs"]
 
