@@ -14,7 +14,7 @@ Ven   en   0 {vdd}
 
 * bias levels
 * Twelve boosted decisions, one cycle that moves nothing while the bias
-* settles from the hand-over, then twelve decisions at the window bias.
+* settles from the hand-over, then nine decisions at the window bias.
 * The first window decision comes 94 ns after wbias rises, as the
 * window-low test of a delta conversion does.
 Vboost boost 0 PWL(0 {vdd} {12*cy} {vdd} {12*cy+1n} 0)
@@ -32,10 +32,13 @@ Vstb  strobe 0 PULSE(0 {vdd} 31.75n 1n 1n 29.25n 62.5n)
 * equalization and the decision window. The first step is about 9 mV, so
 * the search covers 18 mV either side, and twelve decisions end on a bracket
 * of about 9 uV, a tenth of the comparator's noise. The second search starts
-* from the first one's trip point with the same steps.
+* from the first one's trip point with an eighth of the step, which covers
+* 2.2 mV either side, several times the largest difference of the two trip
+* points, and ends on a bracket of about 4 uV after nine decisions.
 Vupd  upd 0 PULSE(0 1 45n 1n 1n 12n 62.5n)
 Bstep 0 dv I = 1p*{first}/13n*exp(-0.693147*(time - {13*cy}*u(time - {13*cy}))/62.5n)
-+ *v(upd)*(1 - u(time - {12*cy})*u({13*cy} - time))*(1 - 2*u(v(q) - {vdd/2}))
++ *v(upd)*(1 - u(time - {12*cy})*u({13*cy} - time))*(1 - 0.875*u(time - {13*cy}))
++ *(1 - 2*u(v(q) - {vdd/2}))
 Cdv   dv 0 1p
 Rdv   dv 0 1g
 
@@ -54,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(top) v(ref) v(strobe) v(q)
-tran 0.4n 1.5625u
+tran 0.4n 1.375u
 wrdata offset.txt v(top) v(ref) v(strobe) v(q)
 .endc
 .end

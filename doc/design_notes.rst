@@ -766,6 +766,104 @@ its cause and fix.
   needs it. The rise is kept. The noise row holds with 2.5 times margin,
   and the SNDR row moved by 0.19 dB at ff_hot.
 
+1.47 Window trip point under mismatch
+  The window decisions of a delta conversion are taken at the window bias,
+  so under mismatch they trip at a point of their own. The offset bench
+  now finds, in one deck and on the same draw, the trip point with the
+  pre-amplifier boosted and then at the window bias, each by a binary
+  search of twelve decisions, with one idle cycle between them for the
+  hand-over. Over 30 samples at tt with the window tail of 10 units (commit
+  7228df9, ``signoff sim signoff/stillo.toml offset --corner tt --samples
+  30``) the sigma was 1.519 mV boosted, 1.689 mV at the window bias and
+  0.325 mV (0.78 LSB at the comparator, 0.416 mV) in their difference, and
+  7 of the 30 samples differed by more than 1 LSB, the worst by 1.59 LSB
+  (sample 21). The guard of the window leaves 2 LSB for the window's
+  offset and noise together, and the offset row takes 1 LSB of it.
+
+  The shares of the difference were separated on the same parts. signoff
+  draws mismatch through the kit's mismatch sections, and a device given
+  mm_ok=0 takes its nominal values and draws nothing, so the devices after
+  it in netlist order get other draws. The bias generator, pre-amplifier
+  and latch draw in that order, so the 30 offset decks were run by hand
+  with ngspice once more with every latch device at mm_ok=0, which keeps
+  each part's bias and pre-amplifier draws. The table below gives the
+  sigmas in mV.
+
+  ===================================  =========  ===========  ==========
+  Mismatch on                          Boosted    Window bias  Difference
+  ===================================  =========  ===========  ==========
+  every device (the signoff run)       1.519      1.689        0.325
+  bias and pre-amplifier, latch off    1.584      1.789        0.331
+  latch alone (other draws)            0.125      0.200        0.077
+  ===================================  =========  ===========  ==========
+
+  The full run less the latch-off run, sample by sample, gives 0.097 mV
+  for the latch's part of the difference. The latch's own offset (3.32 mV
+  at its input) over the integrated gains of 26.64 boosted and 15.30 at
+  the window bias (noise bench at tt) gives 0.092 mV. The latch therefore
+  carries 6 to 9% of the variance of the difference, and the pre-amplifier
+  with the bias generator the rest, because the pre-amplifier's own offset
+  moves with its tail current. On the worst samples the latch's part has
+  the opposite sign. A lower latch offset or more gain ahead of it could
+  not reach the row, so the window current was brought closer to the
+  boosted one.
+
+  With extra tail units appended to the extracted pre-amplifier (hand
+  runs, the units at mm_ok=0 so that no draw moves), the difference of the
+  seven samples above 1 LSB fell to 0.64 of its value with 3 units and to
+  0.46 with 5. XMT3 was raised from 9 to 14 units, so the window bias has
+  15 tail units against 25 boosted, and the tail row of the pre-amplifier
+  grew from 160.9 to 181.0 um (10925 um2, SIGNOFF PASS of
+  signoff/comparator.toml on commit 1929245). The redrawn cell draws anew,
+  so the samples below are other parts. On that commit the offset bench
+  over 30 samples at tt gave 1.627, 1.679 and 0.131 mV (0.32 LSB), and the
+  worst difference was 0.81 LSB (sample 20). The window noise at tt fell
+  from 183.1 to 136.7 uV and at ss, 85 C, 1.08 V from 293.8 to 214.0 uV,
+  and gain_window at tt rose from 15.30 to 20.25. Each extra unit costs
+  about 1.1 uA for three cycles of a delta conversion, and the power bench
+  gave delta_ratio 0.683, 0.692 and 0.682 at tt, ss_cold and ff_hot with
+  the 40u by 80u switch. The model bench at tt (commit 1929245) gave
+  edge_diff_lsb 0 on every seed. The figures of the present design are in
+  the CI run (README, Section 2).
+
+1.48 Nyquist SNDR at ss_cold
+  The model's SNDR at bin 499 was 50.35 dB at ss_cold, against 57.5 to
+  57.8 dB elsewhere, from the sampling switch's resistance (2 kOhm peak at
+  ss_cold). The switch was resized to 200u by 400u with its driver (273
+  Ohm peak), drawn, and the model was given the DAC's tracking gates as
+  well (r_trk, the whole array's gate resistance on a 25 mV grid from an
+  AC run of model/dac.sp, and the reset delay of the held input). The
+  gates peak at 4981 Ohm near 0.55 V at ss_cold, where both halves of each
+  gate have little overdrive, against 32 Ohm at 0 V, and with the model
+  bench of commit 7dd1f81 the figure at ss_cold fell to 37.01 dB (56.77 dB
+  at tt, 57.67 dB at ff_hot). The gates, not the switch, set it.
+
+  Three attempts were made, each recorded with its runs.
+
+  1. The switch alone at 200u by 400u (commit 7dd1f81): 37.01 dB at
+     ss_cold, as above.
+  2. Tracking gates 16 times wider (128u by 256u at b9, scaled by weight)
+     and the switch at 400u by 800u with its driver doubled: 55.86 dB at
+     ss_cold, 57.01 dB at tt and 57.04 dB at ff_hot (model bench on each
+     corner). The power bench at tt gave full_uw 41.34 uW against 37.70,
+     and delta_ratio 0.679 with the window tail of 10 units. With the 15
+     units of 1.47 the ratio would pass 0.70, so this design was not kept.
+  3. With the guarded window of 15 units and the 200u by 400u switch, the
+     power bench gave delta_ratio 0.70025 at ss_cold (commit 0f6fff8),
+     over the row. The switch was brought to 100u by 200u with its driver
+     halved (546 Ohm peak at ss_cold). @@ATTEMPT3@@
+
+  The DAC bench does not bear out the whole of the model's gate term. Its
+  ramp lag at the five levels spreads over 5.4 ns at ss_cold with the
+  200u by 400u switch and over 5.1 ns with the gates of attempt 2, so the
+  wider gates barely moved it, while the model's figure moved by 19 dB.
+  The model's r_trk comes from an AC run with the top plate open, and the
+  bench's lag from a ramp with the top plate reset. Which of the two is
+  right near Nyquist at ss_cold was not found, and the row stays listed.
+  The same term leaves the model's second harmonic at tt at -76.1 dBc
+  (-74.3 dBc without it), against the -66.2 dBc of the transistors in
+  review finding F6, so the source of that bow is not found either.
+
 2 Simulation cost
 -----------------
 
@@ -827,7 +925,18 @@ its cause and fix.
   (from the 0.5 ns tstep)     0.005 LSB, top plate median under 10 uV
   reltol 3e-4 in the          codes and paths the same, max_err within     0.73
   converter benches only      0.02 LSB, top plate median under 6 uV
+  window search of the        offset at tt, nominal and samples 1 to 3:    0.88
+  offset bench in nine        boosted trip points equal, window trip
+  decisions from an eighth    points within 1.3 uV on samples 1 and 2 and
+  of the step (in place of    16 uV (0.04 LSB) on sample 3
+  twelve from the whole)
   ==========================  ===========================================  ==========
+
+  The last change touches no converter bench and was checked on the offset
+  bench instead (``signoff sim signoff/stillo.toml offset --corner tt
+  --samples 3`` on commit ab584c8 with and without it, 2026-12-24). The
+  window trip point carries the history of its search, and the 16 uV is
+  under a sixth of the comparator's noise.
 
   The last column is the ratio of time points to the run before. Two more
   changes were tried and not kept. KLU in place of the Sparse solver gave

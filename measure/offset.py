@@ -13,7 +13,10 @@ NAMES = ["v(top)", "v(ref)", "v(strobe)", "v(q)"]
 # the input moves again
 READ_DELAY_S = 10e-9
 
-PER_SEARCH = 12
+# The window search starts from the boosted trip point with an eighth of
+# its first step, so nine decisions end on a finer bracket than twelve.
+BOOSTED = 12
+WINDOW = 9
 SETTLE = 1
 
 # One LSB at the comparator is vref/1024 through the DAC's top-plate gain,
@@ -38,14 +41,14 @@ def decisions(record, skip=0):
     return inputs, ones
 
 
-def searches(inputs, ones, per_search=PER_SEARCH, settle=SETTLE):
+def searches(inputs, ones, boosted=BOOSTED, window=WINDOW, settle=SETTLE):
     """The boosted search and the window search, with the settling
     decisions between them left out."""
-    expected = 2 * per_search + settle
+    expected = boosted + settle + window
     if len(inputs) != expected:
         raise adc.RecordError(f"{len(inputs)} decisions, {expected} expected")
-    second = per_search + settle
-    return (inputs[:per_search], ones[:per_search]), (inputs[second:], ones[second:])
+    second = boosted + settle
+    return (inputs[:boosted], ones[:boosted]), (inputs[second:], ones[second:])
 
 
 def trip_point(inputs, ones, tolerance):

@@ -13,16 +13,17 @@ STROBE = 31.75e-9
 LSB = 0.9 / 1024 * 0.473
 
 
-def search_record(name, trip, trip_window=None, cycles=12, settle=1, first=9e-3, wrong=None):
-    """A boosted binary search around a comparator that trips at trip volts,
-    settle cycles that move nothing, and a second search from where the
-    first ended around trip_window.
+def search_record(name, trip, trip_window=None, cycles=12, settle=1, window=9, first=9e-3, wrong=None):
+    """A boosted binary search of cycles decisions around a comparator that
+    trips at trip volts, settle cycles that move nothing, and a search of
+    window decisions from where the first ended, with an eighth of the first
+    step, around trip_window.
 
     The input moves 45 ns into each cycle and q changes 3 ns after each
     strobe. The q recorded in cycle wrong, if given, is inverted while the
     search goes on as it should, so that it contradicts its neighbours."""
     trip_window = trip if trip_window is None else trip_window
-    total = 2 * cycles + settle
+    total = cycles + settle + window
     time = np.arange(0, total * PERIOD, 0.1e-9)
     top = np.full_like(time, 0.6)
     result = np.zeros_like(time)
@@ -33,7 +34,7 @@ def search_record(name, trip, trip_window=None, cycles=12, settle=1, first=9e-3,
         elif cycle < cycles + settle:
             target, step = trip_window, 0.0
         else:
-            target, step = trip_window, first / 2 ** (cycle - cycles - settle)
+            target, step = trip_window, first / 8 / 2 ** (cycle - cycles - settle)
         start = cycle * PERIOD
         top[(time >= start - PERIOD + 45e-9) & (time < start + 45e-9)] = 0.6 + level
         one = level > target
@@ -77,7 +78,13 @@ def test_gain_sets_the_lsb():
 
 def test_outside_search_fails():
     assert run("offset.py", "--record", search_record("offset_outside.txt", 30e-3))[1] != 0
-    assert run("offset.py", "--record", search_record("offset_outside_window.txt", 0.0, 30e-3))[1] != 0
+    assert run("offset.py", "--record", search_record("offset_outside_window.txt", 0.0, 3e-3))[1] != 0
+
+
+def test_window_search_of_twelve_fails():
+    # the window search of the bench before it was shortened
+    path = search_record("offset_window_twelve.txt", 1.234e-3, window=12)
+    assert run("offset.py", "--record", path)[1] != 0
 
 
 def test_short_search_fails():
