@@ -214,10 +214,80 @@ signoff/pending.
    * - E7
      - Near Nyquist the sampling switch costs 7 dB at ss_cold
      - medium
-     - Not fixed here; the next work resizes the sampling switch for a lower
-       and flatter on-resistance at the slow corner and draws it
-     - model sndr_nyquist_db 50.4 dB at ss_cold, 57.5 to 57.8 dB elsewhere
-       (CI), listed
+     - The switch is 100u by 200u in place of 40u by 80u, with its driver,
+       drawn and extracted (546 Ohm peak at ss_cold against 2 kOhm). The
+       model now carries the DAC's tracking gates (F6), which peak near
+       5 kOhm for the whole array at ss_cold and set the Nyquist figure
+       there. Gates 16 times wider with a 400u by 800u switch reached
+       55.86 dB but cost 3.6 pJ a conversion, which the delta-energy row
+       cannot carry beside the guarded window, so the row stays listed
+       (Stillo design notes, Section 1.48)
+     - model sndr_nyquist_db @@E7_RUN@@, listed; sample_switch_ron at
+       ss_cold (CI, sample_switch configuration)
+   * - F1
+     - The window decisions trip at their own point under mismatch, and an
+       input 1.2 LSB outside the kept range can take the delta path and
+       code 2 LSB off
+     - high
+     - Guarded window, with the low test at 32M + 1 and the high test at
+       32M + 31 on a 31-unit window section, so a window error under 2 LSB
+       costs a fallback at most. The window tail is 15 units in place of
+       10, so the window trip stays within 1 LSB of the boosted one. The
+       latch's offset over the two gains carries 6 to 9% of the spread of
+       the difference, and the pre-amplifier the rest (Stillo design
+       notes, Section 1.47). The model takes each seed's window trip point
+     - offset over 30 samples at tt, @@F1_OFFSET@@ (CI); rtl bench with
+       codes 32M, 32M + 1, 32M + 30 and 32M + 31 of every kept range and
+       their paths, failures 0 (CI); window_edges at tt (CI); model
+       edge_diff_lsb @@F1_MODEL@@ (CI); ``make edges-mismatch`` on five
+       samples at tt, @@F1_EDGES@@ (design notes, Section 1.47)
+   * - F2
+     - The window noise misses its 0.5 LSB target at ss, 85 C, 1.08 V, and
+       the window bench is not in the crossings
+     - medium
+     - The guard leaves the window noise one LSB, two sigma at 0.5 LSB
+       rms; the larger window tail lowers the noise; the window and noise
+       benches are in the crossings
+     - noise and window at ss_hot_1v08 (``signoff sim
+       crossings/stillo_crossings.toml``), vn_window_uv 214.1 uV (0.51 LSB)
+       against 208 uV, listed; window decide_ok and handover_ok 1
+   * - F3
+     - vn_uv rose from 98.7 to 102.6 uV at tt and from 98.3 to 104.2 uV at
+       ff_hot with the window bias
+     - low
+     - Cause found and kept: the MOS-only equalize pulse is longer (6.50
+       against 5.28 ns at tt), which shortens the integration window and
+       lowers the integrated gain, while the pre-amplifier's own noise
+       times its gain did not change (Stillo design notes, Section 1.46).
+       The E6 row says so
+     - noise at every corner (CI), @@F3_NOISE@@
+   * - F4
+     - The stale 'architecture table' row and datasheet item, and an
+       offset item built on draws that no run gives
+     - low
+     - Row and item removed; the offset item gives the draws of the
+       present design from its run (Stillo design notes, Section 1.44)
+     - offset over 30 samples at tt (CI), samples 1 to 3 @@F4_SAMPLES@@
+   * - F5
+     - The comparator's layout is routed by a channel router of its
+       script's own, and sprawls
+     - medium
+     - The sampling switch and the bias generator are drawn by short
+       scripts with explicit placement and wires, sharing only the kit's
+       drawing primitives. The comparator's redraw (folded tail array,
+       matched input group, supply rails) is later work and listed
+     - sample_switch and bias configurations, DRC and LVS clean (CI);
+       comparator redraw listed in signoff/pending
+   * - F6
+     - The transistors' sine has a second harmonic at -66.2 dBc at tt that
+       the model lacks
+     - low
+     - The DAC and switch benches give the held error and the ramp lag
+       at five input levels; the lag of the DAC's tracking gates moves
+       with the level, and the model now takes their resistance on a 25 mV
+       grid and the reset delay of the held input
+     - cdac and sample_switch at five levels at every corner (CI); model
+       sndr_nyquist_db at every corner (CI)
 
 2 Second review, by case
 ------------------------
