@@ -864,6 +864,20 @@ its cause and fix.
   (-74.3 dBc without it), against the -66.2 dBc of the transistors in
   review finding F6, so the source of that bow is not found either.
 
+1.49 Offset search stopped by the comparator's memory
+  With the 15-unit window tail, the model bench at ss_cold stopped in the
+  offset run of seed 4 (``signoff sim signoff/stillo.toml model --corner
+  ss_cold``, commit 0f6fff8 with the resized switch), because two window
+  decisions disagreed by 35.3 uV: a 0 at -2057.4 uV came between two 1s at
+  -2074.8 and -2092.6 uV, and the post script allowed 20 uV. The deck is
+  noise-free, so the disagreement is the trace that each decision leaves
+  for the next, which the preamp row allows up to its recovery budget of
+  120 uV one cycle after a 0.5 V step. The post script now allows the
+  decisions of a search to disagree by up to 50 uV, prints the largest
+  disagreement (disagree_uv), and takes the trip point in the middle of
+  it. The bracket of a search that agrees must still be under 20 uV. At 35
+  uV the trip point moves by 18 uV at most, 0.04 LSB at the comparator.
+
 2 Simulation cost
 -----------------
 

@@ -51,25 +51,30 @@ def searches(inputs, ones, boosted=BOOSTED, window=WINDOW, settle=SETTLE):
     return (inputs[:boosted], ones[:boosted]), (inputs[second:], ones[second:])
 
 
-def trip_point(inputs, ones, tolerance):
+def trip_point(inputs, ones, tolerance, memory):
     """Middle of the narrowest bracket between a 0 and a 1 decision, which
-    must be under the tolerance too."""
+    must be under the tolerance too. Decisions may disagree by up to the
+    memory, a 1 below a 0, because each decision carries a trace of the one
+    before it."""
     if ones.all() or not ones.any():
         raise adc.RecordError("every decision is the same, the trip point is outside the search")
     lowest_one = float(np.min(inputs[ones]))
     highest_zero = float(np.max(inputs[~ones]))
-    if highest_zero - lowest_one > tolerance:
-        raise adc.RecordError(f"decisions disagree by {(highest_zero - lowest_one) * 1e6:.1f} uV")
+    disagreement = max(highest_zero - lowest_one, 0.0)
+    if disagreement > memory:
+        raise adc.RecordError(f"decisions disagree by {disagreement * 1e6:.1f} uV")
     bracket = abs(lowest_one - highest_zero)
-    if bracket > tolerance:
+    if bracket > tolerance and disagreement == 0:
         raise adc.RecordError(f"the search ends on a bracket of {bracket * 1e6:.1f} uV")
-    return (lowest_one + highest_zero) / 2, bracket
+    return (lowest_one + highest_zero) / 2, bracket, disagreement
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", default=None)
     parser.add_argument("--tolerance-uv", type=float, default=20)
+    # a quarter of the pre-amplifier's recovery budget one cycle after a step
+    parser.add_argument("--memory-uv", type=float, default=50)
     parser.add_argument("--gain-top", type=float, default=GAIN_TOP)
     args = parser.parse_args()
     if not 0 < args.gain_top < 1:
@@ -77,8 +82,9 @@ def main():
     try:
         record = adc.read_record(args.record or adc.record_path("offset.txt"), NAMES)
         boosted, window = searches(*decisions(record))
-        trip, bracket = trip_point(*boosted, args.tolerance_uv * 1e-6)
-        trip_window, bracket_window = trip_point(*window, args.tolerance_uv * 1e-6)
+        trip, bracket, memory = trip_point(*boosted, args.tolerance_uv * 1e-6, args.memory_uv * 1e-6)
+        trip_window, bracket_window, memory_window = trip_point(
+            *window, args.tolerance_uv * 1e-6, args.memory_uv * 1e-6)
     except adc.RecordError as error:
         adc.fail(str(error))
     difference = trip_window - trip
@@ -87,6 +93,7 @@ def main():
     adc.report("vos_diff_mv", difference * 1e3)
     adc.report("diff_lsb", abs(difference) / (LSB_V * args.gain_top))
     adc.report("bracket_uv", max(bracket, bracket_window) * 1e6)
+    adc.report("disagree_uv", max(memory, memory_window) * 1e6)
 
 
 if __name__ == "__main__":

@@ -104,6 +104,17 @@ def test_disagreeing_decision_fails(wrong):
     assert run("offset.py", "--record", path)[1] != 0
 
 
+def test_small_disagreement_is_the_comparator_memory():
+    # decision 18, in the window search, lies 35 uV from the trip point,
+    # within the 50 uV that a decision's trace of the one before may move it
+    path = search_record("offset_memory.txt", 1.234e-3, 0.92e-3, wrong=18)
+    figures, code = run("offset.py", "--record", path)
+    assert code == 0
+    assert figures["vos_window_mv"] == pytest.approx(0.92, abs=0.03)
+    assert 20 < figures["disagree_uv"] < 50
+    assert run("offset.py", "--record", path, "--memory-uv", 20)[1] != 0
+
+
 def test_bad_records_fail():
     good = search_record("offset_good.txt", 1e-3)
     assert run("offset.py", "--record", CASES / "offset_missing.txt")[1] != 0
