@@ -712,19 +712,22 @@ its cause and fix.
   plate over 10 us. The cdac bench keeps its 0.5 ns step.
 
 1.44 Offset samples drawn anew
-  offset_sigma reads 1.52 mV over 30 samples at tt in the CI run of commit
+  offset_sigma read 1.52 mV over 30 samples at tt in the CI run of commit
   9c530c1, against 2.23 mV before the window bias. The kit's mismatch
-  sections draw for each device in netlist order from the fixed seed, and
-  the pre-amplifier gained devices with the window bias, so every sample
-  after the change is a new draw of the same distributions. The offset
-  bench at tt gives 1.625, 2.521 and 3.699 mV for samples 1 to 3 on commit
-  2a86c2d, before the window bias, and -1.989, -2.366 and 0.292 mV on
-  commit 823e9a9, after it (``signoff sim signoff/stillo.toml offset
-  --corner tt --samples 3``, 2026-12-23), as do the model's seeds 1 to 3
-  at tt. The input pair and its loads did not change, and 30 samples give
-  the sigma to about 13%, so the move from 2.23 to 1.52 mV is taken as the
-  new draw. No run separates it further, and the row is a stretch row that
-  is met either way.
+  sections draw for each device in netlist order from the fixed seed, so
+  every change of a drawn cell or of the devices ahead of the comparator in
+  the netlist makes each sample a new draw of the same distributions. The
+  offset bench at tt (``signoff sim signoff/stillo.toml offset --corner tt
+  --samples 3``) gave 1.625, 2.521 and 3.699 mV for samples 1 to 3 on
+  commit 2a86c2d, before the window bias, and -1.989, -2.366 and 0.292 mV
+  on commit 823e9a9, after it, as did the model's seeds 1 to 3 at tt. With
+  the bias generator drawn (commit 1880ab7) they were 0.573, -1.892 and
+  -1.155 mV, and with the 15-unit window tail and the drawn switch (commit
+  ab584c8) 0.373, 1.170 and 2.734 mV. The input pair and its loads did not
+  change, and 30 samples give the sigma to about 13%, so the moves of the
+  sigma are taken as new draws. The row is a stretch row and is met on
+  every draw. The sigma of the present design is in the CI run (README,
+  Section 2).
 
 1.45 Linearity at ss_cold
   linearity (dc.max_err_lsb) reads 0.86 LSB at ss_cold in the CI run of
