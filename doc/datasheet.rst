@@ -233,7 +233,10 @@ stretch row is printed and gates nothing.
   the power bench and the block benches of the CI run of commit 20eed36
   (Stillo design notes, Section 1.41). The pre-amplifier is boosted for 11
   cycles of a full search and 5 of a delta conversion, and takes the two
-  window decisions at a lower current.
+  window decisions at a lower current. That run predates the window tail
+  of 15 units, which adds about 1.3 pJ to the window term (Stillo design
+  notes, Section 1.47), and the resized sampling switch, whose driver
+  serves both modes. The power rows of Section 4 give the present totals.
 
   =====================================  ==========  ==========
   Term, pJ a conversion                  Full        Delta
@@ -246,8 +249,8 @@ stretch row is printed and gates nothing.
   Total (power bench)                    37.70       24.44
   =====================================  ==========  ==========
 
-  The delta-mode energy is 0.648 of full mode at tt, 0.661 at ss_cold and
-  0.645 at ff_hot, under the 0.70 of the stretch row.
+  The delta-mode energy of the present design is @@RATIO@@ of full mode at
+  tt, ss_cold and ff_hot, under the 0.70 of the stretch row.
 
 5 Typical curves
 ----------------
