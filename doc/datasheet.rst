@@ -345,12 +345,10 @@ The table below gives each drawn cell @@LAYOUT_RUN@@.
 7 Verification status
 ---------------------
 
-The comparator core and the converter are signed off in CI. In the CI run
-of commit 1d14df7 on a clean clone (.ci/run, 2026-12-23, which made the
-figures of Sections 4 and 5), both configurations ended in SIGNOFF PASS.
-Every row of the specification was met at every corner, the controller's
-bench, its reset test and its flow met their rows, and every planted fault
-was caught. The README gives the verdict of the last CI run, and only a
+The four drawn blocks and the converter are signed off in CI. In the CI
+run of commit @@CI_COMMIT@@ on a clean clone (.ci/run, @@CI_DATE@@, which
+made the figures of Sections 4 and 5), every configuration ended in
+@@CI_VERDICTS@@. The README gives the verdict of the last CI run, and only a
 last line of SIGNOFF PASS counts as signed off. The last release run
 (``signoff run --release``) was made before the window bias and is not
 repeated here.
@@ -367,11 +365,11 @@ window_inverted     low window decision of the controller inverted          logi
 gate swap (layout)  gate of one input unit wired to the other input         LVS of the preamp
 ==================  ======================================================  ==================
 
-The items below stay in the pending list. They are block budgets and
-stretch rows of the converter configuration, which gate nothing, one model
-term, a flow count that is left out and the sampling switch's figure near Nyquist. None
-of them failed a row of the specification. The circuit items are recorded
-in the Stillo design notes, Sections 1, 5 and 7.
+The items below stay in the pending list. They are block budgets,
+stretch rows and crossings that gate nothing, two model terms, a flow
+count that is left out and the comparator's redraw. None of them failed a
+row of the specification. The circuit items are recorded in the Stillo
+design notes, Sections 1, 5 and 7.
 
 ==========================  ===============================================================
 Open item                   Reason
@@ -393,12 +391,19 @@ gain at ss_hot_1v08         The pre-amplifier's integrated gain is under its bud
                             85 C, 1.08 V, where the MOS-only equalize delay is longest,
                             and the boosted noise estimate is 154 uV there against the
                             150 uV stretch bound.
+window noise, ss_hot_1v08   The window decision's noise is 214 uV at ss, 85 C, 1.08 V,
+                            against the 208 uV (0.5 LSB) that the guard leaves for it.
 hand-over pedestal          The model gives the LSB search of a delta conversion the full
                             search's pedestal, and misses a step of 8 to 17 uV at the
                             hand-over from window bias to boost; model_match holds.
+Nyquist SNDR                The model's SNDR near Nyquist misses 55 dB at ss_cold, where
+                            the DAC's tracking gates set it. Wider gates reached it at a
+                            cost in energy that the delta-energy row cannot carry.
+second harmonic             The model lacks the second harmonic of the transistors' sine
+                            at tt (review finding F6), and its source is not found.
 flow density rules          The flow's violation count leaves out the chip-level density
                             and coverage markers of the kit's KLayout deck, which are judged
                             on the filled chip and which a block alone cannot meet.
-Nyquist SNDR                The model's SNDR near Nyquist is 50.4 dB at ss_cold, from the
-                            sampling switch's resistance; the switch is not yet resized.
+comparator redraw           The comparator is routed by its script's own row-and-track
+                            router (review finding F5). Its redraw is later work.
 ==========================  ===============================================================
