@@ -854,7 +854,11 @@ its cause and fix.
   3. With the guarded window of 15 units and the 200u by 400u switch, the
      power bench gave delta_ratio 0.70025 at ss_cold (commit 0f6fff8),
      over the row. The switch was brought to 100u by 200u with its driver
-     halved (546 Ohm peak at ss_cold). @@ATTEMPT3@@
+     halved (546 Ohm peak at ss_cold), which gave delta_ratio 0.695 at
+     ss_cold (commit ab584c8) and 34.74 dB at ss_cold in the model bench
+     (run of 02:55 UTC on commit d927ef9, whose offset post script became
+     that of 1.49 during the run). This design is kept, and the row is
+     listed with 55.86 dB as its best figure.
 
   The DAC bench does not bear out the whole of the model's gate term. Its
   ramp lag at the five levels spreads over 5.4 ns at ss_cold with the
