@@ -18,12 +18,14 @@ Vfull  full_only 0 PWL(0 0 8.400u 0 8.401u {vdd})
 * anchor code
 * The first conversion codes the anchor, 592.5 LSB, as the part's own code
 * c. code is dout over 1024, and held takes it while dout still shows c.
+* Rhold only gives held a DC path. At 1 GOhm it drained held by 0.6 LSB a
+* microsecond, which moved the last edge inputs by 4 LSB.
 Bcode  code 0 V = (512*v(d9) + 256*v(d8) + 128*v(d7) + 64*v(d6) + 32*v(d5)
 +                 + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0)) / (1024*{vdd})
 Vtake  take 0 PWL(0 0 1.550u 0 1.551u 1 1.650u 1 1.651u 0)
 Bhold  0 held I = 1m*(v(code) - v(held))*v(take)
 Chold  held 0 1p
-Rhold  held 0 1g
+Rhold  held 0 1t
 
 * inputs
 * An edge input is placed at its target in the part's own codes, target
