@@ -885,6 +885,15 @@ its cause and fix.
   it. The bracket of a search that agrees must still be under 20 uV. At 35
   uV the trip point moves by 18 uV at most, 0.04 LSB at the comparator.
 
+1.50 Anchor code drained in the mismatch edge bench
+  The first ``make edges-mismatch`` run (commit 806d546, 2026-12-24) gave
+  max_diff_lsb 4 to 5 and path_misses 2 on each of the four samples that
+  finished. The edge inputs of the full searches lay 3.7 mV above those of
+  the first pass. The bench keeps the part's own anchor code on a 1 pF
+  node with a 1 GOhm DC path, which drained it by 0.6 LSB a microsecond,
+  so the later inputs moved against the part's codes. The DC path is now
+  1 TOhm.
+
 2 Simulation cost
 -----------------
 
@@ -1460,6 +1469,42 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   figure is the boosted state after the boost edge, where nbias carries
   3.3 fF against 6.1 fF before. The dip of nbias at the boost edge was not
   compared between the two drawings.
+
+4.6 Sampling switch
+  The sampling switch is drawn by scripts/layout_sample_switch.py and
+  checked by signoff/sample_switch.toml, whose one row is the main gate's
+  largest resistance over 0 to 0.9 V at ss_cold (at most 2 kOhm). The
+  transmission gate, 100u of NMOS in 10 fingers and 200u of PMOS in 20, all
+  at 0.13 um, stands between a vin spine and a vs spine joined to the
+  fingers by Metal2 combs. Its three-inverter driver (XMI1 3u/6u, XMI2 and
+  XMI3 8u/16u) sits beside it and feeds each gate bar on Metal3. The cell is
+  583.5 um2 with 85.5 fF of wiring (``signoff run
+  signoff/sample_switch.toml`` on commit ab584c8, SIGNOFF PASS, 546 Ohm at
+  ss_cold), against 903.9 um2 and 155.9 fF at 200u by 400u.
+
+  The switch was 40u by 80u (2 kOhm peak at ss_cold). It was resized to
+  200u by 400u (273 Ohm) for the Nyquist SNDR, and then to 100u by 200u,
+  because the guarded window's tail left no room for its driver in the
+  delta-energy row at ss_cold (1.48). Its channel charge stays outside the
+  sampled charge: the top plate is released before sample falls, so the
+  DAC bench's held error carries none of it, while the switch bench, which
+  holds each level behind the switch alone, carries all of it.
+
+  The tables below give the held error against the input at five levels,
+  in LSB at the input, before the resize (the switch of commit a778255 on
+  its schematic, with the present benches, run in a copy of that commit)
+  and as drawn (CI run of Section 2.3).
+
+@@SW_TABLES@@
+
+  The switch bench also gives the energy drawn by the driver for one
+  sample and the input capacitance with the switch open and closed, which
+  the source driving vin must carry. The table below gives them at every
+  corner and crossing, from the CI run and from ``signoff sim
+  crossings/stillo_crossings.toml sample_switch --corner C`` on commit
+  ab584c8.
+
+@@SW_LOAD@@
 
 5 Crossings
 -----------
