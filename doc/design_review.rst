@@ -209,8 +209,12 @@ signoff/pending.
        cycle 5 of a delta conversion to its code, a trickle in place of the
        low bias where no decision follows
      - power delta_ratio 0.645 to 0.661 and full_uw 37.7 uW at tt (CI);
-       noise 100.8 to 104.2 uV; delta_match 0 LSB, delta_path 0;
-       window_decides and window_edges met (CI)
+       noise 100.8 to 104.2 uV, up from 98.3 to 102.9 uV before the
+       window bias, because the MOS-only equalize pulse is longer and the
+       integrated gain lower, with the pre-amplifier's output noise
+       unchanged (F3); delta_match 0 LSB, delta_path 0; window_decides and
+       window_edges met (CI). The guarded window of F1 raised delta_ratio
+       to @@E6_RATIO@@ (CI)
    * - E7
      - Near Nyquist the sampling switch costs 7 dB at ss_cold
      - medium
