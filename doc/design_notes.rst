@@ -829,6 +829,16 @@ its cause and fix.
   edge_diff_lsb 0 on every seed. The figures of the present design are in
   the CI run (README, Section 2).
 
+  ``make edges-mismatch`` runs the window-edge sequence on the transistors
+  of five mismatch samples at tt, each with its inputs placed by its own
+  first code (anchor 592.5 LSB): 1.1 and 1.5 LSB below and above the kept
+  range 576 to 607, first as delta conversions after the anchor and then as
+  full searches. On commit 7658aff (2026-12-24, after the fix of 1.50) the
+  anchor coded as 599, 589, 592, 596 and 592 on samples 1 to 5. Every edge
+  input fell back to a full search and coded as the full search of the same
+  input did (574 or 575 below, 608 or 609 above), so max_diff_lsb was 0
+  and path_misses 0 on every sample.
+
 1.48 Nyquist SNDR at ss_cold
   The model's SNDR at bin 499 was 50.35 dB at ss_cold, against 57.5 to
   57.8 dB elsewhere, from the sampling switch's resistance (2 kOhm peak at

@@ -244,7 +244,8 @@ signoff/pending.
        codes 32M, 32M + 1, 32M + 30 and 32M + 31 of every kept range and
        their paths, failures 0 (CI); window_edges at tt (CI); model
        edge_diff_lsb @@F1_MODEL@@ (CI); ``make edges-mismatch`` on five
-       samples at tt, @@F1_EDGES@@ (design notes, Section 1.47)
+       samples at tt, max_diff_lsb 0 and path_misses 0 on each (design notes,
+       Section 1.47)
    * - F2
      - The window noise misses its 0.5 LSB target at ss, 85 C, 1.08 V, and
        the window bench is not in the crossings
