@@ -20,6 +20,11 @@ Vin vin_src 0 {600.5*vref/1024}
 
 .include frame.inc
 
+* At ff_hot the run stopped at 4.13 us with a time step too small. A
+* shunt of 1 fS on every node lets it through and draws no current that
+* the power figures can see.
+.option rshunt=1e15
+
 .control
 set num_threads=1
 set wr_singlescale
