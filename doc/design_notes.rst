@@ -904,6 +904,18 @@ its cause and fix.
   so the later inputs moved against the part's codes. The DC path is now
   1 TOhm.
 
+1.51 Power bench stopped at ff_hot
+  In the CI run of commit 7658aff the power bench at ff_hot stopped at
+  4.13 us with a time step too small, so delta_energy had no value there
+  and the stretch row said so. The same deck, run by hand with ngspice, stopped at the
+  same point as it was and with gmin at 1e-13, and ran through with a 1.9
+  ns largest step or with rshunt=1e15 (1 fS from every node to ground).
+  The shunt is the one that does not move the time points of the whole run
+  to dodge one step, and it draws a few pA in all, so the power bench
+  carries it. With it the run at ff_hot gives full_uw 59.51 uW and
+  delta_ratio 0.684. The other converter benches passed at every corner
+  and were not changed.
+
 2 Simulation cost
 -----------------
 
