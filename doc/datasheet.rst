@@ -195,7 +195,19 @@ delta          output     logic           high when the last code came from the 
   share is the rms noise of a window decision, whose other LSB is then two
   sigma.
 
-@@BUDGET_TABLE@@
+  ===========================  ========  ===============================================
+  Share                        Budget    Measured
+  ===========================  ========  ===============================================
+  Offset of the window trip    1 LSB     0.91 LSB worst of 30 samples at tt (sigma
+  against the boosted one                0.37 LSB)
+  Noise of a window decision   0.5 LSB   0.33, 0.30 and 0.32 LSB at tt, ss_cold and
+  (rms)                                  ff_hot; 0.51 LSB at ss, 85 C, 1.08 V
+  ===========================  ========  ===============================================
+
+  The figures at the three corners are from the CI run of Section 7, and the
+  one at ss, 85 C, 1.08 V is from the crossing run of the noise bench
+  (Stillo design notes, Section 1.47). That crossing misses its share by
+  2% and is listed in Section 7.
 
 4 Electrical characteristics
 ----------------------------
@@ -291,9 +303,19 @@ configuration of kind analog that checks DRC and LVS, extracts the wiring
 capacitance and runs one bench of the block on the extracted netlist at
 tt, ss_cold and ff_hot. The same extracted netlists replace the schematics
 in every bench of the converter configuration. The DAC is not drawn yet.
-The table below gives each drawn cell @@LAYOUT_RUN@@.
+The table below gives each drawn cell from the CI run of Section 7, in
+which every cell was DRC clean and matched its schematic in LVS.
 
-@@LAYOUT_TABLE@@
+================  ===========  ==========  =============  ===========================
+Cell              Area, um2    Wiring, fF  LVS devices    Row on the extracted cell
+================  ===========  ==========  =============  ===========================
+preamp            10925        860         66             noise (with the latch)
+latch             1060         236         23             noise (with the pre-amplifier)
+sample_switch     584          85          8              sample_switch_ron, 546 Ohm
+bias              531          63          27             bias_settling, @@BIAS_SETTLE@@ ns
+================  ===========  ==========  =============  ===========================
+
+The LVS column gives the devices that netgen matched in each cell.
 
 6.1 Comparator core
   The pre-amplifier's input pair is a common-centroid quad of four units a

@@ -6,19 +6,22 @@ Stillo design review
 
 The architecture was reviewed before any circuit work, a second review of
 the plan added four cases, the review of the first cut added D1 to D6,
-and the review of the built converter added E1 to E7. The table below
+the review of the built converter added E1 to E7, and the review of the
+delta-energy work added F1 to F6. The table below
 holds each finding with its failing case, severity, fix and the run that
 covers it. Figures of R1 to S4 are from the first cut's CI run on the
 schematic, those of D1 to D6 from the CI run of 2026-12-23 with the
 comparator core extracted and the rest on the schematic, and those of E1
-to E7 from the CI run of commit 20eed36 (README, Section 2) and from
-``make crossings`` on the same circuits, where a row says so. The figures
+to E7 from the CI run of commit 20eed36 and from ``make crossings`` on the
+same circuits, where a row says so. The figures of F1 to F6, and those
+added to E6 and E7, are from the CI run of commit @@CI_COMMIT@@ (README,
+Section 2) and from the runs that the design notes name. The figures
 of the model, the controller's bench and sleep in R4, R5, S1, S4 and D1
 are from the release run of 2026-12-23 07:12 UTC, which the README
 describes. "CI" is the
 whole ``signoff run`` of each configuration at tt, ss_cold and ff_hot, whose
-reports are build/signoff/stillo/report.json and
-build/signoff/comparator/report.json. A run marked pending is listed in
+reports are build/signoff/NAME/report.json for NAME stillo, comparator,
+sample_switch and bias. A run marked pending is listed in
 signoff/pending.
 
 .. list-table::
@@ -226,7 +229,7 @@ signoff/pending.
        55.86 dB but cost 3.6 pJ a conversion, which the delta-energy row
        cannot carry beside the guarded window, so the row stays listed
        (Stillo design notes, Section 1.48)
-     - model sndr_nyquist_db @@E7_RUN@@, listed; sample_switch_ron at
+     - model sndr_nyquist_db 34.7 dB at ss_cold, 56.0 dB at tt and 57.7 dB at ff_hot (CI), listed; sample_switch_ron at
        ss_cold (CI, sample_switch configuration)
    * - F1
      - The window decisions trip at their own point under mismatch, and an
@@ -240,10 +243,10 @@ signoff/pending.
        latch's offset over the two gains carries 6 to 9% of the spread of
        the difference, and the pre-amplifier the rest (Stillo design
        notes, Section 1.47). The model takes each seed's window trip point
-     - offset over 30 samples at tt, @@F1_OFFSET@@ (CI); rtl bench with
+     - offset over 30 samples at tt, sigma of the difference 0.155 mV, worst 0.91 LSB (sample 12) against 1 LSB (CI); rtl bench with
        codes 32M, 32M + 1, 32M + 30 and 32M + 31 of every kept range and
        their paths, failures 0 (CI); window_edges at tt (CI); model
-       edge_diff_lsb @@F1_MODEL@@ (CI); ``make edges-mismatch`` on five
+       edge_diff_lsb 0 at every corner (CI); ``make edges-mismatch`` on five
        samples at tt, max_diff_lsb 0 and path_misses 0 on each (design notes,
        Section 1.47)
    * - F2
@@ -265,14 +268,14 @@ signoff/pending.
        lowers the integrated gain, while the pre-amplifier's own noise
        times its gain did not change (Stillo design notes, Section 1.46).
        The E6 row says so
-     - noise at every corner (CI), @@F3_NOISE@@
+     - noise at every corner (CI), 102.6, 100.8 and 104.2 uV at tt, ss_cold and ff_hot, the figures of the E6 row
    * - F4
      - The stale 'architecture table' row and datasheet item, and an
        offset item built on draws that no run gives
      - low
      - Row and item removed; the offset item gives the draws of the
        present design from its run (Stillo design notes, Section 1.44)
-     - offset over 30 samples at tt (CI), samples 1 to 3 @@F4_SAMPLES@@
+     - offset over 30 samples at tt (CI), samples 1 to 3 0.373, 1.170 and 2.734 mV, sigma 1.64 mV over 30
    * - F5
      - The comparator's layout is routed by a channel router of its
        script's own, and sprawls

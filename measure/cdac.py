@@ -19,6 +19,7 @@ LSB_SPAN = 1024
 # times in cycles of the bench's schedule
 WINDOW_LOW = 58.9
 WINDOW_HIGH = 59.9
+WINDOW_LSB = 31        # units of the window section
 HOLD_LOW = (3.5, 3.9, 4.5, 15.9)
 HOLD_HIGH = (35.5, 35.9, 36.5, 47.9)
 STEP_SAMPLE = 35.9
@@ -60,9 +61,9 @@ def difference(record, cycles):
 
 
 def top_gain(record, vref):
-    """Top-plate volts for one input volt, from the 32-LSB window step."""
+    """Top-plate volts for one input volt, from the window section's step."""
     step = difference(record, WINDOW_HIGH) - difference(record, WINDOW_LOW)
-    gain = step * LSB_SPAN / (32 * vref)
+    gain = step * LSB_SPAN / (WINDOW_LSB * vref)
     if gain <= 0:
         raise adc.RecordError(f"window step moves the top plate by {step * 1e3:.3f} mV")
     return gain

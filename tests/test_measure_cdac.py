@@ -56,7 +56,7 @@ def record(path, vcm_up=0.040, vcm_down=0.025, stop=23.5e-6, kick_diff=-30e-6, k
     diff += 0.02 * (time >= 36 * T)
     held = high_rate * 12.1 * T + 0.02
     diff += (0.3 * VOLTS_PER_LSB - held) * (time >= 50 * T)
-    diff += 32 * VOLTS_PER_LSB * (time >= 59 * T)
+    diff += 31 * VOLTS_PER_LSB * (time >= 59 * T)
     ref = np.full_like(time, 0.6)
     top = ref + diff
 
