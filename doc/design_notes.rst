@@ -916,6 +916,16 @@ its cause and fix.
   delta_ratio 0.684. The other converter benches passed at every corner
   and were not changed.
 
+1.52 DAC bench gain from a 32-unit window
+  The DAC bench takes gain_top from the top plate's step when the window
+  section switches, and divided it by 32 LSB after the window section had
+  become 31 units. In the CI run of commit 7658aff it printed gain_top
+  0.458 in place of 0.473, so each of its figures in LSB was 3.2% high and
+  its held error at the five levels rose with the level, from 2.1 to 31.4
+  LSB at tt. Every cdac row still held. The post script now divides by 31,
+  and its test's window step is 31 LSB, so that a gain off by one unit
+  fails it.
+
 2 Simulation cost
 -----------------
 
