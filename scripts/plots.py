@@ -448,7 +448,7 @@ def spec_status(report):
             raise PlotError(f"report: row {item['name']} has status {item['status']!r}")
         status[item["name"]] = "met" if item["status"] == "pass" else "missed"
     for note in spec.get("notes", []):
-        match = re.match(r"stretch row (\S+), (met|missed|measured) on the ", note)
+        match = re.match(r"stretch row (\S+), (met|missed|measured)( on the |: )", note)
         if match:
             status[match.group(1)] = match.group(2)
     return status

@@ -394,3 +394,11 @@ def test_check_drawn_refuses_another_layout():
     plots.check_drawn(stillo, {"name": "bias", "inputs": {"build/gds/bias.gds": "aa", "spice/cdac.sp": "cc"}})
     with pytest.raises(plots.PlotError, match="bias run"):
         plots.check_drawn(stillo, {"name": "bias", "inputs": {"build/gds/bias.gds": "ab"}})
+
+
+def test_spec_status_of_a_drawn_row():
+    # a row on drawn and schematic cells names no netlist in its note
+    report = {"checks": {"spec": {"items": [], "notes": [
+        "stretch row offset_sigma, met: 1.64 mV (at most 3) at tt, sigma of 30 samples",
+        "stretch row sleep_corners, missed on the schematic: 0.52 uA (at most 0.5) at ff_hot"]}}}
+    assert plots.spec_status(report) == {"offset_sigma": "met", "sleep_corners": "missed"}
