@@ -239,7 +239,7 @@ stretch row is printed and gates nothing.
 
 .. include:: characteristics.rst
 
-4.1 Power by mode
+4.5 Power by mode
   Delta readout pays in energy as well as in decisions. The table below
   splits one conversion's energy from vdda at tt, 1.2 V and 1 MS/s, from
   the power bench and the block benches of the CI run of commit 20eed36
@@ -261,7 +261,7 @@ stretch row is printed and gates nothing.
   Total (power bench)                    37.70       24.44
   =====================================  ==========  ==========
 
-  The delta-mode energy of the present design is @@RATIO@@ of full mode at
+  The delta-mode energy of the present design is 0.686, 0.695 and 0.684 of full mode at
   tt, ss_cold and ff_hot, under the 0.70 of the stretch row.
 
 5 Typical curves
@@ -312,7 +312,7 @@ Cell              Area, um2    Wiring, fF  LVS devices    Row on the extracted c
 preamp            10925        860         66             noise (with the latch)
 latch             1060         236         23             noise (with the pre-amplifier)
 sample_switch     584          85          8              sample_switch_ron, 546 Ohm
-bias              531          63          27             bias_settling, @@BIAS_SETTLE@@ ns
+bias              531          63          27             bias_settling, 173 ns
 ================  ===========  ==========  =============  ===========================
 
 The LVS column gives the devices that netgen matched in each cell.
@@ -368,9 +368,9 @@ The LVS column gives the devices that netgen matched in each cell.
 ---------------------
 
 The four drawn blocks and the converter are signed off in CI. In the CI
-run of commit @@CI_COMMIT@@ on a clean clone (.ci/run, @@CI_DATE@@, which
+run of commit 896efd3 on a clean clone (.ci/run, 04:04 to 04:48 UTC on 2026-12-24, which
 made the figures of Sections 4 and 5), every configuration ended in
-@@CI_VERDICTS@@. The README gives the verdict of the last CI run, and only a
+SIGNOFF PASS (stillo, comparator, sample_switch and bias). The README gives the verdict of the last CI run, and only a
 last line of SIGNOFF PASS counts as signed off. The last release run
 (``signoff run --release``) was made before the window bias and is not
 repeated here.

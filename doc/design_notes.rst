@@ -1068,6 +1068,60 @@ its cause and fix.
   machine and keeps the CI's CPU time under 29 times it. The baseline's
   yardsticks are counted in its own, slower convert bench.
 
+2.5 CI with the switch and bias drawn
+  The CI run of commit 7658aff on a clean clone (empty HOME, CI=true, 03:07
+  to 03:55 UTC on 2026-12-24) ended in SIGNOFF PASS for all four
+  configurations, in 47 min 26 s and 202.6 CPU minutes. Its power bench
+  at ff_hot stopped (1.51) and its DAC bench took the wrong window step
+  (1.52), so the run of commit 896efd3 that followed is the one of
+  the README. Both ran beside other simulations, with a load average of 8
+  to 12 on the 8 cores, so their CPU times may be high by the contention.
+  The yardstick beside them took 325.4 and 326.0 CPU seconds (04:02 and
+  04:41 UTC), against 245 s on commit 823e9a9, because the extracted
+  switch puts each of its 30 fingers into the converter netlist as a
+  device of its own. The table below gives both runs against the budget.
+
+  ====================  ==========  ==========  ===========
+  Run                   Wall        CPU, min    Yardsticks
+  ====================  ==========  ==========  ===========
+  823e9a9               25 min 25 s 128.4       31.4
+  7658aff               47 min 26 s 202.6       37.3
+  896efd3               43 min 25 s 217.7       40.1
+  Budget, 326 s                     157.6       29
+  ====================  ==========  ==========  ===========
+
+  The run misses the budget, which is listed. The table below gives each
+  bench's share of the last run, as the sum of its runs' wall
+  times as in 2.1.
+
+  =====================  ====  ==========  =====
+  Bench                  Runs  Sum, min    Share
+  =====================  ====  ==========  =====
+  dc                     8     43.6        18.3%
+  model                  3     41.5        17.5%
+  delta                  3     29.0        12.2%
+  convert                3     22.4        9.4%
+  offset                 33    20.0        8.4%
+  cdac                   4     18.2        7.6%
+  power                  3     16.1        6.8%
+  wake                   3     12.7        5.3%
+  edges                  1     5.7         2.4%
+  sleep                  3     5.4         2.3%
+  dacmodel               3     3.8         1.6%
+  every other bench      27    19.1        8.0%
+  =====================  ====  ==========  =====
+
+  The planted faults' runs are left out of the sums.
+
+  The converter benches grew with the yardstick, so they hold their share
+  of it. What grew beyond it is the offset bench, which finds two trip
+  points on each of its 33 runs, the model bench, which runs the offset
+  bench on its nominal part and five seeds at each corner for both trip
+  points, and the DAC bench, whose five levels added 7.5 us to each of its
+  four runs. The shorter window search of 2.2 takes back a tenth of the
+  offset runs. No row was judged on fewer runs, and no cheaper bench that
+  judges the same rows was found in this work.
+
 3 Block benches at corners
 --------------------------
 
@@ -1527,7 +1581,27 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   its schematic, with the present benches, run in a copy of that commit)
   and as drawn (CI run of Section 2.3).
 
-@@SW_TABLES@@
+  ==================  =======  =======  =======  =======  =======  =======
+  switch bench, LSB   0.05 V   0.25 V   0.45 V   0.65 V   0.85 V   Spread
+  ==================  =======  =======  =======  =======  =======  =======
+  before, tt            -5.38    -0.97     3.08     3.96     9.14    14.53
+  drawn, tt            -12.78    -4.53     2.99     0.62     5.88    18.65
+  before, ss_cold       -2.68     1.60     5.09     3.36     7.04     9.72
+  drawn, ss_cold        -7.51     0.60     7.41     1.31     3.44    14.92
+  before, ff_hot        -7.60    -3.72     0.45     4.02    11.09    18.69
+  drawn, ff_hot        -16.93    -9.84    -2.29    -0.28     8.14    25.07
+  ==================  =======  =======  =======  =======  =======  =======
+
+  ==================  =======  =======  =======  =======  =======  =======
+  DAC bench, LSB      0.05 V   0.25 V   0.45 V   0.65 V   0.85 V   Spread
+  ==================  =======  =======  =======  =======  =======  =======
+  before, tt             0.28     0.21     0.19     0.19     0.19     0.09
+  drawn, tt              0.26     0.20     0.19     0.19     0.18     0.08
+  before, ss_cold        0.08     0.04     0.01    -0.01     0.02     0.09
+  drawn, ss_cold         0.08     0.03     0.01    -0.01     0.02     0.09
+  before, ff_hot         0.73     0.64     0.59     0.55     0.50     0.23
+  drawn, ff_hot          0.70     0.60     0.54     0.51     0.46     0.24
+  ==================  =======  =======  =======  =======  =======  =======
 
   The switch bench also gives the energy drawn by the driver for one
   sample and the input capacitance with the switch open and closed, which
@@ -1536,7 +1610,19 @@ doc/layout_latch.png. Both cells are checked by signoff/comparator.toml.
   crossings/stillo_crossings.toml sample_switch --corner C`` on commit
   ab584c8.
 
-@@SW_LOAD@@
+  ==============  ===========  ===========  ===========
+  Corner          Driver, pJ   Open, fF     Closed, fF
+  ==============  ===========  ===========  ===========
+  tt                     0.62          219          414
+  ss_cold                0.47          223          402
+  ff_hot                 0.95          215          436
+  ss_hot_1v08            0.49          225          409
+  ss_cold_1v32           0.72          218          409
+  ff_hot_1v08            0.56          219          440
+  ff_cold_1v32           0.82          213          417
+  ss_cold_bcs            0.47          223          402
+  ff_hot_wcs             0.95          215          436
+  ==============  ===========  ===========  ===========
 
 5 Crossings
 -----------

@@ -14,7 +14,7 @@ schematic, those of D1 to D6 from the CI run of 2026-12-23 with the
 comparator core extracted and the rest on the schematic, and those of E1
 to E7 from the CI run of commit 20eed36 and from ``make crossings`` on the
 same circuits, where a row says so. The figures of F1 to F6, and those
-added to E6 and E7, are from the CI run of commit @@CI_COMMIT@@ (README,
+added to E6 and E7, are from the CI run of commit 896efd3 (README,
 Section 2) and from the runs that the design notes name. The figures
 of the model, the controller's bench and sleep in R4, R5, S1, S4 and D1
 are from the release run of 2026-12-23 07:12 UTC, which the README
@@ -217,7 +217,7 @@ signoff/pending.
        integrated gain lower, with the pre-amplifier's output noise
        unchanged (F3); delta_match 0 LSB, delta_path 0; window_decides and
        window_edges met (CI). The guarded window of F1 raised delta_ratio
-       to @@E6_RATIO@@ (CI)
+       to 0.686, 0.695 and 0.684 at tt, ss_cold and ff_hot, with the 100u by 200u switch (CI)
    * - E7
      - Near Nyquist the sampling switch costs 7 dB at ss_cold
      - medium

@@ -69,23 +69,22 @@ The sources are laid out as follows.
 ## 2 Results
 
 Every row of the specification is met at every corner. The CI run of
-commit 1d14df7 on a clean clone (`bash .ci/run`, empty HOME, 2026-12-23
-19:07 to 19:28 UTC, report in build/signoff/stillo/report.json) ended in
-SIGNOFF PASS for the converter and for the drawn comparator core, with
-every planted fault caught. It took 20 min 59 s of wall time and 108.8 CPU
-minutes on 8 cores, 36.4% of the 298.6 CPU minutes that the same run of
-the previous design took on this machine, and 26.6 times the convert bench
-at tt alone (the design notes, Section 2, give the budget of 29 such runs).
-The run of the documents that followed (commit f2c68c1) gave the same
-verdicts and figures in 21 min 33 s and 115.6 CPU minutes (38.7%).
-Only a last line of SIGNOFF PASS is signed off, and the CI run of each
-landing gives the verdict that stands. The last release run
-(`signoff run --release`) predates the window bias and was not repeated.
+commit 896efd3 on a clean clone (`bash .ci/run`, empty HOME, 04:04 to 04:48 UTC on 2026-12-24,
+report in build/signoff/stillo/report.json) ended in SIGNOFF PASS for the
+converter and for each drawn block (comparator core, sampling switch and
+bias generator), with every planted fault caught. It took 43 min 25 s of
+wall time and 217.7 CPU minutes on 8 cores, 40.1 times the convert
+bench at tt alone (326.0 CPU seconds beside it), against the budget of
+29 such runs in the design notes (Section 2.4), which it misses and which
+signoff/pending lists. Only a last line of SIGNOFF PASS is signed off, and
+the CI run of each landing gives the verdict that stands. The last release
+run (`signoff run --release`) predates the window bias and was not
+repeated.
 
 The table below gives each row of the specification as that run measured
-it. Transistor rows simulate the pre-amplifier and latch as the extracted
-netlists of the drawn core, and the sampling switch, DAC and bias generator
-as schematics with estimated wire loads. Model rows come from the
+it. Transistor rows simulate the pre-amplifier, latch, sampling switch and
+bias generator as the extracted netlists of their drawings, and the DAC as
+its schematic with estimated wire loads. Model rows come from the
 real-number model with parameters from block runs at the same corner. Where
 a row holds at every corner, the worst of tt, ss_cold and ff_hot is given.
 The datasheet (doc/datasheet.rst) gives every row with its minimum, typical
@@ -96,40 +95,38 @@ and maximum, from the same run.
 | function_typical | convert.failures | 0 | 0 of 9 conversions, tt | transistors |
 | function | convert.failures | 0 | 0 of 9 conversions | transistors |
 | linearity | dc.max_err_lsb | 1 LSB | 0.86 LSB, ss_cold | transistors |
-| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.46 LSB, 5 samples at tt | transistors |
+| linearity_mismatch | dc.max_err_lsb | 1 LSB | 0.60 LSB, 5 samples at tt | transistors |
 | delta_match | delta.max_diff_lsb | 1 LSB | 1 LSB, ff_hot | transistors |
 | delta_path | delta.fallbacks | 0 | 0 | transistors |
 | wake | wake.max_diff_lsb | 1 LSB | 0 LSB | transistors |
-| noise | noise.vn_uv | 260 uV | 104.2 uV, .noise estimate | extracted core |
-| sndr | model.sndr_db | 55 dB | 57.87 dB, worst of 5 seeds | model |
-| power | power.full_uw | 150 uW | 37.7 uW, tt | transistors |
-| sleep | sleep.i_ua | 0.5 uA | 0.078 uA, tt | transistors |
-| model_match | model.max_diff_lsb | 1 LSB | 1 LSB, ff_hot (0 at tt and ss_cold) | model and transistors |
-| startup | startup.settle_ns | 400 ns | 246 ns, boosted state | transistors |
-| logic_bench | rtl.failures | 0 | 0 of 151081 checks | controller RTL around the model |
+| noise | noise.vn_uv | 260 uV | 104.2 uV, ff_hot, .noise estimate | extracted core |
+| sndr | model.sndr_db | 55 dB | 57.31 dB, ss_cold, worst of 5 seeds | model |
+| power | power.full_uw | 150 uW | 38.01 uW, tt | transistors |
+| sleep | sleep.i_ua | 0.5 uA | 0.079 uA, tt | transistors |
+| model_match | model.max_diff_lsb | 1 LSB | 0 LSB | model and transistors |
+| startup | startup.settle_ns | 400 ns | 285 ns, ss_cold, boosted state | transistors |
+| logic_bench | rtl.failures | 0 | 0 of 160307 checks | controller RTL around the model |
 | logic_reset | rtl.reset_unknowns | 0 | 0 | controller RTL |
 | flow_violations | flow.violations | 0 | 0 | routed controller |
-| flow_slack_slow | flow.slack_slow_ns | 0 ns | 0.426 ns | routed controller |
-| flow_slack_fast | flow.slack_fast_ns | 0 ns | 0.180 ns | routed controller |
-| dac_sndr (project row) | dacmodel.sndr_db | 55 dB | 60.89 dB | model, DAC and switch alone |
-| delta_energy (stretch) | power.delta_ratio | 0.70 | 0.661, ss_cold (0.648 at tt) | transistors |
-| offset_sigma (stretch) | offset.vos_mv | 3 mV | 1.52 mV, 30 samples at tt | transistors |
+| flow_slack_slow | flow.slack_slow_ns | 0 ns | 0.423 ns | routed controller |
+| flow_slack_fast | flow.slack_fast_ns | 0 ns | 0.179 ns | routed controller |
+| dac_sndr (project row) | dacmodel.sndr_db | 55 dB | 60.35, ss_cold dB | model, DAC and switch alone |
+| delta_energy (stretch) | power.delta_ratio | 0.70 | 0.695, ss_cold (0.686 at tt, 0.684 at ff_hot) | transistors |
+| offset_sigma (stretch) | offset.vos_mv | 3 mV | 1.64 mV, 30 samples at tt | transistors |
 | window_edges (stretch) | edges.max_diff_lsb | 1 LSB | 0 LSB, tt | transistors |
 
-Delta readout now pays in energy. The two window decisions of a delta
-conversion are taken at a window bias of about two thirds of the boosted current,
-the pre-amplifier is boosted only over the five LSB decisions that follow,
-and a trickle replaces the low bias where no decision follows, so a delta
-conversion costs 24.4 pJ against 37.7 pJ for a full one at tt. The design
-notes (Sections 1.35 to 1.41) give the energy of each path.
+The two window tests of a delta conversion sit one LSB inside the kept
+range, so a window decision that errs by less than 2 LSB costs a fallback
+and never a code. The window decisions are taken at a window bias of 15
+tail units against 25 boosted, which keeps the trip point at the window
+bias within 0.91 LSB of the boosted one on every one of 30 mismatch
+samples at tt, and the window-edge sequence on five mismatch samples of
+the transistors coded every input as its full search did (design notes,
+Section 1.47). A delta conversion costs 0.686 of a full one at tt (26.06 against 38.01 pJ) of a full one.
 
-The flow's violation count takes routing DRC and antenna violations from
-the flow's reports and every marker of the kit's KLayout deck but its
-chip-level density and coverage rules, which a block alone cannot meet and
-which are listed in signoff/pending. signoff/pending holds the block
-budgets that are missed at some corner or crossing, a model term that
-model_match does not need, the sampling switch's SNDR near Nyquist, and a
-stale timing table of the architecture document, each with its reason.
+signoff/pending holds the block budgets and crossings that are missed, two
+model terms, the Nyquist SNDR at ss_cold, the flow's left-out density
+markers, the comparator's redraw and the CI budget, each with its reason.
 Four planted faults are run: two DAC slips (crossed driver inputs of bits
 4 and 3, caught by function_typical, and a DAC port list that names b7
 before b8, caught by dac_sndr through the model), the inverted window test
@@ -159,7 +156,7 @@ every block bench at the six crossing corners, and convert and dc at ss,
 -40 C, 1.08 V with bcs passives, and writes build/crossings/summary.txt
 (about 30 minutes on 8 cores). `make model CORNER=ss_cold` runs the model
 bench at one corner (its block runs, the transistor ramp and the model in
-Icarus, about 8 CPU minutes), `make flow` runs the controller
+Icarus, about 11 CPU minutes), `make flow` runs the controller
 through the kit's stock OpenROAD flow into build/flow and prints its
 violations and slacks, and `make datasheet` draws the datasheet's figures
 and writes its characteristics table from the last sign-off run in
