@@ -409,6 +409,8 @@ vcm wake                    500 ns after en rises, vcm is further from its settl
                             divider restores it slowly.
 vref current                The vcm divider draws more than the budget at ff_hot and at the
                             bcs crossings.
+sleep at ff_hot             In power-down at ff_hot the converter draws 0.52 uA against the
+                            0.5 uA of the stretch row; the sleep row at tt holds.
 gain at ss_hot_1v08         The pre-amplifier's integrated gain is under its budget at ss,
                             85 C, 1.08 V, where the MOS-only equalize delay is longest,
                             and the boosted noise estimate is 154 uV there against the
@@ -428,4 +430,6 @@ flow density rules          The flow's violation count leaves out the chip-level
                             on the filled chip and which a block alone cannot meet.
 comparator redraw           The comparator is routed by its script's own row-and-track
                             router (review finding F5). Its redraw is later work.
+CI budget                   The clean-clone CI run takes 40.1 times the convert bench at tt,
+                            against a budget of 29.
 ==========================  ===============================================================

@@ -879,7 +879,11 @@ its cause and fix.
   right near Nyquist at ss_cold was not found, and the row stays listed.
   The same term leaves the model's second harmonic at tt at -76.1 dBc
   (-74.3 dBc without it), against the -66.2 dBc of the transistors in
-  review finding F6, so the source of that bow is not found either.
+  review finding F6, so the source of that bow is not found either. A
+  64-sample noise-free sine on the transistors at tt, run by hand from a
+  copy of the converter bench, gave -65.4 dBc with the 200u by 400u switch
+  (commit 7dd1f81) and -69.5 dBc with the gates of attempt 2 beside the
+  same switch, so the gates carry part of the bow on the transistors too.
 
 1.49 Offset search stopped by the comparator's memory
   With the 15-unit window tail, the model bench at ss_cold stopped in the
