@@ -880,8 +880,8 @@ its cause and fix.
   The same term leaves the model's second harmonic at tt at -76.1 dBc
   (-74.3 dBc without it), against the -66.2 dBc of the transistors in
   review finding F6, so the source of that bow is not found either. A
-  64-sample noise-free sine on the transistors at tt, run by hand from a
-  copy of the converter bench, gave -65.4 dBc with the 200u by 400u switch
+  64-sample noise-free sine on the transistors at tt, run by hand with a
+  deck written for it and not kept, gave -65.4 dBc with the 200u by 400u switch
   (commit 7dd1f81) and -69.5 dBc with the gates of attempt 2 beside the
   same switch, so the gates carry part of the bow on the transistors too.
 
