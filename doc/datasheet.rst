@@ -342,8 +342,8 @@ The LVS column gives the devices that netgen matched in each cell.
      Latch layout.
 
 6.2 Sampling switch
-  The transmission gate (200 um of NMOS in 20 fingers and 400 um of PMOS in
-  40, all at the minimum length) stands between a vin spine on the left and
+  The transmission gate (100 um of NMOS in 10 fingers and 200 um of PMOS in
+  20, all at the minimum length) stands between a vin spine on the left and
   a vs spine on the right, joined by Metal2 combs across the fingers. Its
   three-inverter driver sits beside it, and each gate bar is fed on Metal3
   from the driver. The configuration's row is the main gate's largest
