@@ -214,8 +214,11 @@ delta          output     logic           high when the last code came from the 
 
 The characteristics below were generated from the sign-off run named in each
 table. Every converter bench drives vin through 1 kOhm and the 16 MHz clk
-through 50 Ohm with 1 ns edges, and takes vref at 0.9 V from the bench. Each
-block bench loads its block with the next stage. The corners are given in the table below.
+through 50 Ohm with 1 ns edges, and takes vref at 0.9 V from the bench. The
+sndr and dac_sndr rows take a coherent -1 dBFS sine of about 12.7 kHz
+(13 cycles in 1024 samples) at 1 MS/s, and model_sndr_nyquist one of about
+487 kHz (499 cycles in 1024 samples), near the Nyquist frequency of 500 kHz.
+Each block bench loads its block with the next stage. The corners are given in the table below.
 Mismatch rows use fixed seeds at tt.
 
 =======  =======  ======  ======  ===========  ===========  ===========
@@ -420,8 +423,9 @@ window noise, ss_hot_1v08   The window decision's noise is 214 uV at ss, 85 C, 1
 hand-over pedestal          The model gives the LSB search of a delta conversion the full
                             search's pedestal, and misses a step of 8 to 17 uV at the
                             hand-over from window bias to boost; model_match holds.
-Nyquist SNDR                The model's SNDR near Nyquist misses 55 dB at ss_cold, where
-                            the DAC's tracking gates set it. Wider gates reached it at a
+Nyquist SNDR                The model's SNDR for a -1 dBFS sine of about 487 kHz (499
+                            cycles in 1024 samples) misses 55 dB at ss_cold, where the
+                            DAC's tracking gates set it. Wider gates reached it at a
                             cost in energy that the delta-energy row cannot carry.
 second harmonic             The model lacks the second harmonic of the transistors' sine
                             at tt (review finding F6), and its source is not found.

@@ -70,8 +70,9 @@ signoff/pending.
    * - R5
      - Sampling-switch distortion is missing from the SNDR budget
      - medium
-     - SNDR sine at bin 13; track error from a sample_switch run goes into
-       the model
+     - SNDR sine at bin 13 of 1024 (12.7 kHz), named beside the figure in
+       the README and the datasheet; track error from a sample_switch run
+       goes into the model
      - sample_switch ron and track error at every corner (CI); model
        bench, whose switch resistance comes from the sample_switch bench,
        sndr_nyquist_db 50.4 dB at ss_cold and sndr_db at bin 13 at least

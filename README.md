@@ -100,7 +100,7 @@ and maximum, from the same run.
 | delta_path | delta.fallbacks | 0 | 0 | transistors |
 | wake | wake.max_diff_lsb | 1 LSB | 0 LSB | transistors |
 | noise | noise.vn_uv | 260 uV | 104.2 uV, ff_hot, .noise estimate | extracted core |
-| sndr | model.sndr_db | 55 dB | 57.31 dB, ss_cold, worst of 5 seeds | model |
+| sndr | model.sndr_db | 55 dB | 57.31 dB, ss_cold, worst of 5 seeds, coherent -1 dBFS sine of about 12.7 kHz (13 cycles in 1024 samples) at 1 MS/s | model |
 | power | power.full_uw | 150 uW | 38.01 uW, tt | transistors |
 | sleep | sleep.i_ua | 0.5 uA | 0.079 uA, tt | transistors |
 | model_match | model.max_diff_lsb | 1 LSB | 0 LSB | model and transistors |
@@ -125,7 +125,8 @@ the transistors coded every input as its full search did (design notes,
 Section 1.47). A delta conversion costs 0.686 of a full one at tt (26.06 against 38.01 pJ) of a full one.
 
 signoff/pending holds the block budgets and crossings that are missed, two
-model terms, the Nyquist SNDR at ss_cold, the flow's left-out density
+model terms, the SNDR near Nyquist at ss_cold (a sine of about 487 kHz,
+499 cycles in 1024 samples), the flow's left-out density
 markers, the comparator's redraw and the CI budget, each with its reason.
 Four planted faults are run: two DAC slips (crossed driver inputs of bits
 4 and 3, caught by function_typical, and a DAC port list that names b7
